@@ -1,0 +1,52 @@
+# zt_hv build. `make` is the main job (every view, then signoff); `make test` runs the
+# unit tests and then the main job. See README.md.
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DEFAULT_GOAL := all
+
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+ZUTILE := $(VENV)/bin/zutile
+# Cells with a generator today; the rest of the library is on signoff/pending.
+CELLS := zt_inv_1 zt_tap_1 zt_fill_1 zt_fill_2
+SIGNOFF_CONFIG := signoff/zutile.toml
+TIMED = /usr/bin/time -f "stage $@: wall %e s, cpu %U+%S s"
+
+.PHONY: all test venv cells lef lef-commit signoff pending clean
+
+all: signoff pending
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.installed
+
+cells: venv
+	$(TIMED) $(ZUTILE) cells $(CELLS)
+
+lef: cells
+	$(TIMED) $(ZUTILE) lef $(CELLS)
+
+# Copy the built LEF into the committed lef/ (signoff's [[rebuilt]] holds the two equal).
+lef-commit: lef
+	cp build/lef/*.lef lef/
+
+signoff: lef
+	$(TIMED) signoff run $(SIGNOFF_CONFIG) | tee build/signoff.txt
+	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' \
+		|| { echo "make: signoff verdict is not PASS or OPEN"; exit 1; }
+
+pending:
+	@echo "---- signoff/pending (open items) ----"
+	@cat signoff/pending
+
+test: venv
+	$(TIMED) $(PY) -m pytest -q
+	$(MAKE) all
+
+clean:
+	rm -rf build

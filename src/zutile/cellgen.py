@@ -1,0 +1,39 @@
+"""Build the leaf cells' GDS from their schematics: devices through Magic, cells by klayout.db."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import devices as devmod
+from . import schematic, template
+from .cells import BUILDERS
+
+
+class CellGenError(ValueError):
+    """A cell that has no generator or whose schematic does not fit it."""
+
+
+def device_specs(sch: schematic.Schematic) -> dict[str, devmod.DeviceSpec]:
+    return {d.name: devmod.DeviceSpec(d.model, d.w_um, d.l_um, d.ng) for d in sch.devices}
+
+
+def build_cells(names: list[str], root: Path, out_dir: Path,
+                device_dir: Path | None = None) -> list[Path]:
+    """Write out_dir/NAME.gds for each named cell; return the paths written."""
+    tpl = template.load(root / "spec" / "row_template.toml")
+    schematics = {}
+    for name in names:
+        if name not in BUILDERS:
+            raise CellGenError(f"{name}: no generator (known: {', '.join(sorted(BUILDERS))})")
+        sch = schematic.read(root / "cells" / f"{name}.spice", name, tpl.mfg_um)
+        schematics[name] = sch
+    specs = {n: device_specs(s) for n, s in schematics.items()}
+    wanted = [spec for per_cell in specs.values() for spec in per_cell.values()]
+    gds = devmod.generate(wanted, device_dir or root / "build" / "devices") if wanted else {}
+    written = []
+    for name in names:
+        build, sites = BUILDERS[name]
+        paths = {dev: gds[spec] for dev, spec in specs[name].items()}
+        builder = build(tpl, schematics[name], paths, sites)
+        written.append(builder.write(out_dir / f"{name}.gds"))
+    return written

@@ -1,0 +1,42 @@
+"""zt_inv_1: Y = !A on one gate column (the FO4 reference inverter).
+
+Left contact column to the rails, gate in the middle, right column is Y. The A pin is a
+Metal1 bar over the gate contact that crosses the Metal2 tracks of sites 0 and 1; the Y
+pin is the drain strap with a bar over the tracks of sites 3 and 4 (R2.5).
+"""
+
+from __future__ import annotations
+
+from ..layout import CellBuilder
+from ..schematic import Schematic
+from ..template import RowTemplate
+
+SITES = 5
+ACTIV_X = 0.60  # both devices' Activ start here, so their gates share a left edge
+GATE_YC = 2.10  # gate contact centre: between the NMOS and PMOS bands
+PIN_HALF = 0.15  # pin bars are 0.30 tall: a Via1 (0.19) with its Metal1 enclosure
+
+
+def build_inv_1(tpl: RowTemplate, sch: Schematic, devices: dict, sites: int = SITES
+                ) -> CellBuilder:
+    b = CellBuilder(tpl, sch.name, sites)
+    b.rails()
+    b.wells()
+    b.psd_band()
+    mn = b.place("XMN", devices["XMN"], ACTIV_X, pmos=False)
+    mp = b.place("XMP", devices["XMP"], ACTIV_X, pmos=True)
+    # Join the two gates with GatPoly the width of the shorter one, left edges aligned.
+    (ng0, _, ng1, ng_top), (pg0, pg_bot, pg1, _) = mn.gates[0], mp.gates[0]
+    b.rect("GatPoly", ng0, ng_top, min(ng1, pg1), pg_bot)
+    contact = b.gate_contact(mn.activ[0], GATE_YC, ng0)
+    # Sources to the rails.
+    b.strap_to_rail(mn.columns[0], "VSS")
+    b.strap_to_rail(mp.columns[0], "VDD")
+    # A: the gate contact's Metal1 widened over the first two Metal2 tracks.
+    b.pin("A", 0.09, GATE_YC - PIN_HALF, contact[2], GATE_YC + PIN_HALF)
+    # Y: drain strap from NMOS to PMOS, and a bar over the last two tracks.
+    dn, dp = mn.columns[1], mp.columns[1]
+    x0, x1 = min(dn.m1_x0, dp.m1_x0), max(dn.m1_x1, dp.m1_x1)
+    b.pin("Y", x0, dn.y0, x1, dp.y1)
+    b.pin("Y", x0, GATE_YC - PIN_HALF, b.width - 0.09, GATE_YC + PIN_HALF)
+    return b
