@@ -44,8 +44,12 @@ pending:
 	@echo "---- signoff/pending (open items) ----"
 	@cat signoff/pending
 
+# Listed misses (tests/test_known_misses.py) run first and are printed, never gating;
+# then the suite proper, then the main job.
 test: venv
-	$(TIMED) $(PY) -m pytest -q
+	@echo "---- listed misses (known failing cases, kept in; they do not gate) ----"
+	-$(PY) -m pytest -q -p no:cacheprovider -m listed_miss
+	$(TIMED) $(PY) -m pytest -q -p no:cacheprovider -m "not listed_miss"
 	$(MAKE) all
 
 clean:

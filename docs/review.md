@@ -1,0 +1,35 @@
+# zt_hv review table
+
+For each finding of the plan's design review (*zutile — design review of the plan*), the
+test or signoff item that shows its fix holds, or the step of the order of work
+(*zutile — architecture*, section 15) in which that comes. "Shown" means the named check
+passed in the run named; everything else is still open and has a row in `signoff/pending`.
+
+| id | finding, in short | shown by | state |
+|---|---|---|---|
+| F1 | a one-site tap cannot hold a contacted tie; bare row edges break the deck | `spec/row_template.toml` gives `zt_tap_1` four sites with the ties centred (0.81 um from each side); signoff `drc` on `zt_tap_1`, `zt_fill_1`, `zt_fill_2`, `zt_inv_1` between taps, and `abutment` (every pair and flip, rows sharing rails); `tests/test_template.py` refuses a tie under Act.d and a side margin under half of Act.b | cells shown by signoff run of step 1 (`make`, SIGNOFF OPEN with these items passing); block drc comes in step 4 |
+| F2 | the macro could not be wired as drawn | macro `lvs` and `drc`; a tiler test with two nets forced onto one track, which must fail | step 7 (macro) |
+| F3 | Clk-Q nominal was circular and mixed the output edges | unit tests on a synthetic push-out curve (bracket just inside, just outside, negative hold); the `*_setup_agree` and `*_hold_agree` rows | step 3 (flip-flop bench) |
+| F4 | `tapcell -distance` is not the in-row pitch | signoff `drc` (LU.a, LU.b) on the routed block; `tap.pitch_um` and `tap.max_cell_sites` in the template, whose limits `tests/test_template.py` holds (40.32 um pitch refused) | template shown in step 1; block in step 4 |
+| F5 | sizing read two constants from one FO4 figure | the `fo4` bench's fit against a hand calculation on two made-up points; the sizing test | step 2 (characterisation, `fo4` bench) |
+| F6 | MBFF4 can outgrow the latch-up reach | `tap.max_cell_sites` = 79 in the template (checked at load); the MBFF4 width in its issue; signoff `drc` on the cell between taps | template shown in step 1; cell in step 4 |
+| F7 | GTGFF stores !D at the first edge after power-up | signoff `logic` (all states); the stale-state bench | step 6 |
+| F8 | `make lib` over budget | `make lib` wall and CPU time printed; one flip-flop at both corners within 10 min on 2 cores | steps 2 and 3 |
+| F9 | the study benches took 15 to 30 min of CI | bench wall and CPU time printed in CI | step 3 |
+| F10 | 40 min on 8 cores does not keep a 2-core CI inside 120 | the timed 2-core run (`taskset -c 0,1`) in the issues that add a flip-flop or the macro; `.ci/run` prints each stage's wall and CPU time from step 1 | steps 3, 4, 6, 7 |
+| F11 | the macro's logic and arcs checks are the heaviest part of CI | signoff run time with the macro, on 8 and 2 cores | step 7 |
+| F12 | a three-hour issue could not fit a session after a layout change | incremental `make lib` (netlist hash); `make lib` after a one-cell change redoes only that cell | step 2 |
+| F13 | R3.5 and R3.6 pulled against each other | `sl` row and `sl_ff` in each flip-flop bench, from `zt_buf_1`'s schematic until it is drawn | step 2 (schematic), step 5 (drawn) |
+
+## Cases from the second review of the plan
+
+Four cases were raised by reading the plan; nothing was simulated for them. None of the
+parts they concern is built yet, so each is written here as a rule for the part and stands
+in `signoff/pending` under the project's own key until the part and its test exist.
+
+| case | rule for the part | where it will be shown |
+|---|---|---|
+| S1 macro supplies | The tiler reserves vertical Metal2 VDD and VSS straps (over the end taps) joining every row's rails; the LEF exports them as power pins clear of OBS; `flow/platform/pdn.tcl` connects them; the block's supply connectivity is checked. | step 7: macro `lvs`, the routed block's `lvs`, and a tiler test |
+| S2 GTGFF master gating | While CLK is low, D differing from the master's value sets a small latch that keeps the master open until CLK rises; the latch clears while CLK is high. The comparison never closes the master while it is transparent. | step 6: a bench with D rising while CLK is low from master 0, at both corners |
+| S3 energy with input drive | Besides the locked DUT-supply figures, the energy bench also reports each Eij with the input drive energy (Cclk VDD^2 per cycle, Cd VDD^2 per D rise) added, and the project's own row asks that GTGFF still saves on E00 and E11 by that total; alpha* is given from both. | step 6: energy bench |
+| S4 ICG blocked pulses | For a GATE edge that must block a pulse, GCLK stays below 10% of VDD for the whole high phase; for one that must pass it, GCLK reaches full swing with its full width. The ICG's constraint search uses these as its pass criteria. | step 5: the ICG's constraint bench |
