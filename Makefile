@@ -7,7 +7,8 @@ SHELL := /bin/bash
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-ZUTILE := $(VENV)/bin/zutile
+# src/ of this tree comes first, so a patched copy (signoff faults) runs its own code.
+ZUTILE := env PYTHONPATH=$(CURDIR)/src $(PY) -m zutile.cli
 # Cells with a generator today; the rest of the library is on signoff/pending.
 CELLS := zt_inv_1 zt_tap_1 zt_fill_1 zt_fill_2
 SIGNOFF_CONFIG := signoff/zutile.toml
@@ -44,7 +45,7 @@ pending:
 	@echo "---- signoff/pending (open items) ----"
 	@cat signoff/pending
 
-# Listed misses (tests/test_known_misses.py) run first and are printed, never gating;
+# Listed misses (tests marked listed_miss) run first and are printed, never gating;
 # then the suite proper, then the main job.
 test: venv
 	@echo "---- listed misses (known failing cases, kept in; they do not gate) ----"

@@ -13,6 +13,18 @@ class CellGenError(ValueError):
     """A cell that has no generator or whose schematic does not fit it."""
 
 
+def check_sizes(sch: schematic.Schematic, tpl: template.RowTemplate) -> None:
+    """Refuse a device under the template's least length (Gat.a3, Gat.a4) or width."""
+    for d in sch.devices:
+        l_min = tpl.pmos_l_min_um if d.is_pmos else tpl.nmos_l_min_um
+        where = f"{sch.path}:{d.line}"
+        if d.l_um < l_min - 1e-9:
+            raise CellGenError(f"{where}: {d.name} l={d.l_um} um is under the least {l_min} um")
+        if d.w_um < tpl.w_min_um - 1e-9:
+            raise CellGenError(f"{where}: {d.name} w={d.w_um} um is under the least "
+                               f"{tpl.w_min_um} um")
+
+
 def device_specs(sch: schematic.Schematic) -> dict[str, devmod.DeviceSpec]:
     return {d.name: devmod.DeviceSpec(d.model, d.w_um, d.l_um, d.ng) for d in sch.devices}
 
@@ -26,6 +38,7 @@ def build_cells(names: list[str], root: Path, out_dir: Path,
         if name not in BUILDERS:
             raise CellGenError(f"{name}: no generator (known: {', '.join(sorted(BUILDERS))})")
         sch = schematic.read(root / "cells" / f"{name}.spice", name, tpl.mfg_um)
+        check_sizes(sch, tpl)
         schematics[name] = sch
     specs = {n: device_specs(s) for n, s in schematics.items()}
     wanted = [spec for per_cell in specs.values() for spec in per_cell.values()]

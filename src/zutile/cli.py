@@ -1,4 +1,4 @@
-"""The zutile command: zutile cells | lef | site-lef, each writing into build/."""
+"""The zutile command: `zutile cells` writes GDS into build/gds, `zutile lef` LEF into build/lef."""
 
 from __future__ import annotations
 

@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import hashlib
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -32,7 +33,7 @@ class DeviceSpec:
     nf: int
 
     def params(self) -> str:
-        return f"{self.model} w={self.w_um:g} l={self.l_um:g} nf={self.nf}"
+        return f"{self.model} w={self.w_um:.3f} l={self.l_um:.3f} nf={self.nf}"
 
 
 def pdk_root() -> Path:
@@ -54,7 +55,7 @@ def magic_version(magic: str) -> str:
     except (subprocess.SubprocessError, OSError) as exc:
         raise DeviceError(f"magic --version failed: {exc}") from exc
     version = out.stdout.strip()
-    if not version.startswith("8.3"):
+    if not re.match(r"^8\.3(\.|$)", version):
         raise DeviceError(f"Magic 8.3 is needed, found {version!r}")
     return version
 
@@ -100,7 +101,7 @@ def _run_magic(magic: str, root: Path, todo: list[DeviceSpec],
         for spec in todo:
             key = paths[spec].stem
             part = tmp_path / f"{key}.gds"
-            jobs.append(f"{{{key} {spec.model} {spec.w_um:g} {spec.l_um:g} {spec.nf} {part}}}")
+            jobs.append(f"{{{key} {spec.model} {spec.w_um:.3f} {spec.l_um:.3f} {spec.nf} {part}}}")
         script = tmp_path / "run.tcl"
         script.write_text(f"set ::zt_jobs [list {' '.join(jobs)}]\nsource {TCL}\n")
         cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(root / MAGICRC), str(script)]

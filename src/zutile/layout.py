@@ -144,8 +144,13 @@ class CellBuilder:
         top of its band (short VDD straps); the space between is left for gate contacts.
         """
         src = db.Layout()
-        src.read(str(gds))
-        top = src.top_cell()
+        try:
+            src.read(str(gds))
+            top = src.top_cell()
+        except RuntimeError as exc:
+            raise LayoutError(f"{gds}: not a readable device GDS: {exc}") from exc
+        if top is None:
+            raise LayoutError(f"{gds}: no top cell")
         activ_idx = src.find_layer(*LAYERS["Activ"])
         if activ_idx is None or top.bbox_per_layer(activ_idx).empty():
             raise LayoutError(f"{gds}: device has no Activ")

@@ -12,7 +12,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 DEVICE_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
-_SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}  # to um
+# SPICE scale factors, to um: a bare number is metres, as ngspice and the LVS readers take it.
+_SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 _NUM = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$", re.I)
 
 
@@ -63,7 +64,7 @@ def _length(text: str, where: str, key: str, grid_um: float) -> float:
     return round(um, 6)
 
 
-def _logical_lines(text: str):
+def _logical_lines(text: str, path: Path):
     """Yield (first line number, joined text) with '+' continuations folded in."""
     current: list[str] = []
     start = 0
@@ -73,7 +74,7 @@ def _logical_lines(text: str):
             continue
         if line.lstrip().startswith("+"):
             if not current:
-                raise SchematicError(f"line {number}: continuation with nothing before it")
+                raise SchematicError(f"{path}:{number}: continuation with nothing before it")
             current.append(line.lstrip()[1:])
             continue
         if current:
@@ -92,7 +93,11 @@ def read(path: str | Path, cell: str | None = None, grid_um: float = 0.005) -> S
     name = None
     ports: tuple[str, ...] = ()
     devices: list[Device] = []
-    for number, line in _logical_lines(path.read_text()):
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as exc:
+        raise SchematicError(f"{path}: not UTF-8 text: {exc}") from exc
+    for number, line in _logical_lines(text, path):
         where = f"{path}:{number}"
         words = line.split()
         head = words[0].lower()
@@ -112,7 +117,10 @@ def read(path: str | Path, cell: str | None = None, grid_um: float = 0.005) -> S
         elif name is None:
             raise SchematicError(f"{where}: element outside a .subckt")
         else:
-            devices.append(_device(words, where, number, grid_um))
+            dev = _device(words, where, number, grid_um)
+            if any(d.name == dev.name for d in devices):
+                raise SchematicError(f"{where}: device {dev.name} named twice in {name}")
+            devices.append(dev)
     if name is not None:
         raise SchematicError(f"{path}: .subckt {name} has no .ends")
     if not subckts:

@@ -128,7 +128,9 @@ def load(path: str | Path = DEFAULT_PATH) -> RowTemplate:
     if not path.is_file():
         raise TemplateError(f"{path}: row template file not found")
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except UnicodeDecodeError as exc:
+        raise TemplateError(f"{path}: not UTF-8 text: {exc}") from exc
     except tomllib.TOMLDecodeError as exc:
         raise TemplateError(f"{path}: not valid TOML: {exc}") from exc
     return from_dict(data, str(path))
@@ -136,6 +138,9 @@ def load(path: str | Path = DEFAULT_PATH) -> RowTemplate:
 
 def from_dict(data: dict, where: str = "row template") -> RowTemplate:
     values: dict[str, object] = {}
+    for section, body in data.items():
+        if not isinstance(body, dict):
+            raise TemplateError(f"{where}: {section} must be a table")
     for section, key, kind in _KEYS:
         full = f"{section}.{key}"
         if section not in data or key not in data[section]:
@@ -151,8 +156,6 @@ def from_dict(data: dict, where: str = "row template") -> RowTemplate:
             raise TemplateError(f"{where}: {full} must be {kind.__name__}, got {value!r}")
         values[_field_name(section, key)] = value
     for section, body in data.items():
-        if not isinstance(body, dict):
-            raise TemplateError(f"{where}: {section} must be a table")
         for key in body:
             if (section, key) not in {(s, k) for s, k, _ in _KEYS}:
                 raise TemplateError(f"{where}: unknown key {section}.{key}")
@@ -195,8 +198,10 @@ def _check(t: RowTemplate, where: str) -> None:
         bad("row.tracks", "must be positive")
     if abs(t.tracks * t.track_um - t.height_um) > 1e-9:
         bad("row.height_um", f"= {t.height_um} is not {t.tracks} tracks of {t.track_um} um")
-    if t.m1_track_offset_um >= t.track_um or t.m2_track_offset_um >= t.site_um:
-        bad("row.m*_track_offset_um", "must be less than its pitch")
+    if t.m1_track_offset_um >= t.track_um:
+        bad("row.m1_track_offset_um", "must be less than row.track_um")
+    if t.m2_track_offset_um >= t.site_um:
+        bad("row.m2_track_offset_um", "must be less than row.site_um")
     if t.rail_width_um >= t.height_um / 4:
         bad("rails.rail_width_um", "leaves too little of the row")
     if t.activ_side_margin_um < ACT_B_UM / 2 - 1e-9:
@@ -217,7 +222,7 @@ def _check(t: RowTemplate, where: str) -> None:
     if t.psd_top_um < t.pmos_activ_top_um:
         bad("bands.psd_top_um", "must cover the PMOS band")
     if t.tie_width_um * t.tie_height_um < ACT_D_UM2 - 1e-9:
-        bad("tap.tie_height_um", f"tie area below Act.d ({ACT_D_UM2} um2)")
+        bad("tap.tie_width_um x tap.tie_height_um", f"tie area below Act.d ({ACT_D_UM2} um2)")
     if t.tie_width_um + 2 * t.activ_side_margin_um > t.tap_width_um:
         bad("tap.sites", "too few sites for a contacted tie")
     if not (half < t.ptie_bottom_um < t.nwell_bottom_um - t.tie_height_um):

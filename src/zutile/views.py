@@ -29,8 +29,12 @@ def directions(verilog: Path) -> dict[str, str]:
     """Port name to LEF DIRECTION, read from the cell's Verilog model."""
     if not verilog.is_file():
         raise ViewError(f"{verilog}: Verilog model not found")
+    try:
+        text = verilog.read_text(encoding="utf-8")
+    except UnicodeDecodeError as exc:
+        raise ViewError(f"{verilog}: not UTF-8 text: {exc}") from exc
     result = {}
-    for kind, names in _PORT.findall(verilog.read_text()):
+    for kind, names in _PORT.findall(text):
         for name in names.replace(",", " ").split():
             result[name] = kind.upper()
     return result
@@ -58,8 +62,13 @@ def cell_class(name: str, tap: str) -> str:
 
 def lef_text(gds: Path, verilog: Path, tpl: template.RowTemplate, tap: str) -> str:
     layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
+    try:
+        layout.read(str(gds))
+        top = layout.top_cell()
+    except RuntimeError as exc:
+        raise ViewError(f"{gds}: not a GDS with one top cell: {exc}") from exc
+    if top is None:
+        raise ViewError(f"{gds}: no top cell")
     name, dbu = top.name, layout.dbu
     idx = {k: layout.find_layer(*LAYERS[k]) for k in ("Metal1", "Metal1.pin", "Metal1.text")}
     if idx["Metal1"] is None or idx["Metal1.pin"] is None:
@@ -73,6 +82,13 @@ def lef_text(gds: Path, verilog: Path, tpl: template.RowTemplate, tap: str) -> s
         if len(names) != 1:
             raise ViewError(f"{gds}: pin shape {box} carries labels {sorted(names)}; needs one")
         pin_shapes.setdefault(names.pop(), db.Region()).insert(box)
+    metal = db.Region(top.begin_shapes_rec(idx["Metal1"]))
+    for pin, region in pin_shapes.items():
+        if not (region - metal).is_empty():
+            raise ViewError(f"{gds}: pin {pin} has pin shapes with no Metal1 drawn under them")
+    for supply in SUPPLIES:
+        if supply not in pin_shapes:
+            raise ViewError(f"{gds}: no {supply} pin: every row cell has both rails (R2.2)")
     dirs = directions(verilog)
     for pin in pin_shapes:
         if pin not in SUPPLIES and pin not in dirs:
@@ -91,7 +107,7 @@ def lef_text(gds: Path, verilog: Path, tpl: template.RowTemplate, tap: str) -> s
     all_pins = db.Region()
     for region in pin_shapes.values():
         all_pins += region
-    obs = db.Region(top.begin_shapes_rec(idx["Metal1"])) - all_pins
+    obs = metal - all_pins
     lines = [HEADER.format(src=f"build/gds/{name}.gds").rstrip("\n"),
              "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {name}", f"  CLASS {cell_class(name, tap)} ;", "  ORIGIN 0 0 ;",

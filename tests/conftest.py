@@ -1,0 +1,204 @@
+"""Shared helpers for the zutile tests.
+
+The committed row template as an editable dict, small SPICE and GDS inputs written into
+tmp_path, fake Magic executables, one shared build of the cells, a LEF pin reader and the
+Via1 pin-access count of the architecture (section 4: pins on the Metal2 tracks).
+"""
+
+from __future__ import annotations
+
+import copy
+import subprocess
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from zutile import cellgen, template, views
+from zutile.layout import LAYERS
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "spec" / "row_template.toml"
+CELLS = ["zt_inv_1", "zt_tap_1", "zt_fill_1", "zt_fill_2"]
+TAP = "zt_tap_1"
+DELETE = object()  # spec_with value: drop the key
+
+with SPEC.open("rb") as _f:
+    _SPEC_DICT = tomllib.load(_f)
+
+# Via1 and its Metal1 enclosure (V1.a, M1.c1 on the long sides, M1.c on the ends).
+VIA1_UM = 0.19
+VIA1_M1_SIDE_UM = 0.05
+VIA1_M1_END_UM = 0.01
+
+
+def pytest_configure(config):
+    config.addinivalue_line(
+        "markers",
+        "listed_miss: a known failing case, kept in and listed; "
+        "CI deselects these with -m 'not listed_miss'")
+
+
+@pytest.fixture(autouse=True)
+def empty_home(tmp_path_factory, monkeypatch):
+    """Every test runs with an empty HOME, as CI does."""
+    monkeypatch.setenv("HOME", str(tmp_path_factory.mktemp("home")))
+
+
+# -- row template --
+def spec_keys() -> list[str]:
+    """Every section.key of the committed spec."""
+    return [f"{s}.{k}" for s, body in _SPEC_DICT.items() for k in body]
+
+
+def spec_with(edits: dict[str, object] | None = None) -> dict:
+    """A deep copy of the committed spec with 'section.key' values set (or DELETEd)."""
+    data = copy.deepcopy(_SPEC_DICT)
+    for full, value in (edits or {}).items():
+        section, key = full.split(".", 1)
+        if value is DELETE:
+            del data[section][key]
+        else:
+            data.setdefault(section, {})[key] = value
+    return data
+
+
+@pytest.fixture(scope="session")
+def tpl() -> template.RowTemplate:
+    return template.load(SPEC)
+
+
+# -- schematics --
+def write_spice(tmp_path: Path, *device_lines: str, name: str = "zt_x") -> Path:
+    """A one-subckt schematic; the first device line is line 3 of the file."""
+    text = "\n".join([f"* {name}: test schematic", f".subckt {name} A Y VDD VSS",
+                      *device_lines, f".ends {name}", ""])
+    path = tmp_path / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+# -- Magic --
+def fake_magic(directory: Path, version: str,
+               rest: str = 'echo "nokit: this Magic fails on purpose" >&2\nexit 1') -> str:
+    """An executable 'magic' that answers --version with version and runs rest otherwise."""
+    directory.mkdir(parents=True, exist_ok=True)
+    path = directory / "magic"
+    path.write_text(f'#!/bin/sh\nif [ "$1" = "--version" ]; then echo "{version}"; exit 0; fi\n'
+                    f"{rest}\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+@pytest.fixture(scope="session")
+def magic_version() -> str:
+    """The installed Magic's version string; a missing Magic fails the test that asks."""
+    out = subprocess.run(["magic", "--version"], capture_output=True, text=True,
+                         check=True, timeout=60)
+    return out.stdout.strip()
+
+
+# -- GDS --
+def write_gds(path: Path, name: str, boxes: dict[str, list[tuple]],
+              labels: list[tuple[str, float, float]] = ()) -> Path:
+    """A one-cell GDS: boxes (um) per layer name of zutile.layout.LAYERS, Metal1 labels."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for lname, rects in boxes.items():
+        layer = layout.layer(*LAYERS[lname])
+        for r in rects:
+            cell.shapes(layer).insert(db.DBox(*r))
+    text_layer = layout.layer(*LAYERS["Metal1.text"])
+    for text, x, y in labels:
+        cell.shapes(text_layer).insert(db.DText(text, db.DTrans(db.DPoint(x, y))))
+    layout.write(str(path))
+    return path
+
+
+def cell_gds(path: Path, name: str, width: float, pins: dict[str, tuple] | None = None,
+             rails: tuple[str, ...] = ("VDD", "VSS"), extra: dict | None = None,
+             labels: list | None = None) -> Path:
+    """A row cell of the given width: ThickGateOx box, labelled rails and signal pins.
+
+    labels replaces the labels that would go at the centre of every pin shape.
+    """
+    h = 4.62
+    rail = {"VSS": (0, -0.22, width, 0.22), "VDD": (0, h - 0.22, width, h + 0.22)}
+    shapes = [rail[r] for r in rails] + list((pins or {}).values())
+    auto = [(r, width / 2, rail[r][1] + 0.22) for r in rails] + \
+        [(n, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for n, b in (pins or {}).items()]
+    boxes = {"ThickGateOx": [(0, 0, width, h)], "Metal1": list(shapes), "Metal1.pin": shapes}
+    for lname, rects in (extra or {}).items():
+        boxes.setdefault(lname, []).extend(rects)
+    return write_gds(path, name, boxes, auto if labels is None else labels)
+
+
+def write_verilog(path: Path, name: str, ports: dict[str, str]) -> Path:
+    """A Verilog model with the given port directions (input/output)."""
+    decl = "".join(f"  {kind} {port};\n" for port, kind in ports.items())
+    path.write_text(f"module {name} ({', '.join(ports)});\n{decl}endmodule\n")
+    return path
+
+
+# -- built cells --
+@pytest.fixture(scope="session")
+def device_dir(tmp_path_factory) -> Path:
+    return tmp_path_factory.mktemp("devices")
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory, device_dir) -> Path:
+    """The four cells built once from the committed spec and schematics; the GDS dir."""
+    out = tmp_path_factory.mktemp("gds")
+    cellgen.build_cells(CELLS, ROOT, out, device_dir)
+    return out
+
+
+def lef_of(gds_dir: Path, name: str, tpl: template.RowTemplate) -> str:
+    return views.lef_text(gds_dir / f"{name}.gds", ROOT / "cells" / f"{name}.v", tpl, TAP)
+
+
+def lef_pins(text: str) -> dict[str, list[tuple[float, ...]]]:
+    """PIN name to its RECTs (um), read from LEF text."""
+    pins: dict[str, list[tuple[float, ...]]] = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            current = words[1]
+            pins[current] = []
+        elif words[:1] == ["END"] and current is not None and words[1:] == [current]:
+            current = None
+        elif words[:1] == ["RECT"] and current is not None:
+            pins[current].append(tuple(float(v) for v in words[1:5]))
+    return pins
+
+
+# -- pin access --
+def via_tracks(rects: list[tuple[float, ...]], tpl: template.RowTemplate,
+               sites: int) -> list[float]:
+    """x of each Metal2 track where a Via1 with its Metal1 enclosure fits inside rects.
+
+    The enclosed via is (0.19 + 2 x 0.05) wide and (0.19 + 2 x 0.01) tall; its centre is
+    tried at every grid step along the track.
+    """
+    dbu = 0.001
+    pin = db.Region()
+    for r in rects:
+        pin.insert(db.Box(*(round(v / dbu) for v in r)))
+    pin.merge()
+    hx = round((VIA1_UM / 2 + VIA1_M1_SIDE_UM) / dbu)
+    hy = round((VIA1_UM / 2 + VIA1_M1_END_UM) / dbu)
+    step = round(tpl.mfg_um / dbu)
+    bbox = pin.bbox()
+    found = []
+    for k in range(sites):
+        x = round(tpl.m2_track_offset_um + k * tpl.site_um, 6)
+        xc = round(x / dbu)
+        for yc in range(bbox.bottom + hy, bbox.top - hy + 1, step):
+            if (db.Region(db.Box(xc - hx, yc - hy, xc + hx, yc + hy)) - pin).is_empty():
+                found.append(x)
+                break
+    return found

@@ -1,0 +1,15 @@
+"""Two builds of every cell from the same inputs give the same GDS and LEF bytes."""
+
+from conftest import CELLS, ROOT
+from zutile import cellgen, views
+
+
+def test_two_builds_are_byte_identical(tmp_path):
+    devices = tmp_path / "devices"
+    outputs = []
+    for run in ("one", "two"):
+        gds = cellgen.build_cells(CELLS, ROOT, tmp_path / run / "gds", devices)
+        lef = views.write_lefs(CELLS, ROOT, tmp_path / run / "gds", tmp_path / run / "lef")
+        assert len(gds) == 4 and len(lef) == 5  # the site LEF and one per cell
+        outputs.append({p.relative_to(tmp_path / run): p.read_bytes() for p in gds + lef})
+    assert outputs[0] == outputs[1]
