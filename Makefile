@@ -16,7 +16,7 @@ TIMED = /usr/bin/time -f "stage $@: wall %e s, cpu %U+%S s"
 
 .PHONY: all test venv cells lef lef-commit signoff pending clean
 
-all: signoff pending
+all: signoff
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
