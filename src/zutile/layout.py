@@ -39,10 +39,24 @@ CONT_POLY_ENC_UM = 0.07  # Cnt.d: GatPoly around Cont
 M1_CONT_ENC_UM = 0.05  # M1.c1: Metal1 around Cont on two opposite sides
 M1_MIN_UM = 0.16  # M1.a
 M1_SPACE_UM = 0.18  # M1.b
+M1_EDGE_UM = M1_SPACE_UM / 2  # Metal1 stays this far from a side: two cells abut with M1.b
 
 
 class LayoutError(ValueError):
     """A shape that cannot be drawn as asked: off grid, outside the cell, unknown layer."""
+
+
+def read_top(gds: str | Path, error: type[Exception]) -> tuple[db.Layout, db.Cell]:
+    """Read a GDS that must hold one top cell; raise `error` naming the file otherwise."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+        top = layout.top_cell()
+    except RuntimeError as exc:
+        raise error(f"{gds}: not a GDS with one top cell: {exc}") from exc
+    if top is None:
+        raise error(f"{gds}: no top cell")
+    return layout, top
 
 
 @dataclass
@@ -97,9 +111,9 @@ class CellBuilder:
 
     def m1(self, x0: float, y0: float, x1: float, y1: float) -> None:
         """A Metal1 wire, kept off the side edges where it would meet a neighbour's."""
-        margin = M1_SPACE_UM / 2
-        if x0 < margin - 1e-9 or x1 > self.width - margin + 1e-9:
-            raise LayoutError(f"{self.name}: Metal1 ({x0}..{x1}) within {margin} um of a side")
+        if x0 < M1_EDGE_UM - 1e-9 or x1 > self.width - M1_EDGE_UM + 1e-9:
+            raise LayoutError(f"{self.name}: Metal1 ({x0}..{x1}) within {M1_EDGE_UM} um "
+                              "of a side")
         self.rect("Metal1", x0, y0, x1, y1)
 
     def pin(self, net: str, x0: float, y0: float, x1: float, y1: float) -> None:
@@ -143,14 +157,7 @@ class CellBuilder:
         NMOS Activ sits on the bottom of its band (short VSS straps), PMOS Activ on the
         top of its band (short VDD straps); the space between is left for gate contacts.
         """
-        src = db.Layout()
-        try:
-            src.read(str(gds))
-            top = src.top_cell()
-        except RuntimeError as exc:
-            raise LayoutError(f"{gds}: not a readable device GDS: {exc}") from exc
-        if top is None:
-            raise LayoutError(f"{gds}: no top cell")
+        src, top = read_top(gds, LayoutError)
         activ_idx = src.find_layer(*LAYERS["Activ"])
         if activ_idx is None or top.bbox_per_layer(activ_idx).empty():
             raise LayoutError(f"{gds}: device has no Activ")

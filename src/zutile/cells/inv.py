@@ -7,7 +7,7 @@ pin is the drain strap with a bar over the tracks of sites 3 and 4 (R2.5).
 
 from __future__ import annotations
 
-from ..layout import CellBuilder
+from ..layout import M1_EDGE_UM, CellBuilder
 from ..schematic import Schematic
 from ..template import RowTemplate
 
@@ -33,10 +33,10 @@ def build_inv_1(tpl: RowTemplate, sch: Schematic, devices: dict, sites: int = SI
     b.strap_to_rail(mn.columns[0], "VSS")
     b.strap_to_rail(mp.columns[0], "VDD")
     # A: the gate contact's Metal1 widened over the first two Metal2 tracks.
-    b.pin("A", 0.09, GATE_YC - PIN_HALF, contact[2], GATE_YC + PIN_HALF)
+    b.pin("A", M1_EDGE_UM, GATE_YC - PIN_HALF, contact[2], GATE_YC + PIN_HALF)
     # Y: drain strap from NMOS to PMOS, and a bar over the last two tracks.
     dn, dp = mn.columns[1], mp.columns[1]
     x0, x1 = min(dn.m1_x0, dp.m1_x0), max(dn.m1_x1, dp.m1_x1)
     b.pin("Y", x0, dn.y0, x1, dp.y1)
-    b.pin("Y", x0, GATE_YC - PIN_HALF, b.width - 0.09, GATE_YC + PIN_HALF)
+    b.pin("Y", x0, GATE_YC - PIN_HALF, b.width - M1_EDGE_UM, GATE_YC + PIN_HALF)
     return b

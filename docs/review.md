@@ -7,7 +7,7 @@ passed in the run named; everything else is still open and has a row in `signoff
 
 | id | finding, in short | shown by | state |
 |---|---|---|---|
-| F1 | a one-site tap cannot hold a contacted tie; bare row edges break the deck | `spec/row_template.toml` gives `zt_tap_1` four sites with the ties centred (0.81 um from each side); signoff `drc` on `zt_tap_1`, `zt_fill_1`, `zt_fill_2`, `zt_inv_1` between taps, and `abutment` (every pair and flip, rows sharing rails); `tests/test_template.py` refuses a tie under Act.d and a side margin under half of Act.b | cells shown by signoff run of step 1 (`make`, SIGNOFF OPEN with these items passing); block drc comes in step 4 |
+| F1 | a one-site tap cannot hold a contacted tie; bare row edges break the deck | `spec/row_template.toml` gives `zt_tap_1` four sites with the ties centred (0.81 um from each side); signoff `drc` on `zt_tap_1`, `zt_fill_1`, `zt_fill_2`, `zt_inv_1` between taps, and `abutment` (every pair and flip, rows sharing rails); `tests/test_template.py` refuses a tie under Act.d and a side margin under half of Act.b | cells shown: the signoff run inside `.ci/run` on a clean clone, 2026-12-20, on 8 cores and again under `taskset -c 0,1` (SIGNOFF OPEN, these items passing); the planted fault `tie_at_edge` stands on a 'tool:' row, with `tests/test_fault_tie_at_edge.py` in its place; block drc comes in step 4 |
 | F2 | the macro could not be wired as drawn | macro `lvs` and `drc`; a tiler test with two nets forced onto one track, which must fail | step 7 (macro) |
 | F3 | Clk-Q nominal was circular and mixed the output edges | unit tests on a synthetic push-out curve (bracket just inside, just outside, negative hold); the `*_setup_agree` and `*_hold_agree` rows | step 3 (flip-flop bench) |
 | F4 | `tapcell -distance` is not the in-row pitch | signoff `drc` (LU.a, LU.b) on the routed block; `tap.pitch_um` and `tap.max_cell_sites` in the template, whose limits `tests/test_template.py` holds (40.32 um pitch refused) | template shown in step 1; block in step 4 |
