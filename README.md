@@ -10,11 +10,12 @@ Magic generators; cells are placed and wired with `klayout.db` on one row templa
 
 | command | what it does |
 |---|---|
-| `make` | the main job: a Python 3.11 venv, Magic devices, every drawn cell's GDS (`build/gds/`) and LEF (`build/lef/`), then `signoff run signoff/zutile.toml` and the list of open items |
+| `make` | the main job: a Python 3.11 venv, Magic devices, every drawn cell's GDS (`build/gds/`) and LEF (`build/lef/`), then `signoff run signoff/zutile.toml`, whose last line is the verdict |
 | `make test` | the unit tests (`pytest`), then the main job; fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
 
-`.ci/run` installs what these use (Debian packages, the venv and its pip packages) and runs
-`make test`. Other targets: `make lef-commit` copies the built LEF into the committed `lef/`
+`.ci/run` installs what these use (Debian packages, the venv and its pip packages), runs
+`make test` and prints `signoff/pending`. Other targets: `make pending` prints the list of
+open items; `make lef-commit` copies the built LEF into the committed `lef/`
 (signoff's `rebuilt` check holds the two equal); `make clean` removes `build/`.
 
 ## Tools it needs
