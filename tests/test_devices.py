@@ -1,6 +1,7 @@
 """zutile.devices: Magic missing, failing or of the wrong version stops; the cache is keyed."""
 
 import os
+import subprocess
 
 import klayout.db as db
 import pytest
@@ -55,6 +56,20 @@ def test_magic_writes_no_gds(tmp_path):
     magic = fake_magic(tmp_path / "bin", "8.3.0", "echo ZT_DONE\nexit 0")
     with pytest.raises(DeviceError, match="wrote no GDS for sg13_hv_nmos w=1.000 l=0.450 nf=1"):
         devices.generate([NMOS], tmp_path / "out", magic=magic)
+
+
+def test_magic_time_out(tmp_path, monkeypatch):
+    """A Magic batch run that times out stops with DeviceError and leaves no device GDS."""
+    def run(cmd, **kwargs):
+        if cmd[1:] == ["--version"]:
+            return subprocess.CompletedProcess(cmd, 0, stdout="8.3.629\n", stderr="")
+        raise subprocess.TimeoutExpired(cmd, kwargs.get("timeout"))
+
+    monkeypatch.setattr(devices.subprocess, "run", run)
+    with pytest.raises(DeviceError, match="Magic did not finish in 600 s"):
+        devices.generate([NMOS], tmp_path / "out", magic="magic")
+    out = tmp_path / "out"
+    assert not list(out.glob("*.gds")) and not list(out.glob("*.gds.part"))
 
 
 def test_pdk_root_unset(tmp_path, monkeypatch):
