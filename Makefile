@@ -1,5 +1,6 @@
 # zt_hv build. `make` is the main job (every view, then signoff); `make test` runs the
-# unit tests and then the main job. See README.md.
+# unit tests and then the main job; `make lib` characterises the cells into lib/ (not in
+# CI: the main job only checks that each committed cell's stamp is current). See README.md.
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DEFAULT_GOAL := all
@@ -14,9 +15,9 @@ CELLS := zt_inv_1 zt_tap_1 zt_fill_1 zt_fill_2
 SIGNOFF_CONFIG := signoff/zutile.toml
 TIMED = /usr/bin/time -f "stage $@: wall %e s, cpu %U+%S s"
 
-.PHONY: all test venv cells lef lef-commit signoff pending clean
+.PHONY: all test venv cells lef lef-commit extract lib lib-check signoff sl-schematic figures pending clean
 
-all: signoff
+all: signoff figures
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -36,10 +37,33 @@ lef: cells
 lef-commit: lef
 	cp build/lef/*.lef lef/
 
-signoff: lef
+# The netlists signoff simulates (build/extracted), which make lib characterises.
+extract: cells
+	$(TIMED) signoff extract $(SIGNOFF_CONFIG) $(CELLS)
+
+# Incremental: a cell is simulated again only when its stamp (netlist, LEF, corner,
+# spec/char.toml, the characteriser's source) changed. ZUTILE_JOBS sets the pool size.
+lib: extract
+	$(TIMED) $(ZUTILE) lib $(CELLS)
+
+# Fails when a committed Liberty cell was made from other inputs than the build's.
+lib-check: extract
+	$(TIMED) $(ZUTILE) lib --check $(CELLS)
+
+signoff: lef lib-check
 	$(TIMED) signoff run $(SIGNOFF_CONFIG) | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' \
 		|| { echo "make: signoff verdict is not PASS or OPEN"; exit 1; }
+
+# SL from zt_buf_1's schematic (design review F13): signoff run measures the stretch row sl
+# on layouts only, so this run stands in until zt_buf_1 is drawn (signoff/pending, plan:figure:sl).
+sl-schematic: venv
+	$(TIMED) signoff sim $(SIGNOFF_CONFIG) sl --schematic
+
+# spec/values.csv: the signoff run's figures, with the schematic SL where the run has none.
+figures: signoff sl-schematic
+	env PYTHONPATH=$(CURDIR)/src $(PY) -m zutile.study.figures spec/values.csv build/signoff/zutile/spec/values.csv \
+		build/signoff/zutile.sim.sl/spec/values.csv
 
 pending:
 	@echo "---- signoff/pending (open items) ----"

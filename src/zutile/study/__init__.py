@@ -1,0 +1,1 @@
+"""The paper's method on our own process: FO4 and SL references, sizing, flip-flop benches."""
