@@ -45,7 +45,7 @@ class EdgeResult:
     delay_ns: float
     slew_ns: float
     energy_pj: float  # internal energy of this output edge
-    charge_pc: float  # charge into the input pin while it moves (sign: along the swing)
+    charge_pc: float  # charge into the input pin over the edge's whole window (sign: along the swing)
 
 
 def ports(netlist: Path, cell: str) -> list[str]:
@@ -128,9 +128,11 @@ def results(folder: Path, p: Point, vdd: float, load_pf: float, st: Settings,
                                        ((t2, t3), "fall", not rises_first)):
         out_edge = "rise" if out_rises else "fall"
         mid = st.delay_share * vdd
-        d = (measure.crossing(w["out"], mid, out_edge, a)
-             - measure.crossing(w["in"], mid, in_edge, a))
+        t_out = measure.crossing(w["out"], mid, out_edge, a)
+        d = t_out - measure.crossing(w["in"], mid, in_edge, a)
         s = measure.transition(w["out"], vdd, out_edge, a, st.slew_low, st.slew_high)
+        if t_out + s > b:
+            raise measure.MeasureError(f"{folder}: the {out_edge} output edge ends after its window")
         energy = measure.integral(power, a, b) - 0.5 * sum(leak_w) * (b - a)
         if out_rises:
             rise = measure.value_at(w["out"], b) - measure.value_at(w["out"], a)

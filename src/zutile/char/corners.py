@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -35,14 +36,19 @@ def load(path: str | Path) -> list[Corner]:
     for i, t in enumerate(tables):
         where = f"{path}: corner {i + 1}"
         try:
+            for key in ("vdd", "temp"):
+                if isinstance(t[key], bool) or not isinstance(t[key], (int, float)):
+                    raise CornerError(f"{where}: {key} {t[key]!r} is not a number")
             c = Corner(str(t["name"]), str(t["process"]), float(t["vdd"]), float(t["temp"]))
         except KeyError as exc:
             raise CornerError(f"{where}: key {exc} is missing") from exc
-        except (TypeError, ValueError) as exc:
-            raise CornerError(f"{where}: {exc}") from exc
         if c.process not in PROCESSES:
             raise CornerError(f"{where}: process {c.process!r} is not one of {PROCESSES}")
         if not 0 < c.vdd < 10:
             raise CornerError(f"{where}: vdd {c.vdd} V is out of range")
+        if not (math.isfinite(c.temp) and -273 < c.temp < 300):
+            raise CornerError(f"{where}: temp {c.temp} C is out of range")
+        if any(c.name == o.name for o in corners):
+            raise CornerError(f"{where}: name {c.name} is used twice")
         corners.append(c)
     return corners

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from . import logic
@@ -37,11 +38,16 @@ def read(folder: Path, spec: CellSpec) -> list[tuple[str, float]]:
     """(when, pW) for each state, in the order written; a missing or odd line is an error."""
     path = folder / OUT
     wanted = [when(s) for s in logic.states(spec.inputs)]
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
     rows = path.read_text().split("\n")
     rows = [r.split() for r in rows if r.strip()]
     if [r[0] for r in rows] != wanted or any(len(r) != 2 for r in rows):
         raise ValueError(f"{path}: expected one line for each of {wanted}")
     try:
-        return [(w, float(v) * 1e12) for w, v in rows]
+        values = [(w, float(v) * 1e12) for w, v in rows]
     except ValueError as exc:
         raise ValueError(f"{path}: {exc}") from exc
+    if not all(math.isfinite(v) for _, v in values):
+        raise ValueError(f"{path}: a leakage value is not finite")
+    return values

@@ -112,7 +112,7 @@ def cell_block(c: CellView) -> str:
     return "\n".join(o) + "\n"
 
 
-def library(corner: Corner, st: Settings, blocks: list[str], generator: str) -> str:
+def library(corner: Corner, st: Settings, blocks: list[str]) -> str:
     """The whole file: header, templates, the cell blocks in the order given."""
     name = f"zt_hv_{corner.name}"
     head = [
@@ -167,8 +167,13 @@ def split_blocks(text: str) -> dict[str, tuple[str, str]]:
         line = lines[i]
         if line.startswith("  cell (") and line.rstrip().endswith("{"):
             name = line.strip()[len("cell ("):].split(")")[0].strip()
+            if name in blocks:
+                raise ValueError(f"cell {name}: written twice")
             j = i + 1
             while j < len(lines) and lines[j].rstrip("\n") != "  }":
+                if lines[j].startswith("  cell ("):
+                    j = len(lines)  # the next cell began: this one has no closing brace
+                    break
                 j += 1
             if j == len(lines):
                 raise ValueError(f"cell {name}: no closing brace")

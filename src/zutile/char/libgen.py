@@ -40,6 +40,10 @@ def area(lef: Path, cell: str) -> float:
 
 
 def stamp(netlist: Path, lef: Path, corner: Corner, st: Settings, cell: str) -> str:
+    """The hash of everything that shapes the cell's block at this corner."""
+    for path in (netlist, lef):
+        if not path.is_file():
+            raise LibError(f"{path}: missing ({cell} needs its extracted netlist and LEF)")
     h = hashlib.sha256()
     for part in (netlist.read_bytes(), lef.read_bytes(), repr(corner).encode(),
                  st.text.encode(), cell.encode()):
@@ -186,7 +190,7 @@ def make_lib(names: list[str], corners: list[Corner], st: Settings, root: Path,
                 text = job.block(s)
                 report.append(f"{name} {corner.name}: characterised ({len(job.points)} points)")
             blocks.append(text)
-        _write(lib_path(lib_dir, corner), liberty.library(corner, st, blocks, "make lib"))
+        _write(lib_path(lib_dir, corner), liberty.library(corner, st, blocks))
     report.append(f"zutile lib: {runs} ngspice runs, {workers} workers, wall "
                   f"{time.time() - t0:.1f} s, cpu {_child_cpu() - c0:.1f} s")
     return report

@@ -84,9 +84,11 @@ def arc(function: str, inputs: tuple[str, ...], pin: str) -> tuple[Env, str]:
             found.append((side, "positive_unate" if high else "negative_unate"))
     if not found:
         raise LogicError(f"{function}: {pin} never switches the output")
+    if len({sense for _, sense in found}) > 1:
+        raise LogicError(f"{function}: {pin} is not unate; such arcs are not characterised yet")
     if len(found) > 1:
-        raise LogicError(f"{function}: {pin} has {len(found)} side states; "
-                         "cells with side states are not characterised yet")
+        raise LogicError(f"{function}: {pin} switches the output in {len(found)} side states; "
+                         "the slowest needs a `when` search, not written yet")
     return found[0]
 
 

@@ -100,13 +100,14 @@ def run_one(run: Run, head: str, init: str, ngspice: str = "ngspice") -> Path:
 
 
 def jobs(default: int | None = None) -> int:
-    """Workers in the pool: ZUTILE_JOBS, else `default`, else the number of cores."""
+    """Workers in the pool: ZUTILE_JOBS, else `default`, else the cores this process may
+    use (as nproc counts them, so `taskset -c 0,1` gives two)."""
     text = os.environ.get("ZUTILE_JOBS", "")
     if text:
         if not text.isdigit() or int(text) < 1:
             raise SimError(f"ZUTILE_JOBS must be a whole number of at least 1, not {text!r}")
         return int(text)
-    return default or os.cpu_count() or 1
+    return default or len(os.sched_getaffinity(0)) or 1
 
 
 def run_all(runs: list[tuple[Run, str]], workers: int | None = None) -> list[Path]:

@@ -2,10 +2,13 @@
 
 from __future__ import annotations
 
+import math
 import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import logic
 
 PIN = re.compile(r"[A-Z][A-Z0-9_]*")
 FUNCTION = re.compile(r"[A-Z0-9_!&|^() ]+")
@@ -54,13 +57,15 @@ def _get(data: dict, key: str, kind: type | tuple):
         raise SettingsError(f"key {key} is missing") from None
     if isinstance(value, bool) or not isinstance(value, kind):
         raise SettingsError(f"key {key}: {value!r} has the wrong type")
+    if isinstance(value, float) and not math.isfinite(value):
+        raise SettingsError(f"key {key}: {value!r} is not a finite number")
     return value
 
 
 def _ascending(key: str, values: list) -> tuple[float, ...]:
     if len(values) < 2 or any(isinstance(v, bool) or not isinstance(v, (int, float))
-                              for v in values):
-        raise SettingsError(f"key {key}: needs two or more numbers")
+                              or not math.isfinite(v) for v in values):
+        raise SettingsError(f"key {key}: needs two or more finite numbers")
     if any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
         raise SettingsError(f"key {key}: must be positive and rising")
     return tuple(float(v) for v in values)
@@ -79,13 +84,18 @@ def _cell(name: str, body: dict) -> CellSpec:
             raise SettingsError(f"{where}: physical is 'tap' or 'fill', with no other key")
         return CellSpec(name, physical=physical)
     drive, outputs = body.get("drive"), body.get("outputs")
-    if isinstance(drive, bool) or not isinstance(drive, (int, float)) or drive <= 0:
+    if (isinstance(drive, bool) or not isinstance(drive, (int, float))
+            or not math.isfinite(drive) or drive <= 0):
         raise SettingsError(f"{where}.drive: a positive number is needed")
     if not isinstance(outputs, dict) or not outputs:
         raise SettingsError(f"{where}.outputs: a table of pin = function is needed")
     for pin, func in outputs.items():
         if not PIN.fullmatch(pin) or not isinstance(func, str) or not FUNCTION.fullmatch(func):
             raise SettingsError(f"{where}.outputs.{pin}: {func!r} is not a Liberty function")
+        try:
+            logic.parse(func)
+        except logic.LogicError as exc:
+            raise SettingsError(f"{where}.outputs.{pin}: {exc}") from exc
     return CellSpec(name, float(drive), tuple(sorted(outputs.items())))
 
 

@@ -1,0 +1,114 @@
+"""Figures that signoff does not simulate again, against a hand calculation or a second
+simulation: SL and zt_inv_1's pin capacitance against the oxide capacitance of their gates,
+the fo4 bench against zt_inv_1's Liberty tables, and the Verilog delays against Liberty.
+"""
+
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from conftest import ROOT
+from zutile.study import figures
+
+CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
+EPS0 = 8.854e-12  # F/m
+EPS_OX = 3.9
+# toxo of sg13_hv_nmos and sg13_hv_pmos, from the kit's sg13g2_moshv_parm.lib (m).
+TOX_N, TOX_P = 7.4256e-9, 6.945e-9
+# Gate areas of zt_inv_1 and of zt_buf_1's input stage (cells/*.spice): W x L in um2.
+AREA_N, AREA_P = 1.0 * 0.45, 1.4 * 0.40
+
+
+def oxide_cap_ff() -> float:
+    """Cox x W x L of the NMOS and PMOS gate, in fF: 4.88 fF by hand."""
+    return EPS0 * EPS_OX * (AREA_N / TOX_N + AREA_P / TOX_P) * 1e-12 * 1e15
+
+
+def lib_text(corner: str) -> str:
+    return (ROOT / "lib" / f"zt_hv_{corner}.lib").read_text()
+
+
+def cell_text(corner: str, cell: str) -> str:
+    text = lib_text(corner)
+    start = text.index(f"  cell ({cell}) {{")
+    return text[start:text.index("\n  }\n", start)]
+
+
+def table(corner: str, name: str) -> tuple[list[float], list[float], list[list[float]]]:
+    """index_1, index_2 and values of one zt_inv_1 table."""
+    body = cell_text(corner, "zt_inv_1")
+    m = re.search(name + r" \(\w+\) \{\s*index_1 \(\"([^\"]+)\"\);\s*index_2 \(\"([^\"]+)\"\);"
+                  r"\s*values \((.*?)\);", body, re.S)
+    nums = lambda s: [float(x) for x in s.split(",")]
+    rows = re.findall(r"\"([^\"]+)\"", m.group(3))
+    return nums(m.group(1)), nums(m.group(2)), [nums(r) for r in rows]
+
+
+def lookup(corner: str, name: str, slew: float, load: float) -> float:
+    """Bilinear interpolation, as a timer reads the table."""
+    xs, ys, v = table(corner, name)
+    i = max(k for k in range(len(xs) - 1) if xs[k] <= slew)
+    j = max(k for k in range(len(ys) - 1) if ys[k] <= load)
+    fx, fy = (slew - xs[i]) / (xs[i + 1] - xs[i]), (load - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - fx) * (1 - fy) * v[i][j] + fx * (1 - fy) * v[i + 1][j]
+            + (1 - fx) * fy * v[i][j + 1] + fx * fy * v[i + 1][j + 1])
+
+
+def pin_cap_pf(corner: str) -> float:
+    body = cell_text(corner, "zt_inv_1")
+    return float(re.search(r"pin \(A\) \{[^}]*?\n\s*capacitance : ([\d.e-]+);", body).group(1))
+
+
+def test_oxide_capacitance_by_hand():
+    assert oxide_cap_ff() == pytest.approx(4.88, abs=0.01)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sl_near_the_gate_oxide(corner):
+    # Charge over swing adds overlap and Miller charge to Cox W L: between 0.9 and 1.4 of it.
+    sl = figures.value(ROOT / "spec" / "values.csv", "sl", corner)
+    assert 0.9 <= sl / oxide_cap_ff() <= 1.4, sl
+
+
+# Listed miss: at slow_3p00V_125C the extracted Cin(A) is 4.38 fF, 0.898 of Cox W L (make
+# lib of this commit); the hand figure leaves out the lower capacitance of the gate while
+# the channel is depleted, so the band's 0.9 was set above what the device gives there.
+@pytest.mark.parametrize("corner", [
+    CORNERS[0], pytest.param(CORNERS[1], marks=pytest.mark.listed_miss)])
+def test_inverter_pin_capacitance_near_the_gate_oxide(corner):
+    assert 0.9 <= pin_cap_pf(corner) * 1e3 / oxide_cap_ff() <= 1.4
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_fo4_bench_against_liberty(corner):
+    # A second simulation: zt_inv_1's tables at the FO4 slew and a load of 4 Cin(A) give the
+    # FO4 delay and slew within 15% (the bench's loads are real gates, its input not a ramp).
+    values = ROOT / "spec" / "values.csv"
+    slew = figures.value(values, "fo4_slew", corner) * 1e-3
+    delay = figures.value(values, "fo4_delay", corner) * 1e-3
+    load = 4 * pin_cap_pf(corner)
+    lib_delay = 0.5 * (lookup(corner, "cell_rise", slew, load) + lookup(corner, "cell_fall", slew, load))
+    lib_slew = 0.5 * (lookup(corner, "rise_transition", slew, load)
+                      + lookup(corner, "fall_transition", slew, load))
+    assert lib_delay == pytest.approx(delay, rel=0.15)
+    assert lib_slew == pytest.approx(slew, rel=0.15)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_fo4_tau_and_pinv_against_the_delay(corner):
+    # By hand: delay at h = 4 is tau (4 + pinv).
+    values = ROOT / "spec" / "values.csv"
+    tau = figures.value(values, "fo4_tau", corner)
+    pinv = figures.value(values, "fo4_pinv", corner)
+    assert tau * (4 + pinv) == pytest.approx(figures.value(values, "fo4_delay", corner), rel=0.01)
+
+
+def test_inverter_verilog_delays_are_the_typical_table():
+    # cells/zt_inv_1.v: (A => Y) = (rise, fall) at input slew 0.25 ns and load 0.01 pF.
+    text = (ROOT / "cells" / "zt_inv_1.v").read_text()
+    rise, fall = map(float, re.search(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\)", text).groups())
+    typ = CORNERS[0]
+    assert rise == pytest.approx(lookup(typ, "cell_rise", 0.25, 0.01), abs=0.001)
+    assert fall == pytest.approx(lookup(typ, "cell_fall", 0.25, 0.01), abs=0.001)

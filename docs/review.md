@@ -11,15 +11,15 @@ passed in the run named; everything else is still open and has a row in `signoff
 | F2 | the macro could not be wired as drawn | macro `lvs` and `drc`; a tiler test with two nets forced onto one track, which must fail | step 7 (macro) |
 | F3 | Clk-Q nominal was circular and mixed the output edges | unit tests on a synthetic push-out curve (bracket just inside, just outside, negative hold); the `*_setup_agree` and `*_hold_agree` rows | step 3 (flip-flop bench) |
 | F4 | `tapcell -distance` is not the in-row pitch | signoff `drc` (LU.a, LU.b) on the routed block; `tap.pitch_um` and `tap.max_cell_sites` in the template, whose limits `tests/test_template.py` holds (40.32 um pitch refused) | template shown in step 1; block in step 4 |
-| F5 | sizing read two constants from one FO4 figure | the `fo4` bench's fit against a hand calculation on two made-up points; the sizing test | step 2 (characterisation, `fo4` bench) |
+| F5 | sizing read two constants from one FO4 figure | the `fo4` bench sweeps h = 1 to 6 and prints `tau_ps` and `pinv` (slope and intercept); `tests/test_study_fo4.py` holds the fit to a hand calculation on two made-up points (30 and 80 ps at h = 1 and 6: tau 10 ps, pinv 2), a three-point least-squares case and made-up waveforms; `tests/test_crosscheck.py` holds tau (4 + pinv) to the FO4 delay; the sizing test | fit and bench shown: the signoff run inside `make`, 2026-12-20, prints `fo4_tau` and `fo4_pinv` at both corners (*zt_hv characterisation*, Figures); the sizing test comes with `zutile.study.sizing` |
 | F6 | MBFF4 can outgrow the latch-up reach | `tap.max_cell_sites` = 79 in the template (checked at load); the MBFF4 width in its issue; signoff `drc` on the cell between taps | template shown in step 1; cell in step 4 |
 | F7 | GTGFF stores !D at the first edge after power-up | signoff `logic` (all states); the stale-state bench | step 6 |
-| F8 | `make lib` over budget | `make lib` wall and CPU time printed; one flip-flop at both corners within 10 min on 2 cores | steps 2 and 3 |
+| F8 | `make lib` over budget | `make lib` wall and CPU time printed; one flip-flop at both corners within 10 min on 2 cores | printing shown: `zutile lib` prints runs, workers, wall and CPU time (four cells, both corners: about 21 s on 8 cores, 45 s under `taskset -c 0,1`, 2026-12-20); the flip-flop budget is open until `zt_tgff_1` (step 3) |
 | F9 | the study benches took 15 to 30 min of CI | bench wall and CPU time printed in CI | step 3 |
 | F10 | 40 min on 8 cores does not keep a 2-core CI inside 120 | the timed 2-core run (`taskset -c 0,1`) in the issues that add a flip-flop or the macro; `.ci/run` prints each stage's wall and CPU time from step 1 | steps 3, 4, 6, 7 |
 | F11 | the macro's logic and arcs checks are the heaviest part of CI | signoff run time with the macro, on 8 and 2 cores | step 7 |
-| F12 | a three-hour issue could not fit a session after a layout change | incremental `make lib` (netlist hash); `make lib` after a one-cell change redoes only that cell | step 2 |
-| F13 | R3.5 and R3.6 pulled against each other | `sl` row and `sl_ff` in each flip-flop bench, from `zt_buf_1`'s schematic until it is drawn | step 2 (schematic), step 5 (drawn) |
+| F12 | a three-hour issue could not fit a session after a layout change | incremental `make lib` (netlist hash); `make lib` after a one-cell change redoes only that cell | shown: each Liberty cell carries a stamp (netlist, LEF, corner, settings, characteriser source); `tests/test_libgen.py` changes one cell's netlist and finds only that cell redone, a second run byte-identical, and a LEF change found stale; a run of 2026-12-20 after a change to `zt_inv_1`'s netlist redid `zt_inv_1` alone; `make lib-check` in `make` fails on a stale committed cell |
+| F13 | R3.5 and R3.6 pulled against each other | `sl` row and `sl_ff` in each flip-flop bench, from `zt_buf_1`'s schematic until it is drawn | schematic shown: `cells/zt_buf_1.spice` and the `sl` bench, which prints `sl_from_layout` (0 today); signoff run measures the stretch row on layouts only, so `signoff sim ... sl --schematic` in `make` stands in ('tool:' row `plan:figure:sl`) and `spec/values.csv` carries SL with netlist `schematic`; `tests/test_study_sl.py` holds the charge over swing to a hand calculation; the flip-flop benches come in step 3; the drawn cell in step 5 |
 
 ## Cases from the second review of the plan
 
