@@ -52,9 +52,9 @@ def spec_keys() -> list[str]:
     return [f"{s}.{k}" for s, body in _SPEC_DICT.items() for k in body]
 
 
-def spec_with(edits: dict[str, object] | None = None) -> dict:
-    """A deep copy of the committed spec with 'section.key' values set (or DELETEd)."""
-    data = copy.deepcopy(_SPEC_DICT)
+def edited(base: dict, edits: dict[str, object] | None = None) -> dict:
+    """A deep copy of a TOML table with 'section.key' values set (or DELETEd)."""
+    data = copy.deepcopy(base)
     for full, value in (edits or {}).items():
         section, key = full.split(".", 1)
         if value is DELETE:
@@ -62,6 +62,11 @@ def spec_with(edits: dict[str, object] | None = None) -> dict:
         else:
             data.setdefault(section, {})[key] = value
     return data
+
+
+def spec_with(edits: dict[str, object] | None = None) -> dict:
+    """A deep copy of the committed spec with 'section.key' values set (or DELETEd)."""
+    return edited(_SPEC_DICT, edits)
 
 
 @pytest.fixture(scope="session")

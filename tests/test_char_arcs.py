@@ -138,13 +138,15 @@ def a_point(sense: str) -> arcs.Point:
     return arcs.Point("A", "Y", sense, (), 0, 0, 1.0, 2.0)
 
 
-def test_results_negative_unate(st, tmp_path):
-    # Input rise: output falls, 0.8 - 0.6 = 0.2 ns, slew 0.6 x 1 ns; energy the short-
-    # circuit charge x VDD (leakage 3.3 uW x 3 ns is taken off again).
-    # Input fall: output rises, 4.15 - 3.6 = 0.55 ns, slew 0.6 x 1.5 ns; energy the
-    # short-circuit 5 fC x VDD, the load's C VDD^2 taken off.
-    p = a_point("negative_unate")
-    folder = write_run(tmp_path / "p", p, out_high_first=True)
+@pytest.mark.parametrize("sense", ["negative_unate", "positive_unate"])
+def test_results_by_hand(st, tmp_path, sense):
+    # Input rise: the output moves after 0.8 - 0.6 = 0.2 ns, slew 0.6 x 1 ns; energy the
+    # short-circuit 10 fC x VDD (leakage 3.3 uW x 3 ns is taken off again).
+    # Input fall: 4.15 - 3.6 = 0.55 ns, slew 0.6 x 1.5 ns; energy the short-circuit 5 fC x
+    # VDD. Whichever window the output rises in has the load's C VDD^2 taken off; for the
+    # positive arc that is the first, so the same numbers come out with other output edges.
+    p = a_point(sense)
+    folder = write_run(tmp_path / "p", p, out_high_first=sense == "negative_unate")
     rise, fall = arcs.results(folder, p, VDD, LOAD_PF, st, LEAK_W)
     assert (rise.delay_ns, rise.slew_ns) == pytest.approx((0.2, 0.6), rel=1e-9)
     assert (fall.delay_ns, fall.slew_ns) == pytest.approx((0.55, 0.9), rel=1e-9)
@@ -153,18 +155,6 @@ def test_results_negative_unate(st, tmp_path):
     # Charge over the 3.3 V swing: 4.5 fF on the rise, 5 fF on the fall.
     assert rise.charge_pc / VDD == pytest.approx(0.0045, rel=1e-9)
     assert fall.charge_pc / VDD == pytest.approx(0.005, rel=1e-9)
-
-
-def test_results_positive_unate(st, tmp_path):
-    # The same run with the output rising first: the load's C VDD^2 comes off the first
-    # window's energy, and the delays are the same numbers with the other output edges.
-    p = a_point("positive_unate")
-    folder = write_run(tmp_path / "p", p, out_high_first=False)
-    rise, fall = arcs.results(folder, p, VDD, LOAD_PF, st, LEAK_W)
-    assert (rise.delay_ns, rise.slew_ns) == pytest.approx((0.2, 0.6), rel=1e-9)
-    assert (fall.delay_ns, fall.slew_ns) == pytest.approx((0.55, 0.9), rel=1e-9)
-    assert rise.energy_pj == pytest.approx(VDD * 10e-15 * 1e12, rel=1e-6)
-    assert fall.energy_pj == pytest.approx(VDD * 5e-15 * 1e12, rel=1e-6)
 
 
 def test_results_wrong_sense_raises(st, tmp_path):

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from conftest import DELETE, ROOT
+from conftest import DELETE, ROOT, edited
 from zutile.char import corners, leakage, logic, settings
 from zutile.char.corners import CornerError
 from zutile.char.logic import LogicError
@@ -42,12 +42,7 @@ def char_with(tmp_path, edits: dict | None = None, drop_cells: bool = False):
     data = copy.deepcopy(_CHAR_DICT)
     if drop_cells:
         del data["cell"]
-    for full, value in (edits or {}).items():
-        section, key = full.split(".", 1)
-        if value is DELETE:
-            del data[section][key]
-        else:
-            data.setdefault(section, {})[key] = value
+    data = edited(data, edits)
     lines = []
     for section, body in data.items():
         if section == "cell":
