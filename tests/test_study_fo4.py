@@ -47,10 +47,10 @@ def chain(d_fall: float, d_rise: float) -> dict:
     return {"n2": n2, "n3": n3}
 
 
-def waves(tau: float, pinv: float, skew: float) -> dict:
+def waves(tau: float, pinv: float, skew: float, off: dict[int, float] | None = None) -> dict:
     out = {}
     for h in fo4.FANOUTS:
-        mean = tau * (h + pinv)
+        mean = tau * (h + pinv) + (off or {}).get(h, 0.0)
         c = chain(mean - skew, mean + skew)
         out[f"n2_h{h}"], out[f"n3_h{h}"] = c["n2"], c["n3"]
     return out
@@ -68,6 +68,15 @@ def test_figures_recover_tau_pinv_and_edges():
     assert got["slew_fall_ps"] == pytest.approx(48.0, abs=1e-6)
     assert got["slew_rise_ps"] == pytest.approx(72.0, abs=1e-6)
     assert got["slew_ps"] == pytest.approx(60.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("h", [2, 5])
+def test_fit_residual_is_the_largest(h):
+    # Delays 10 h + 20 ps with 3 ps more at one h: least squares moves the line by
+    # 3 (x - 3.5)(h - 3.5) / 17.5 + 0.5 at x, so the residual there is 3 - 0.8857 ps, the
+    # largest of the six; h = 2 and h = 5 give it in both orders.
+    got = fo4.figures(waves(10e-12, 2.0, 0.0, {h: 3e-12}), VDD)
+    assert got["fit_residual_ps"] == pytest.approx(3 - 0.5 - 1.5 * 1.5 * 3 / 17.5, abs=1e-6)
 
 
 def test_missing_output_edge_fails():
