@@ -403,3 +403,12 @@ def test_leak_read_missing_file(tmp_path):
     # A run folder without leak.txt: the module's error (ValueError) naming the file.
     with pytest.raises(ValueError, match="leak.txt"):
         leakage.read(tmp_path, INV)
+
+
+def test_corner_name_used_twice_refused(tmp_path):
+    # Two corners of one name would write one Liberty file twice.
+    body = 'name = "c1"\nprocess = "tt"\nvdd = 3.3\ntemp = 25'
+    path = tmp_path / "limits.toml"
+    path.write_text(limits_text(body, body))
+    with pytest.raises(CornerError, match="c1 is used twice"):
+        corners.load(path)

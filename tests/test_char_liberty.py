@@ -153,3 +153,9 @@ def test_arc_tables_by_sense(st, sense, rise_from):
     assert arc.energy["rise_power"][1][5] == res[(1, 5)][up].energy_pj
     assert arc.energy["fall_power"][5][1] == res[(5, 1)][down].energy_pj
     assert arc.loads == loads and arc.slews == st.slew_ns and arc.sense == sense
+
+
+def test_split_refuses_a_cell_written_twice(st):
+    blocks = two_blocks()
+    with pytest.raises(ValueError, match="zt_inv_1: written twice"):
+        liberty.split_blocks(liberty.library(CORNER, st, [blocks[0], blocks[0]]))
