@@ -1,7 +1,7 @@
 """Combinational arcs: one transient per (input, slew, load) with a rising then a falling edge.
 
 Each run gives, for both input edges, the 50% delay, the output's 20-80% transition, the
-energy drawn from VDD less leakage (and less C VDD^2 where the output charges the load),
+energy drawn from VDD less leakage (and less C VDD dV where the output charges the load),
 and the charge into the input pin. A run whose output has not settled before the next
 edge is run again with a window twice as long, a bounded number of times.
 """

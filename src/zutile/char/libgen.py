@@ -39,6 +39,14 @@ def area(lef: Path, cell: str) -> float:
     return round(float(m[1]) * float(m[2]), 6)
 
 
+def inputs(root: Path, cell: str) -> tuple[Path, Path]:
+    """The cell's extracted netlist and committed LEF; a missing netlist is an error."""
+    netlist = root / "build" / "extracted" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise LibError(f"{netlist}: missing (run `signoff extract signoff/zutile.toml {cell}`)")
+    return netlist, root / "lef" / f"{cell}.lef"
+
+
 def stamp(netlist: Path, lef: Path, corner: Corner, st: Settings, cell: str) -> str:
     """The hash of everything that shapes the cell's block at this corner."""
     for path in (netlist, lef):
@@ -124,17 +132,15 @@ def _arc(pin: str, sense: str, st: Settings, loads: tuple[float, ...], res: dict
 def run_jobs(jobs: list[Job], workers: int) -> int:
     """Every run of the jobs, in rounds: runs whose output did not settle get a doubled
     window, at most window_doublings times. Returns the number of runs made."""
-    count = 0
-    leak = [j.leak_run() for j in jobs if not j.spec.physical]
-    todo = [(j, k) for j in jobs for k in range(len(j.points))]
-    if not jobs:
+    logic = [j for j in jobs if not j.spec.physical]
+    if not logic:
         return 0
     head = {id(j): ngspice.header(j.corner, f"zutile.char {j.spec.name} {j.corner.name}")
-            for j in jobs}
-    ngspice.run_all([(r, head[id(j)]) for j, r in zip(
-        [j for j in jobs if not j.spec.physical], leak)], workers)
-    count += len(leak)
-    for round_ in range(jobs[0].st.window_doublings + 1):
+            for j in logic}
+    ngspice.run_all([(j.leak_run(), head[id(j)]) for j in logic], workers)
+    count = len(logic)
+    todo = [(j, k) for j in logic for k in range(len(j.points))]
+    for _ in range(logic[0].st.window_doublings + 1):
         if not todo:
             return count
         ngspice.run_all([(j.point_run(k), head[id(j)]) for j, k in todo], workers)
@@ -167,10 +173,7 @@ def make_lib(names: list[str], corners: list[Corner], st: Settings, root: Path,
         for name in names:
             if name not in st.cells:
                 raise LibError(f"{name}: no [cell.{name}] in spec/char.toml")
-            netlist = root / "build" / "extracted" / f"{name}.spice"
-            if not netlist.is_file():
-                raise LibError(f"{netlist}: missing (run `signoff extract signoff/zutile.toml {name}`)")
-            lef = root / "lef" / f"{name}.lef"
+            netlist, lef = inputs(root, name)
             s = stamp(netlist, lef, corner, st, name)
             keep = old.get(name)
             if keep and keep[0] == s:
@@ -209,11 +212,8 @@ def stale(names: list[str], corners: list[Corner], st: Settings, root: Path,
         except ValueError as exc:
             return [f"{path}: {exc}"]
         for name in names:
-            netlist = root / "build" / "extracted" / f"{name}.spice"
-            if not netlist.is_file():
-                raise LibError(f"{netlist}: missing (run `signoff extract`)")
             have = blocks.get(name, ("", ""))[0]
-            if have != stamp(netlist, root / "lef" / f"{name}.lef", corner, st, name):
+            if have != stamp(*inputs(root, name), corner, st, name):
                 out.append(f"{name} {corner.name}: stale or missing in {path}")
     return out
 

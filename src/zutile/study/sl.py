@@ -37,7 +37,9 @@ def from_layout(cells: Path) -> int:
     start = text.find(".subckt zt_buf_1")
     if start < 0:
         raise measure.MeasureError(f"{cells}: no .subckt zt_buf_1")
-    return int(EXTRACTED in text[max(0, text.rfind("\n*", 0, start) - 200):start + 1])
+    # The comment line just above the subcircuit names where it came from.
+    above = text[:start].splitlines()[-1:]
+    return int(any(EXTRACTED in line for line in above))
 
 
 def main() -> int:
