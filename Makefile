@@ -11,13 +11,13 @@ PY := $(VENV)/bin/python
 # src/ of this tree comes first, so a patched copy (signoff faults) runs its own code.
 ZUTILE := env PYTHONPATH=$(CURDIR)/src $(PY) -m zutile.cli
 # Cells with a generator today; the rest of the library is on signoff/pending.
-CELLS := zt_inv_1 zt_tap_1 zt_fill_1 zt_fill_2
+CELLS := zt_inv_1 zt_clkbuf_4 zt_tap_1 zt_fill_1 zt_fill_2
 SIGNOFF_CONFIG := signoff/zutile.toml
 TIMED = /usr/bin/time -f "stage $@: wall %e s, cpu %U+%S s"
 
-.PHONY: all test venv cells lef lef-commit extract lib lib-check signoff sl-schematic figures pending clean
+.PHONY: all test venv cells lef lef-commit extract lib lib-check signoff sl-schematic figures access sizing pending clean
 
-all: signoff figures
+all: signoff figures access
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -64,6 +64,18 @@ sl-schematic: venv
 figures: signoff sl-schematic
 	env PYTHONPATH=$(CURDIR)/src $(PY) -m zutile.study.figures spec/values.csv build/signoff/zutile/spec/values.csv \
 		build/signoff/zutile.sim.sl/spec/values.csv
+
+# Pin access of every committed LEF (R2.5, R7.3). Stands in for signoff's access bench,
+# which signoff does not run (signoff/pending, zutile:spec:access_pins): fails unless no
+# pin is short and at least one was checked, the two rows of the locked limits file.
+access: venv
+	mkdir -p build
+	env PYTHONPATH=$(CURDIR)/src $(PY) -m zutile.access --gate | tee build/access.txt
+
+# Logical-effort sizes of zt_tgff_1's Clk-Q path from spec/values.csv and the typical
+# Liberty into spec/tgff_sizes.toml (commit it; a test holds the two together). See docs/sizing.md.
+sizing: venv
+	env PYTHONPATH=$(CURDIR)/src $(PY) -m zutile.study.sizing
 
 pending:
 	@echo "---- signoff/pending (open items) ----"

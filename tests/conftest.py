@@ -1,8 +1,8 @@
 """Shared helpers for the zutile tests.
 
 The committed row template as an editable dict, small SPICE and GDS inputs written into
-tmp_path, fake Magic executables, one shared build of the cells, a LEF pin reader and the
-Via1 pin-access count of the architecture (section 4: pins on the Metal2 tracks).
+tmp_path, fake Magic executables, one shared build of the cells and a LEF pin reader. The
+Via1 pin-access count lives in zutile.access (the access bench uses the same).
 """
 
 from __future__ import annotations
@@ -20,17 +20,12 @@ from zutile.layout import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "row_template.toml"
-CELLS = ["zt_inv_1", "zt_tap_1", "zt_fill_1", "zt_fill_2"]
+CELLS = ["zt_inv_1", "zt_clkbuf_4", "zt_tap_1", "zt_fill_1", "zt_fill_2"]
 TAP = "zt_tap_1"
 DELETE = object()  # spec_with value: drop the key
 
 with SPEC.open("rb") as _f:
     _SPEC_DICT = tomllib.load(_f)
-
-# Via1 and its Metal1 enclosure (V1.a, M1.c1 on the long sides, M1.c on the ends).
-VIA1_UM = 0.19
-VIA1_M1_SIDE_UM = 0.05
-VIA1_M1_END_UM = 0.01
 
 
 def pytest_configure(config):
@@ -179,31 +174,3 @@ def lef_pins(text: str) -> dict[str, list[tuple[float, ...]]]:
         elif words[:1] == ["RECT"] and current is not None:
             pins[current].append(tuple(float(v) for v in words[1:5]))
     return pins
-
-
-# -- pin access --
-def via_tracks(rects: list[tuple[float, ...]], tpl: template.RowTemplate,
-               sites: int) -> list[float]:
-    """x of each Metal2 track where a Via1 with its Metal1 enclosure fits inside rects.
-
-    The enclosed via is (0.19 + 2 x 0.05) wide and (0.19 + 2 x 0.01) tall; its centre is
-    tried at every grid step along the track.
-    """
-    dbu = 0.001
-    pin = db.Region()
-    for r in rects:
-        pin.insert(db.Box(*(round(v / dbu) for v in r)))
-    pin.merge()
-    hx = round((VIA1_UM / 2 + VIA1_M1_SIDE_UM) / dbu)
-    hy = round((VIA1_UM / 2 + VIA1_M1_END_UM) / dbu)
-    step = round(tpl.mfg_um / dbu)
-    bbox = pin.bbox()
-    found = []
-    for k in range(sites):
-        x = round(tpl.m2_track_offset_um + k * tpl.site_um, 6)
-        xc = round(x / dbu)
-        for yc in range(bbox.bottom + hy, bbox.top - hy + 1, step):
-            if (db.Region(db.Box(xc - hx, yc - hy, xc + hx, yc + hy)) - pin).is_empty():
-                found.append(x)
-                break
-    return found

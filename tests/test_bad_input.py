@@ -90,6 +90,36 @@ def test_schematic_device_under_template_minimum(tmp_path, device_dir, old, new,
         cellgen.build_cells(["zt_inv_1"], root, tmp_path / "gds", device_dir)
 
 
+@pytest.mark.parametrize("new, why", [
+    ("w=1.45u l=0.45u ng=5", "under the least"),      # 0.29 um fingers, 10 nm under 0.30
+    ("w=4.0u l=0.45u ng=3", "off the 0.005 um grid"),  # 1.3333 um fingers
+])
+def test_schematic_finger_off_limits(tmp_path, device_dir, new, why):
+    # The kit's models take w over all ng fingers; Magic draws one finger's width, so
+    # each finger must keep devices.w_min_um and the grid.
+    root = tmp_path / "root"
+    (root / "cells").mkdir(parents=True)
+    (root / "spec").mkdir()
+    (root / "spec" / "row_template.toml").write_text(
+        (ROOT / "spec" / "row_template.toml").read_text())
+    sch = (ROOT / "cells" / "zt_clkbuf_4.spice").read_text()
+    assert "w=4.0u l=0.45u ng=5" in sch
+    (root / "cells" / "zt_clkbuf_4.spice").write_text(sch.replace("w=4.0u l=0.45u ng=5", new))
+    with pytest.raises(CellGenError, match=f"zt_clkbuf_4.spice:10: XMN2 .*{why}"):
+        cellgen.build_cells(["zt_clkbuf_4"], root, tmp_path / "gds", device_dir)
+
+
+def test_finger_width_at_the_least_is_taken(tmp_path):
+    # 1.5 um over five fingers: 0.30 um each, exactly devices.w_min_um.
+    sch = (ROOT / "cells" / "zt_clkbuf_4.spice").read_text().replace(
+        "w=4.0u l=0.45u ng=5", "w=1.5u l=0.45u ng=5")
+    path = tmp_path / "zt_clkbuf_4.spice"
+    path.write_text(sch)
+    parsed = schematic.read(path)
+    cellgen.check_sizes(parsed, template.load(ROOT / "spec" / "row_template.toml"))
+    assert cellgen.device_specs(parsed)["XMN2"].w_um == 0.3
+
+
 # -- zutile.devices --
 def test_magic_8_30_is_not_8_3(tmp_path):
     # Only Magic 8.3 itself is accepted, not 8.30.

@@ -65,3 +65,29 @@ def test_tap_ties_centred(built, tpl):
     activ = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(1, 0))).merged()
     boxes = sorted((b.left, b.bottom, b.right, b.top) for b in activ.each() for b in [b.bbox()])
     assert boxes == [(810, 360, 1110, 780), (810, 3840, 1110, 4260)]
+
+
+def _region(layout, layer):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*layer))).merged()
+
+
+def test_clkbuf_fingers_are_drawn_at_w_over_ng(built):
+    """zt_clkbuf_4's output devices: w = 4.0 and 7.0 um over five fingers, so the NMOS
+    Activ is 0.80 um tall and the PMOS 1.40 um (the kit's models take w as the total)."""
+    layout = db.Layout()
+    layout.read(str(built / "zt_clkbuf_4.gds"))
+    heights = sorted((b.bbox().height(), b.bbox().left) for b in _region(layout, (1, 0)).each())
+    assert [h for h, _ in heights] == [700, 800, 1400, 1400]
+
+
+def test_clkbuf_gates_join_in_two_nets(built):
+    """The input gate and the output comb are one GatPoly piece each: A and N1."""
+    layout = db.Layout()
+    layout.read(str(built / "zt_clkbuf_4.gds"))
+    poly = _region(layout, (5, 0))
+    assert poly.count() == 2
+    activ = _region(layout, (1, 0))
+    # Five gates of each output device cross Activ, all in the right-hand poly piece.
+    comb = max(poly.each(), key=lambda p: p.bbox().left)
+    gates = (db.Region(comb) & activ).merged()
+    assert gates.count() == 10

@@ -10,7 +10,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from zutile.study import figures
+from zutile.study import balance, figures
 
 CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
 EPS0 = 8.854e-12  # F/m
@@ -26,39 +26,17 @@ def oxide_cap_ff() -> float:
     return EPS0 * EPS_OX * (AREA_N / TOX_N + AREA_P / TOX_P) * 1e-12 * 1e15
 
 
-def lib_text(corner: str) -> str:
-    return (ROOT / "lib" / f"zt_hv_{corner}.lib").read_text()
+def lib(corner: str):
+    return ROOT / "lib" / f"zt_hv_{corner}.lib"
 
 
-def cell_text(corner: str, cell: str) -> str:
-    text = lib_text(corner)
-    start = text.index(f"  cell ({cell}) {{")
-    return text[start:text.index("\n  }\n", start)]
-
-
-def table(corner: str, name: str) -> tuple[list[float], list[float], list[list[float]]]:
-    """index_1, index_2 and values of one zt_inv_1 table."""
-    body = cell_text(corner, "zt_inv_1")
-    m = re.search(name + r" \(\w+\) \{\s*index_1 \(\"([^\"]+)\"\);\s*index_2 \(\"([^\"]+)\"\);"
-                  r"\s*values \((.*?)\);", body, re.S)
-    nums = lambda s: [float(x) for x in s.split(",")]
-    rows = re.findall(r"\"([^\"]+)\"", m.group(3))
-    return nums(m.group(1)), nums(m.group(2)), [nums(r) for r in rows]
-
-
-def lookup(corner: str, name: str, slew: float, load: float) -> float:
-    """Bilinear interpolation, as a timer reads the table."""
-    xs, ys, v = table(corner, name)
-    i = max(k for k in range(len(xs) - 1) if xs[k] <= slew)
-    j = max(k for k in range(len(ys) - 1) if ys[k] <= load)
-    fx, fy = (slew - xs[i]) / (xs[i + 1] - xs[i]), (load - ys[j]) / (ys[j + 1] - ys[j])
-    return ((1 - fx) * (1 - fy) * v[i][j] + fx * (1 - fy) * v[i + 1][j]
-            + (1 - fx) * fy * v[i][j + 1] + fx * fy * v[i + 1][j + 1])
+def lookup(corner: str, name: str, slew: float, load: float, cell: str = "zt_inv_1") -> float:
+    """Bilinear interpolation in a committed table, as a timer reads it."""
+    return balance.lookup(balance.table(lib(corner), cell, name), slew, load)
 
 
 def pin_cap_pf(corner: str) -> float:
-    body = cell_text(corner, "zt_inv_1")
-    return float(re.search(r"pin \(A\) \{[^}]*?\n\s*capacitance : ([\d.e-]+);", body).group(1))
+    return balance.pin_cap_pf(lib(corner), "zt_inv_1", "A")
 
 
 def test_oxide_capacitance_by_hand():
@@ -105,10 +83,13 @@ def test_fo4_tau_and_pinv_against_the_delay(corner):
     assert tau * (4 + pinv) == pytest.approx(figures.value(values, "fo4_delay", corner), rel=0.01)
 
 
-def test_inverter_verilog_delays_are_the_typical_table():
-    # cells/zt_inv_1.v: (A => Y) = (rise, fall) at input slew 0.25 ns and load 0.01 pF.
-    text = (ROOT / "cells" / "zt_inv_1.v").read_text()
-    rise, fall = map(float, re.search(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\)", text).groups())
+@pytest.mark.parametrize("cell, arc, load", [
+    ("zt_inv_1", "A => Y", 0.01), ("zt_clkbuf_4", "A => X", 0.04)])
+def test_verilog_delays_are_the_typical_table(cell, arc, load):
+    # cells/CELL.v: (arc) = (rise, fall) at input slew 0.25 ns and 0.01 pF per unit of drive.
+    text = (ROOT / "cells" / f"{cell}.v").read_text()
+    rise, fall = map(float, re.search(r"\(" + arc + r"\) = \(([\d.]+), ([\d.]+)\)",
+                                      text).groups())
     typ = CORNERS[0]
-    assert rise == pytest.approx(lookup(typ, "cell_rise", 0.25, 0.01), abs=0.001)
-    assert fall == pytest.approx(lookup(typ, "cell_fall", 0.25, 0.01), abs=0.001)
+    assert rise == pytest.approx(lookup(typ, "cell_rise", 0.25, load, cell), abs=0.001)
+    assert fall == pytest.approx(lookup(typ, "cell_fall", 0.25, load, cell), abs=0.001)

@@ -10,6 +10,6 @@ def test_two_builds_are_byte_identical(tmp_path):
     for run in ("one", "two"):
         gds = cellgen.build_cells(CELLS, ROOT, tmp_path / run / "gds", devices)
         lef = views.write_lefs(CELLS, ROOT, tmp_path / run / "gds", tmp_path / run / "lef")
-        assert len(gds) == 4 and len(lef) == 5  # the site LEF and one per cell
+        assert len(gds) == len(CELLS) and len(lef) == len(CELLS) + 1  # the site LEF too
         outputs.append({p.relative_to(tmp_path / run): p.read_bytes() for p in gds + lef})
     assert outputs[0] == outputs[1]

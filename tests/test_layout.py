@@ -2,6 +2,7 @@
 
 import struct
 
+import klayout.db as db
 import pytest
 
 from conftest import write_gds
@@ -118,3 +119,30 @@ def test_device_columns_do_not_match_gates(b, tmp_path):
                                                    "Metal1": [(0.02, 0.05, 0.28, 0.95)]})
     with pytest.raises(LayoutError, match="1 gates but 1 contact columns"):
         b.place("XM", gds, 0.60, pmos=False)
+
+
+# -- gate_comb(): multi-finger gates joined between the bands --
+def _multi(tmp_path, name: str, gates: int, pitch: float, length: float):
+    """A device GDS with `gates` gates of the given pitch and length, Activ 1.0 tall."""
+    width = 0.30 + gates * pitch
+    return write_gds(tmp_path / f"{name}.gds", "dev", {
+        "Activ": [(0, 0, width, 1.0)],
+        "GatPoly": [(0.34 + k * pitch, -0.18, 0.34 + k * pitch + length, 1.18)
+                    for k in range(gates)],
+        "Metal1": [(0.02 + k * pitch, 0.05, 0.28 + k * pitch, 0.95) for k in range(gates + 1)]})
+
+
+def test_gate_comb_joins_drifting_gates(b, tmp_path):
+    mn = b.place("XMN", _multi(tmp_path, "n", 2, 0.83, 0.45), 0.30, pmos=False)
+    mp = b.place("XMP", _multi(tmp_path, "p", 2, 0.78, 0.40), 0.30, pmos=True)
+    left, right = b.gate_comb(mn, mp, 1.95, 2.25)
+    assert (left, right) == (pytest.approx(0.64), pytest.approx(1.92))
+    poly = db.Region(b.cell.shapes(b.layout.layer(5, 0))).merged()
+    assert poly.count() == 1
+
+
+def test_gate_comb_refuses_unequal_finger_counts(b, tmp_path):
+    mn = b.place("XMN", _multi(tmp_path, "n", 2, 0.83, 0.45), 0.30, pmos=False)
+    mp = b.place("XMP", _multi(tmp_path, "p", 3, 0.78, 0.40), 0.30, pmos=True)
+    with pytest.raises(LayoutError, match="XMN has 2 gates, XMP 3"):
+        b.gate_comb(mn, mp, 1.95, 2.25)

@@ -1,24 +1,32 @@
 """Pin access by construction: every signal pin takes a Via1 on two Metal2 tracks.
 
-A track x = 0.24 + k x 0.48 admits a pin when a 0.19 um Via1 with Metal1 enclosure 0.05
-on its left and right and 0.01 on its top and bottom lies inside the pin's Metal1.
+A track x = 0.24 + k x 0.48 admits a pin when a 0.19 um Via1 (V1.a) with Metal1 enclosure
+0.05 on its left and right (V1.c1) and 0.01 on its top and bottom (V1.c) lies inside the
+pin's Metal1 (zutile.access.via_tracks).
 """
 
 import pytest
 
-from conftest import ROOT, lef_of, lef_pins, via_tracks
+from conftest import ROOT, lef_of
+from zutile import access, lefread
+
+
+def _pins(text: str, where: str) -> dict[str, list[tuple[float, ...]]]:
+    (macro,) = lefread.parse(text, where)
+    return {p.name: p.ports.get("Metal1", []) for p in macro.pins}
 
 
 @pytest.mark.parametrize("pin, tracks", [("A", [0.24, 0.72]), ("Y", [1.68, 2.16])])
 def test_inverter_pins_on_two_tracks(built, tpl, pin, tracks):
-    rects = lef_pins(lef_of(built, "zt_inv_1", tpl))[pin]
-    assert via_tracks(rects, tpl, 5) == tracks
+    rects = _pins(lef_of(built, "zt_inv_1", tpl), "built zt_inv_1")[pin]
+    assert access.via_tracks(rects, tpl, 5) == tracks
 
 
 @pytest.mark.parametrize("pin", ["A", "Y"])
 def test_committed_inverter_lef_pins_on_two_tracks(tpl, pin):
-    rects = lef_pins((ROOT / "lef" / "zt_inv_1.lef").read_text())[pin]
-    assert len(via_tracks(rects, tpl, 5)) >= 2
+    path = ROOT / "lef" / "zt_inv_1.lef"
+    rects = _pins(path.read_text(), str(path))[pin]
+    assert len(access.via_tracks(rects, tpl, 5)) >= 2
 
 
 @pytest.mark.parametrize("box, count", [
@@ -30,10 +38,10 @@ def test_committed_inverter_lef_pins_on_two_tracks(tpl, pin):
     ((0.095, 1.95, 0.385, 2.155), 0),  # 5 nm short on top
 ])
 def test_via_count_of_synthetic_pins(tpl, box, count):
-    assert len(via_tracks([box], tpl, 5)) == count
+    assert len(access.via_tracks([box], tpl, 5)) == count
 
 
 def test_via_may_straddle_two_rects_of_one_pin(tpl):
     # The Y pin's strap and bar meet at x = 1.71: the via on track 1.68 spans both.
-    assert via_tracks([(1.40, 0.63, 1.71, 4.13), (1.71, 1.95, 2.31, 2.25)], tpl, 5) == \
+    assert access.via_tracks([(1.40, 0.63, 1.71, 4.13), (1.71, 1.95, 2.31, 2.25)], tpl, 5) == \
         [1.68, 2.16]

@@ -14,19 +14,25 @@ class CellGenError(ValueError):
 
 
 def check_sizes(sch: schematic.Schematic, tpl: template.RowTemplate) -> None:
-    """Refuse a device under the template's least length (Gat.a3, Gat.a4) or width."""
+    """Refuse a device under the template's least length (Gat.a3, Gat.a4), a finger
+    under the least width, or fingers whose width is off the manufacturing grid."""
     for d in sch.devices:
         l_min = tpl.pmos_l_min_um if d.is_pmos else tpl.nmos_l_min_um
         where = f"{sch.path}:{d.line}"
         if d.l_um < l_min - 1e-9:
             raise CellGenError(f"{where}: {d.name} l={d.l_um} um is under the least {l_min} um")
-        if d.w_um < tpl.w_min_um - 1e-9:
-            raise CellGenError(f"{where}: {d.name} w={d.w_um} um is under the least "
-                               f"{tpl.w_min_um} um")
+        steps = d.w_um / d.ng / tpl.mfg_um
+        if abs(steps - round(steps)) > 1e-6:
+            raise CellGenError(f"{where}: {d.name} w={d.w_um} um over ng={d.ng} fingers is "
+                               f"off the {tpl.mfg_um} um grid")
+        if d.finger_um < tpl.w_min_um - 1e-9:
+            raise CellGenError(f"{where}: {d.name} finger width {d.finger_um} um (w/ng) is "
+                               f"under the least {tpl.w_min_um} um")
 
 
 def device_specs(sch: schematic.Schematic) -> dict[str, devmod.DeviceSpec]:
-    return {d.name: devmod.DeviceSpec(d.model, d.w_um, d.l_um, d.ng) for d in sch.devices}
+    # Magic's generator takes the width of one finger; the schematic gives the total.
+    return {d.name: devmod.DeviceSpec(d.model, d.finger_um, d.l_um, d.ng) for d in sch.devices}
 
 
 def build_cells(names: list[str], root: Path, out_dir: Path,

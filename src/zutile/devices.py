@@ -27,6 +27,8 @@ class DeviceError(RuntimeError):
 
 @dataclass(frozen=True)
 class DeviceSpec:
+    """One device as Magic's generator takes it: w_um is the width of one finger."""
+
     model: str
     w_um: float
     l_um: float

@@ -213,6 +213,25 @@ class CellBuilder:
         self.m1(*box)
         return box
 
+    def gate_comb(self, mn: Placed, mp: Placed, y0: float, y1: float) -> tuple[float, float]:
+        """Join every gate of a multi-finger NMOS and PMOS with GatPoly between the bands.
+
+        NMOS and PMOS fingers differ in length (Gat.a3, Gat.a4), so their gates drift apart
+        finger by finger; each stripe is carried into a bar from y0 to y1 instead of being
+        drawn straight through. Returns the bar's left and right x.
+        """
+        if len(mn.gates) != len(mp.gates):
+            raise LayoutError(f"{self.name}: {mn.name} has {len(mn.gates)} gates, "
+                              f"{mp.name} {len(mp.gates)}")
+        for g0, _, g1, top in mn.gates:
+            self.rect("GatPoly", g0, top, g1, y1)
+        for g0, bottom, g1, _ in mp.gates:
+            self.rect("GatPoly", g0, y0, g1, bottom)
+        left = min(g[0] for g in mn.gates + mp.gates)
+        right = max(g[2] for g in mn.gates + mp.gates)
+        self.rect("GatPoly", left, y0, right, y1)
+        return left, right
+
     def strap_to_rail(self, col: Column, net: str) -> None:
         """Metal1 from a contact column to its rail (VSS below, VDD above)."""
         if net == "VSS":

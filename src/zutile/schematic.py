@@ -38,6 +38,11 @@ class Device:
     def is_pmos(self) -> bool:
         return self.model == "sg13_hv_pmos"
 
+    @property
+    def finger_um(self) -> float:
+        """Width of one finger: the kit's models take w as the total over ng fingers."""
+        return round(self.w_um / self.ng, 6)
+
 
 @dataclass(frozen=True)
 class Schematic:

@@ -7,7 +7,7 @@ pin is the drain strap with a bar over the tracks of sites 3 and 4 (R2.5).
 
 from __future__ import annotations
 
-from ..layout import M1_EDGE_UM, CellBuilder
+from ..layout import M1_EDGE_UM, CellBuilder, Placed
 from ..schematic import Schematic
 from ..template import RowTemplate
 
@@ -17,21 +17,31 @@ GATE_YC = 2.10  # gate contact centre: between the NMOS and PMOS bands
 PIN_HALF = 0.15  # pin bars are 0.30 tall: a Via1 (0.19) with its Metal1 enclosure
 
 
+def one_column(b: CellBuilder, nmos: tuple[str, str], pmos: tuple[str, str],
+               x: float = ACTIV_X) -> tuple[Placed, Placed, tuple]:
+    """An inverter on one gate column at x: (name, GDS) of each device, gates joined,
+    gate contact on the left between the bands, sources strapped to the rails.
+
+    Returns both placed devices and the gate contact's Metal1 box.
+    """
+    mn = b.place(nmos[0], nmos[1], x, pmos=False)
+    mp = b.place(pmos[0], pmos[1], x, pmos=True)
+    # Join the two gates with GatPoly the width of the shorter one, left edges aligned.
+    (ng0, _, ng1, ng_top), (_, pg_bot, pg1, _) = mn.gates[0], mp.gates[0]
+    b.rect("GatPoly", ng0, ng_top, min(ng1, pg1), pg_bot)
+    contact = b.gate_contact(mn.activ[0], GATE_YC, ng0)
+    b.strap_to_rail(mn.columns[0], "VSS")
+    b.strap_to_rail(mp.columns[0], "VDD")
+    return mn, mp, contact
+
+
 def build_inv_1(tpl: RowTemplate, sch: Schematic, devices: dict, sites: int = SITES
                 ) -> CellBuilder:
     b = CellBuilder(tpl, sch.name, sites)
     b.rails()
     b.wells()
     b.psd_band()
-    mn = b.place("XMN", devices["XMN"], ACTIV_X, pmos=False)
-    mp = b.place("XMP", devices["XMP"], ACTIV_X, pmos=True)
-    # Join the two gates with GatPoly the width of the shorter one, left edges aligned.
-    (ng0, _, ng1, ng_top), (pg0, pg_bot, pg1, _) = mn.gates[0], mp.gates[0]
-    b.rect("GatPoly", ng0, ng_top, min(ng1, pg1), pg_bot)
-    contact = b.gate_contact(mn.activ[0], GATE_YC, ng0)
-    # Sources to the rails.
-    b.strap_to_rail(mn.columns[0], "VSS")
-    b.strap_to_rail(mp.columns[0], "VDD")
+    mn, mp, contact = one_column(b, ("XMN", devices["XMN"]), ("XMP", devices["XMP"]))
     # A: the gate contact's Metal1 widened over the first two Metal2 tracks.
     b.pin("A", M1_EDGE_UM, GATE_YC - PIN_HALF, contact[2], GATE_YC + PIN_HALF)
     # Y: drain strap from NMOS to PMOS, and a bar over the last two tracks.

@@ -1,0 +1,163 @@
+"""Read the macros of a LEF file: size, pins with their use and port shapes, and OBS.
+
+One statement a line, as zutile.views writes LEF. Anything not understood inside a MACRO
+is an error naming the file and line; a missing, empty or unreadable file, an unclosed
+MACRO, PIN, PORT or OBS, or a MACRO without SIZE is an error naming the file.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SUPPLY_USES = ("POWER", "GROUND")
+
+Rect = tuple[float, float, float, float]
+
+# Statements the reader accepts and does not need, per block.
+_MACRO_WORDS = {"CLASS", "FOREIGN", "SYMMETRY", "SITE", "PROPERTY", "SOURCE", "EEQ", "LEQ",
+                "FIXEDMASK"}
+_PIN_WORDS = {"SHAPE", "MUSTJOIN", "NETEXPR", "SUPPLYSENSITIVITY", "GROUNDSENSITIVITY",
+              "TAPERRULE", "PROPERTY"}
+
+
+class LefError(ValueError):
+    """An unreadable LEF; names the file (and line)."""
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str = ""
+    use: str = "SIGNAL"  # the LEF default
+    ports: dict[str, list[Rect]] = field(default_factory=dict)  # layer to RECTs
+
+    @property
+    def signal(self) -> bool:
+        return self.use not in SUPPLY_USES
+
+
+@dataclass
+class Macro:
+    name: str
+    where: str  # file:line of the MACRO statement
+    size: tuple[float, float] | None = None
+    pins: list[Pin] = field(default_factory=list)
+    obs: dict[str, list[Rect]] = field(default_factory=dict)
+
+
+def parse(text: str, where: str) -> list[Macro]:
+    """Every MACRO of LEF text; one statement a line, as zutile.views writes it."""
+    macros: list[Macro] = []
+    macro: Macro | None = None
+    pin: Pin | None = None
+    block = None  # inside the macro: None, "pin", "port" or "obs"
+    layer = None
+    for n, raw in enumerate(text.splitlines(), 1):
+        words = raw.split("#", 1)[0].replace(";", " ; ").split()
+        if not words:
+            continue
+        key = words[0]
+
+        def bad(why: str) -> LefError:
+            return LefError(f"{where}:{n}: {why}: {raw.strip()}")
+
+        if macro is None:
+            if key == "MACRO":
+                if len(words) != 2:
+                    raise bad("MACRO needs one name")
+                macro = Macro(words[1], f"{where}:{n}")
+            elif key in ("PIN", "PORT", "OBS", "RECT", "POLYGON"):
+                raise bad(f"{key} outside a MACRO")
+            continue  # header, SITE and library statements belong to other readers
+        if key == "END":
+            name = words[1:]
+            if block in ("port", "obs"):
+                if name:
+                    raise bad(f"{block.upper()} is not closed")
+                block = "pin" if block == "port" else None
+            elif block == "pin":
+                if name != [pin.name]:
+                    raise bad(f"PIN {pin.name} is not closed")
+                block = None
+            else:
+                if name != [macro.name]:
+                    raise bad(f"MACRO {macro.name} is not closed")
+                if macro.size is None:
+                    raise bad(f"MACRO {macro.name} has no SIZE")
+                macros.append(macro)
+                macro = None
+            continue
+        if key in ("MACRO", "PIN", "PORT", "OBS"):
+            if block is not None and (key != "PORT" or block != "pin"):
+                open_block = f"PIN {pin.name}" if block == "pin" else block.upper()
+                raise bad(f"{open_block} is not closed")
+            if key == "MACRO":
+                raise bad(f"MACRO {macro.name} is not closed")
+            if len(words) != (2 if key == "PIN" else 1):
+                raise bad(f"{key} not understood")
+        elif words[-1] != ";":
+            raise bad("statement without its ';' on the line")
+        if block is None:
+            if key == "PIN":
+                if any(p.name == words[1] for p in macro.pins):
+                    raise bad(f"PIN {words[1]} twice")
+                pin, block = Pin(words[1]), "pin"
+                macro.pins.append(pin)
+            elif key == "OBS":
+                block, layer = "obs", None
+            elif key == "SIZE" and len(words) == 5 and words[2] == "BY":
+                macro.size = (_number(words[1], bad), _number(words[3], bad))
+            elif key == "ORIGIN" and len(words) == 4:
+                # Tracks count from the cell's lower-left corner, where ORIGIN 0 0 keeps it.
+                if (_number(words[1], bad), _number(words[2], bad)) != (0.0, 0.0):
+                    raise bad("ORIGIN other than 0 0 is not supported")
+            elif key not in _MACRO_WORDS:
+                raise bad("not understood inside a MACRO")
+        elif block == "pin":
+            if key == "PORT":
+                block, layer = "port", None
+            elif key in ("DIRECTION", "USE") and len(words) >= 3:
+                setattr(pin, key.lower(), words[1])
+            elif key not in _PIN_WORDS and not key.startswith("ANTENNA"):
+                raise bad("not understood inside a PIN")
+        else:  # a PORT's or the OBS's geometry
+            shapes = pin.ports if block == "port" else macro.obs
+            if key == "LAYER" and len(words) >= 3:
+                layer = words[1]
+                shapes.setdefault(layer, [])
+            elif key == "RECT":
+                if len(words) != 6:
+                    raise bad("RECT needs four numbers")
+                if layer is None:
+                    raise bad("RECT before any LAYER")
+                x1, y1, x2, y2 = (_number(w, bad) for w in words[1:5])
+                shapes[layer].append((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+            elif not (key == "CLASS" and block == "port"):
+                raise bad(f"not understood inside {'a PORT' if block == 'port' else 'OBS'}")
+    if macro is not None:
+        what = f"PIN {pin.name} of " if block else ""
+        raise LefError(f"{where}: {what}MACRO {macro.name} ({macro.where}) is not closed")
+    return macros
+
+
+def _number(word: str, bad) -> float:
+    try:
+        value = float(word)
+    except ValueError:
+        raise bad(f"{word!r} is not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise bad(f"{word!r} is not a finite number")
+    return value
+
+
+def read(path: str | Path) -> list[Macro]:
+    """The macros of one LEF file; a missing, empty or unreadable file is an error."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise LefError(f"{path}: cannot read: {exc}") from exc
+    if not text.strip():
+        raise LefError(f"{path}: empty LEF")
+    return parse(text, str(path))

@@ -11,7 +11,7 @@ passed in the run named; everything else is still open and has a row in `signoff
 | F2 | the macro could not be wired as drawn | macro `lvs` and `drc`; a tiler test with two nets forced onto one track, which must fail | step 7 (macro) |
 | F3 | Clk-Q nominal was circular and mixed the output edges | unit tests on a synthetic push-out curve (bracket just inside, just outside, negative hold); the `*_setup_agree` and `*_hold_agree` rows | step 3 (flip-flop bench) |
 | F4 | `tapcell -distance` is not the in-row pitch | signoff `drc` (LU.a, LU.b) on the routed block; `tap.pitch_um` and `tap.max_cell_sites` in the template, whose limits `tests/test_template.py` holds (40.32 um pitch refused) | template shown in step 1; block in step 4 |
-| F5 | sizing read two constants from one FO4 figure | the `fo4` bench sweeps h = 1 to 6 and prints `tau_ps` and `pinv` (slope and intercept); `tests/test_study_fo4.py` holds the fit to a hand calculation on two made-up points (30 and 80 ps at h = 1 and 6: tau 10 ps, pinv 2), a three-point least-squares case and made-up waveforms; `tests/test_crosscheck.py` holds tau (4 + pinv) to the FO4 delay; the sizing test | fit and bench shown: the signoff run inside `make`, 2026-12-20, prints `fo4_tau` and `fo4_pinv` at both corners (*zt_hv characterisation*, Figures); the sizing test comes with `zutile.study.sizing` |
+| F5 | sizing read two constants from one FO4 figure | the `fo4` bench sweeps h = 1 to 6 and prints `tau_ps` and `pinv` (slope and intercept); `tests/test_study_fo4.py` holds the fit to a hand calculation on two made-up points (30 and 80 ps at h = 1 and 6: tau 10 ps, pinv 2), a three-point least-squares case and made-up waveforms; `tests/test_crosscheck.py` holds tau (4 + pinv) to the FO4 delay; `tests/test_study_sizing.py` holds `zutile.study.sizing` (which reads tau and pinv as two rows) to hand calculations of made-up paths and the committed `spec/tgff_sizes.toml` to what it writes | shown: the signoff run inside `make`, 2026-12-20, prints `fo4_tau` and `fo4_pinv` at both corners (*zt_hv characterisation*, Figures); `python -m zutile.study.sizing` reads both (*zt_tgff_1 sizing*, Inputs) |
 | F6 | MBFF4 can outgrow the latch-up reach | `tap.max_cell_sites` = 79 in the template (checked at load); the MBFF4 width in its issue; signoff `drc` on the cell between taps | template shown in step 1; cell in step 4 |
 | F7 | GTGFF stores !D at the first edge after power-up | signoff `logic` (all states); the stale-state bench | step 6 |
 | F8 | `make lib` over budget | `make lib` wall and CPU time printed; one flip-flop at both corners within 10 min on 2 cores | printing shown: `zutile lib` prints runs, workers, wall and CPU time (four cells, both corners: about 21 s on 8 cores, 45 s under `taskset -c 0,1`, 2026-12-20); the flip-flop budget is open until `zt_tgff_1` (step 3) |
