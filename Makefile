@@ -73,7 +73,7 @@ access: venv
 	env PYTHONPATH=$(CURDIR)/src $(PY) -m zutile.access --gate | tee build/access.txt
 
 # Logical-effort sizes of zt_tgff_1's Clk-Q path from spec/values.csv and the typical
-# Liberty into spec/tgff_sizes.toml (commit it; a test holds the two together). See docs/sizing.md.
+# Liberty into spec/tgff_sizes.toml (commit it; a test holds the two together). See *zt_tgff_1 sizing*.
 sizing: venv
 	env PYTHONPATH=$(CURDIR)/src $(PY) -m zutile.study.sizing
 
