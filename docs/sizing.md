@@ -138,8 +138,9 @@ Widths in um, ideal -> drawn (fingers x finger width); no width was clamped:
 | master_min | isolation inverter, master TG | 0.30 (1 x 0.300) | 0.30 (1 x 0.300) |
 
 Run: `make sizing` (`python -m zutile.study.sizing`) on 2026-12-20 at commit d92e05a,
-inputs from `spec/values.csv` (make figures at commit e48c32d; the same rows again in the
-`make` of d92e05a) and `lib/zt_hv_typ_3p30V_25C.lib`. Tests: `tests/test_study_sizing.py` (hand calculations of
+inputs from `spec/values.csv` (make figures at commit e48c32d; `.ci/run` on a clean clone of
+commit 90bdbd8 wrote the same rows and the same sizes) and `lib/zt_hv_typ_3p30V_25C.lib`.
+Tests: `tests/test_study_sizing.py` (hand calculations of
 made-up paths, rounding, bad inputs, and `spec/tgff_sizes.toml` against what the module
 writes).
 
