@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from zutile import cellgen, template, views
+from zutile import cellgen, lefread, template, views
 from zutile.layout import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -160,17 +160,16 @@ def lef_of(gds_dir: Path, name: str, tpl: template.RowTemplate) -> str:
     return views.lef_text(gds_dir / f"{name}.gds", ROOT / "cells" / f"{name}.v", tpl, TAP)
 
 
+def _macro(text: str) -> lefread.Macro:
+    (macro,) = lefread.parse(text, "LEF text")
+    return macro
+
+
 def lef_pins(text: str) -> dict[str, list[tuple[float, ...]]]:
-    """PIN name to its RECTs (um), read from LEF text."""
-    pins: dict[str, list[tuple[float, ...]]] = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["PIN"]:
-            current = words[1]
-            pins[current] = []
-        elif words[:1] == ["END"] and current is not None and words[1:] == [current]:
-            current = None
-        elif words[:1] == ["RECT"] and current is not None:
-            pins[current].append(tuple(float(v) for v in words[1:5]))
-    return pins
+    """PIN name to its RECTs (um) on every layer, read from one macro's LEF text."""
+    return {p.name: [r for rects in p.ports.values() for r in rects] for p in _macro(text).pins}
+
+
+def lef_obs(text: str, layer: str = "Metal1") -> list[tuple[float, ...]]:
+    """The OBS RECTs (um) on one layer of one macro's LEF text."""
+    return _macro(text).obs.get(layer, [])

@@ -5,7 +5,7 @@ import shutil
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, TAP, lef_pins
+from conftest import ROOT, TAP, lef_obs
 from zutile import cellgen, views
 from zutile.cellgen import CellGenError
 from zutile.schematic import SchematicError
@@ -52,8 +52,7 @@ def test_inverter_on_unequal_gates(tmp_path, device_dir, tpl, nmos_l, pmos_l):
     # Every Metal1 shape right of the gate (the drains) is Y: none goes to OBS.
     text = views.lef_text(gds, root / "cells" / "zt_inv_1.v", tpl, TAP)
     gate_left = join.bbox().left * layout.dbu
-    obs = text.split("  OBS\n", 1)[1]
-    for rect in lef_pins(f"  PIN OBS\n{obs}")["OBS"]:
+    for rect in lef_obs(text):
         assert rect[2] <= gate_left, rect
 
 

@@ -21,7 +21,7 @@ def check_sizes(sch: schematic.Schematic, tpl: template.RowTemplate) -> None:
         where = f"{sch.path}:{d.line}"
         if d.l_um < l_min - 1e-9:
             raise CellGenError(f"{where}: {d.name} l={d.l_um} um is under the least {l_min} um")
-        steps = d.w_um / d.ng / tpl.mfg_um
+        steps = d.finger_um / tpl.mfg_um
         if abs(steps - round(steps)) > 1e-6:
             raise CellGenError(f"{where}: {d.name} w={d.w_um} um over ng={d.ng} fingers is "
                                f"off the {tpl.mfg_um} um grid")

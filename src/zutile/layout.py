@@ -150,6 +150,12 @@ class CellBuilder:
         """pSD over the PMOS band, full width: every logic and fill cell carries it."""
         self.rect("pSD", 0, self.tpl.psd_bottom_um, self.width, self.tpl.psd_top_um)
 
+    def frame(self) -> None:
+        """Rails, wells and the pSD band: what every logic and fill cell draws first."""
+        self.rails()
+        self.wells()
+        self.psd_band()
+
     # -- devices --
     def place(self, name: str, gds: str | Path, x: float, pmos: bool) -> Placed:
         """Copy a Magic device's Activ, GatPoly, Cont and Metal1 with its Activ at x.

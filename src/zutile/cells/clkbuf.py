@@ -22,9 +22,7 @@ PMOS_SHIFT = 0.10  # the output PMOS starts this much further right, halving the
 def build(tpl: RowTemplate, sch: Schematic, devices: dict, sites: int = SITES
           ) -> CellBuilder:
     b = CellBuilder(tpl, sch.name, sites)
-    b.rails()
-    b.wells()
-    b.psd_band()
+    b.frame()
     y0, y1 = GATE_YC - PIN_HALF, GATE_YC + PIN_HALF
     # Input stage: one gate column, as zt_inv_1.
     mn1, mp1, a_contact = one_column(b, ("XMN1", devices["XMN1"]), ("XMP1", devices["XMP1"]))

@@ -14,7 +14,5 @@ from ..template import RowTemplate
 def build(tpl: RowTemplate, sch: Schematic, devices: dict, sites: int | None = None
           ) -> CellBuilder:
     b = CellBuilder(tpl, sch.name, sites)
-    b.rails()
-    b.wells()
-    b.psd_band()
+    b.frame()
     return b

@@ -38,9 +38,7 @@ def one_column(b: CellBuilder, nmos: tuple[str, str], pmos: tuple[str, str],
 def build_inv_1(tpl: RowTemplate, sch: Schematic, devices: dict, sites: int = SITES
                 ) -> CellBuilder:
     b = CellBuilder(tpl, sch.name, sites)
-    b.rails()
-    b.wells()
-    b.psd_band()
+    b.frame()
     mn, mp, contact = one_column(b, ("XMN", devices["XMN"]), ("XMP", devices["XMP"]))
     # A: the gate contact's Metal1 widened over the first two Metal2 tracks.
     b.pin("A", M1_EDGE_UM, GATE_YC - PIN_HALF, contact[2], GATE_YC + PIN_HALF)

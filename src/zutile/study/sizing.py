@@ -56,6 +56,16 @@ class Inputs:
     band_p: float
     sources: dict  # name -> the path each input came from, as shown
 
+    @property
+    def c_per_um(self) -> float:
+        """Gate capacitance per um of width, one figure for both device types (fF/um)."""
+        return self.c_u_ff / (self.wn_u + self.wp_u)
+
+    @property
+    def share_n(self) -> float:
+        """The NMOS share of a stage's width (and of the TG's clock capacitance, on ck)."""
+        return self.wn_u / (self.wn_u + self.wp_u)
+
 
 @dataclass(frozen=True)
 class Width:
@@ -158,10 +168,10 @@ def load_inputs(figures_path: Path = FIGURES, lib: Path = LIB, inv: Path = INV,
 
 def tgff_path(i: Inputs) -> tuple[list[effort.Stage], float, float]:
     """The Clk-Q path's stages (g, p, off-path, branches), C_in and C_L, in fF."""
-    c = i.c_u_ff / (i.wn_u + i.wp_u)  # gate capacitance per um, one figure for both types
+    c = i.c_per_um
     c_min = c * i.w_min
-    share_n = i.wn_u / (i.wn_u + i.wp_u)  # the slave TG's nmos gate, on ck
-    share_p = i.wp_u / (i.wn_u + i.wp_u)  # its pmos gate, on ckb
+    share_n = i.share_n  # the slave TG's nmos gate, on ck
+    share_p = 1 - share_n  # its pmos gate, on ckb
     # Two devices in series each twice the unit's width; the clock sees both TG gates.
     g_tg = (2 * i.wn_u + 2 * i.wp_u) * c / i.c_u_ff
     stages = [
@@ -189,8 +199,7 @@ def size(i: Inputs) -> Result:
         best = effort.best_stage_count(sz.path_effort, i.pinv)
     except effort.EffortError as exc:
         raise SizingError(f"{i.sources['figures']}, {i.sources['lib']}: {exc}") from None
-    c = i.c_u_ff / (i.wn_u + i.wp_u)
-    share_n = i.wn_u / (i.wn_u + i.wp_u)
+    c, share_n = i.c_per_um, i.share_n
 
     def group(wn: float, wp: float) -> tuple[Width, Width]:
         return (fingers(wn, i.band_n, i.mfg, i.w_min), fingers(wp, i.band_p, i.mfg, i.w_min))
@@ -208,7 +217,7 @@ def size(i: Inputs) -> Result:
 def report(r: Result) -> list[str]:
     """The printed inputs, efforts, stage capacitances and widths."""
     i, src = r.inputs, r.inputs.sources
-    c = i.c_u_ff / (i.wn_u + i.wp_u)
+    c = i.c_per_um
     out = [f"sizing: Clk-Q path of zt_tgff_1 at {CORNER} (R5)",
            f"  tau  = {i.tau_ps:.6g} ps   ({src['figures']} row fo4_tau, {i.netlists['tau']})",
            f"  pinv = {i.pinv:.6g}      ({src['figures']} row fo4_pinv, {i.netlists['pinv']})",
