@@ -10,6 +10,7 @@ import re
 import pytest
 
 from conftest import ROOT
+from zutile import libread
 from zutile.study import balance, figures
 
 CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
@@ -84,7 +85,8 @@ def test_fo4_tau_and_pinv_against_the_delay(corner):
 
 
 @pytest.mark.parametrize("cell, arc, load", [
-    ("zt_inv_1", "A => Y", 0.01), ("zt_clkbuf_4", "A => X", 0.04)])
+    ("zt_inv_1", "A => Y", 0.01), ("zt_clkbuf_4", "A => X", 0.04),
+    ("zt_tgff_1", "posedge CLK => \\(Q \\+: D\\)", 0.02)])
 def test_verilog_delays_are_the_typical_table(cell, arc, load):
     # cells/CELL.v: (arc) = (rise, fall) at input slew 0.25 ns and 0.01 pF per unit of drive.
     text = (ROOT / "cells" / f"{cell}.v").read_text()
@@ -93,3 +95,27 @@ def test_verilog_delays_are_the_typical_table(cell, arc, load):
     typ = CORNERS[0]
     assert rise == pytest.approx(lookup(typ, "cell_rise", 0.25, load, cell), abs=0.001)
     assert fall == pytest.approx(lookup(typ, "cell_fall", 0.25, load, cell), abs=0.001)
+
+
+def _constraint(cell: str, kind: str, edge: str) -> float:
+    """The typical table's kind (setup_rising, hold_rising) edge_constraint at data and
+    clock slew 0.25 ns (a grid point: no interpolation)."""
+    text = libread.cell_text(ROOT / "lib" / f"zt_hv_{CORNERS[0]}.lib", cell)
+    group = text[text.index(f"timing_type : {kind};"):]
+    m = re.search(edge + r"_constraint \(\w+\) \{\s*index_1 \(\"([^\"]+)\"\);\s*"
+                  r"index_2 \(\"([^\"]+)\"\);\s*values \((.*?)\);", group, re.S)
+    xs = [float(v) for v in m[1].split(",")]
+    ys = [float(v) for v in m[2].split(",")]
+    rows = [[float(v) for v in r.split(",")] for r in re.findall(r"\"([^\"]+)\"", m[3])]
+    return rows[xs.index(0.25)][ys.index(0.25)]
+
+
+def test_verilog_setup_and_hold_are_the_typical_table():
+    # cells/zt_tgff_1.v: $setuphold(posedge CLK, D, setup, hold), each the larger of the D
+    # rise and D fall constraint at 0.25 ns data and clock slew.
+    text = (ROOT / "cells" / "zt_tgff_1.v").read_text()
+    setup, hold = map(float, re.search(
+        r"\$setuphold\(posedge CLK, D, (-?[\d.]+), (-?[\d.]+)\)", text).groups())
+    for kind, value in (("setup_rising", setup), ("hold_rising", hold)):
+        want = max(_constraint("zt_tgff_1", kind, e) for e in ("rise", "fall"))
+        assert value == pytest.approx(want, abs=0.001), kind

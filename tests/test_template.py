@@ -104,9 +104,17 @@ def test_tap_pitch_past_latchup_refused():
     ({"devices.pmos_l_min_um": 0.395}, "devices.pmos_l_min_um", "Gat.a4"),
     ({"tap.tie_height_um": 0.40}, "tap.tie_height_um", "Act.d"),   # 0.120 um2
     ({"tap.tie_width_um": 0.29}, "tap.tie_", "Act.d"),             # 0.1218 um2
+    ({"bands.psd_top_um": 4.77}, "bands.psd_top_um", "pSD.a"),     # 0.15 above the edge
+    ({"bands.psd_top_um": 4.65}, "bands.psd_top_um", "pSD.a"),     # the first template's
 ])
 def test_limit_just_past_refused(edits, key, rule):
     refused(edits, key, rule)
+
+
+@pytest.mark.parametrize("top", [4.62, 4.775])
+def test_psd_overshoot_at_the_limit_accepted(top):
+    # none, or exactly half of pSD.a: the neck across offset rows is 0 or 0.31
+    assert template.from_dict(spec_with({"bands.psd_top_um": top})).psd_top_um == top
 
 
 @pytest.mark.parametrize("sites", [78, 80])

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import devices as devmod
 from . import schematic, template
-from .cells import BUILDERS
+from .cells import BUILDERS, OWN_DEVICES
 
 
 class CellGenError(ValueError):
@@ -46,13 +46,13 @@ def build_cells(names: list[str], root: Path, out_dir: Path,
         sch = schematic.read(root / "cells" / f"{name}.spice", name, tpl.mfg_um)
         check_sizes(sch, tpl)
         schematics[name] = sch
-    specs = {n: device_specs(s) for n, s in schematics.items()}
+    specs = {n: device_specs(s) for n, s in schematics.items() if n not in OWN_DEVICES}
     wanted = [spec for per_cell in specs.values() for spec in per_cell.values()]
     gds = devmod.generate(wanted, device_dir or root / "build" / "devices") if wanted else {}
     written = []
     for name in names:
         build, sites = BUILDERS[name]
-        paths = {dev: gds[spec] for dev, spec in specs[name].items()}
+        paths = {dev: gds[spec] for dev, spec in specs.get(name, {}).items()}
         builder = build(tpl, schematics[name], paths, sites)
         written.append(builder.write(out_dir / f"{name}.gds"))
     return written

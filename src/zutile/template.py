@@ -53,6 +53,7 @@ ACT_D_UM2 = 0.122  # Act.d: least Activ area
 GAT_A3_UM = 0.45  # Gat.a3: thick-oxide NFET length
 GAT_A4_UM = 0.40  # Gat.a4: thick-oxide PFET length
 LU_UM = 20.0  # LU.a, LU.b: diffusion to its tie
+PSD_A_UM = 0.31  # pSD.a: pSD width
 
 
 class TemplateError(ValueError):
@@ -221,6 +222,14 @@ def _check(t: RowTemplate, where: str) -> None:
             bad(key, f"= {value} must lie above {round(low, 6)} (bands in order from VSS up)")
     if t.psd_top_um < t.pmos_activ_top_um:
         bad("bands.psd_top_um", "must cover the PMOS band")
+    # A row and the flipped row above meet at the top edge, where a cell's pSD band may
+    # touch a cell without one (a tap) on one side and pSD on the other: the two bands then
+    # overlap only by twice the overshoot above the edge, which must itself keep pSD.a.
+    over = t.psd_top_um - t.height_um
+    if 1e-9 < over < PSD_A_UM / 2 - 1e-9:
+        bad("bands.psd_top_um", f"overshoots the top edge by {round(over, 6)} um: rows "
+            f"offset across it leave a pSD neck under pSD.a ({PSD_A_UM}); use 0 or at "
+            f"least {PSD_A_UM / 2}")
     if t.tie_width_um * t.tie_height_um < ACT_D_UM2 - 1e-9:
         bad("tap.tie_width_um x tap.tie_height_um", f"tie area below Act.d ({ACT_D_UM2} um2)")
     if t.tie_width_um + 2 * t.activ_side_margin_um > t.tap_width_um:

@@ -7,9 +7,13 @@ stamp that `make lib` compares to decide whether the cell must be characterised 
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from typing import TYPE_CHECKING
 
 from .corners import Corner
 from .settings import Settings
+
+if TYPE_CHECKING:
+    from .libflop import FlopView
 
 STAMP = "/* zutile stamp: {} */"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -50,6 +54,7 @@ class CellView:
     leakage: list[tuple[str, float]] = field(default_factory=list)  # (when, pW)
     inputs: list[Input] = field(default_factory=list)
     outputs: list[Output] = field(default_factory=list)
+    flop: FlopView | None = None  # a flip-flop's pins, timing and ff group
 
 
 def num(x: float) -> str:
@@ -63,13 +68,19 @@ def _row(values) -> str:
 
 
 def _table(name: str, template: str, slews, loads, values, ind: str) -> list[str]:
-    rows = [f'{ind}  "{_row(r)}"' for r in values]
-    return [f"{ind}{name} ({template}) {{",
-            f'{ind}  index_1 ("{_row(slews)}");',
-            f'{ind}  index_2 ("{_row(loads)}");',
+    """A table group; loads None makes it one-dimensional (values one row)."""
+    rows = [f'{ind}  "{_row(r)}"' for r in (values if loads is not None else [values])]
+    index = [f'{ind}  index_1 ("{_row(slews)}");']
+    if loads is not None:
+        index.append(f'{ind}  index_2 ("{_row(loads)}");')
+    return [f"{ind}{name} ({template}) {{", *index,
             f"{ind}  values ( \\",
             *[r + (", \\" if k < len(rows) - 1 else " \\") for k, r in enumerate(rows)],
             f"{ind}  );", f"{ind}}}"]
+
+
+def _scalar(name: str, value: float, ind: str) -> list[str]:
+    return [f"{ind}{name} (scalar) {{", f'{ind}  values ("{num(value)}");', f"{ind}}}"]
 
 
 def cell_block(c: CellView) -> str:
@@ -87,6 +98,9 @@ def cell_block(c: CellView) -> str:
     o += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;",
           "    }", "    pg_pin (VSS) {", "      voltage_name : VSS;",
           "      pg_type : primary_ground;", "    }"]
+    if c.flop is not None:
+        from . import libflop  # here, not above: libflop builds on this module's writers
+        return "\n".join(o + libflop.groups(c.flop) + ["  }"]) + "\n"
     for p in c.inputs:
         o += [f"    pin ({p.name}) {{", "      direction : input;",
               "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
@@ -151,6 +165,16 @@ def library(corner: Corner, st: Settings, blocks: list[str]) -> str:
                  "    variable_2 : total_output_net_capacitance;",
                  f'    index_1 ("{_row(st.slew_ns)}");',
                  f'    index_2 ("{_row(st.load_pf)}");', "  }"]
+    # Setup and hold (data slew by clock slew) and the energy of an input edge that moves
+    # no output; each table of these kinds carries its own index.
+    head += ["  lu_table_template (constraint_template) {",
+             "    variable_1 : constrained_pin_transition;",
+             "    variable_2 : related_pin_transition;",
+             f'    index_1 ("{_row(st.slew_ns)}");', f'    index_2 ("{_row(st.slew_ns)}");',
+             "  }",
+             "  power_lut_template (passive_energy_template) {",
+             "    variable_1 : input_transition_time;",
+             f'    index_1 ("{_row(st.slew_ns)}");', "  }"]
     return "\n".join(head) + "\n" + "".join(blocks) + "}\n"
 
 

@@ -3,7 +3,9 @@
 Incremental (design review F12): each cell block carries a stamp, the hash of its extracted
 netlist, its LEF, the corner, spec/char.toml and this package's source. A cell whose stamp
 is unchanged is copied from the existing file; only the others are simulated. All runs of
-all corners share one pool. Output is deterministic: the same inputs give the same file.
+all corners share one pool: the leakage runs, then the table runs (run again with a doubled
+window until they settle), then the flip-flops' setup and hold searches. Output is
+deterministic: the same inputs give the same file.
 """
 
 from __future__ import annotations
@@ -12,9 +14,10 @@ import hashlib
 import os
 import re
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import arcs, leakage, liberty, ngspice
+from . import arcs, flop, leakage, liberty, ngspice
 from .corners import Corner
 from .settings import CellSpec, Settings
 
@@ -62,7 +65,8 @@ def stamp(netlist: Path, lef: Path, corner: Corner, st: Settings, cell: str) -> 
 
 
 class Job:
-    """One cell at one corner: its runs, and the Liberty block made from them."""
+    """One combinational or physical cell at one corner: its runs, and the Liberty block
+    made from them. flop.FlopJob has the same interface."""
 
     def __init__(self, spec: CellSpec, corner: Corner, st: Settings, netlist: Path,
                  lef: Path, work: Path):
@@ -70,14 +74,33 @@ class Job:
         self.netlist, self.lef, self.work = netlist, lef, work
         self.order = arcs.ports(netlist, spec.name) if not spec.physical else []
         self.points = arcs.points(spec, st) if not spec.physical else []
+        self.head = "" if spec.physical else \
+            ngspice.header(corner, f"zutile.char {spec.name} {corner.name}", netlist)
 
     def leak_run(self) -> ngspice.Run:
         return leakage.make_run(self.work / "leak", self.spec, self.netlist, self.order,
                                 self.corner.vdd)
 
-    def point_run(self, k: int) -> ngspice.Run:
+    def keys(self) -> list[int]:
+        return list(range(len(self.points)))
+
+    def run(self, k: int) -> ngspice.Run:
         return arcs.make_run(self.work / f"p{k:03d}", self.spec, self.st, self.corner,
                              self.netlist, self.order, self.points[k])
+
+    def settled(self, k: int) -> bool:
+        return arcs.settled(self.work / f"p{k:03d}", self.points[k], self.corner.vdd, self.st)
+
+    def widen(self, k: int) -> None:
+        p = self.points[k]
+        self.points[k] = arcs.Point(p.pin, p.out, p.sense, p.side, p.i_slew, p.i_load,
+                                    p.ramp_ns, 2 * p.window_ns)
+
+    def searches(self, init: str) -> list:
+        return []
+
+    def summary(self) -> str:
+        return f"{self.spec.name} {self.corner.name}: characterised ({len(self.points)} points)"
 
     def block(self, the_stamp: str) -> str:
         c = liberty.CellView(self.spec.name, area(self.lef, self.spec.name), the_stamp,
@@ -129,32 +152,40 @@ def _arc(pin: str, sense: str, st: Settings, loads: tuple[float, ...], res: dict
         "fall_power": grid(down, lambda r: r.energy_pj)})
 
 
-def run_jobs(jobs: list[Job], workers: int) -> int:
-    """Every run of the jobs, in rounds: runs whose output did not settle get a doubled
-    window, at most window_doublings times. Returns the number of runs made."""
+def run_jobs(jobs: list, workers: int) -> int:
+    """Every run of the jobs, in one pool of `workers`: leakage, then the table runs in
+    rounds (a run whose output did not settle gets a doubled window, at most
+    window_doublings times), then the searches, each a task of its own. Returns the number
+    of runs made."""
     logic = [j for j in jobs if not j.spec.physical]
     if not logic:
         return 0
-    head = {id(j): ngspice.header(j.corner, f"zutile.char {j.spec.name} {j.corner.name}")
-            for j in logic}
-    ngspice.run_all([(j.leak_run(), head[id(j)]) for j in logic], workers)
+    ngspice.run_all([(j.leak_run(), j.head) for j in logic], workers)
     count = len(logic)
-    todo = [(j, k) for j in logic for k in range(len(j.points))]
+    todo = [(j, k) for j in logic for k in j.keys()]
     for _ in range(logic[0].st.window_doublings + 1):
         if not todo:
-            return count
-        ngspice.run_all([(j.point_run(k), head[id(j)]) for j, k in todo], workers)
+            break
+        ngspice.run_all([(j.run(k), j.head) for j, k in todo], workers)
         count += len(todo)
-        todo = [(j, k) for j, k in todo
-                if not arcs.settled(j.work / f"p{k:03d}", j.points[k], j.corner.vdd, j.st)]
+        todo = [(j, k) for j, k in todo if not j.settled(k)]
         for j, k in todo:
-            p = j.points[k]
-            j.points[k] = arcs.Point(p.pin, p.out, p.sense, p.side, p.i_slew, p.i_load,
-                                     p.ramp_ns, 2 * p.window_ns)
+            j.widen(k)
     if todo:
         j, k = todo[0]
         raise LibError(f"{j.spec.name} {j.corner.name}: output not settled after "
-                       f"{j.st.window_doublings} doublings of the window (run {j.work / f'p{k:03d}'})")
+                       f"{j.st.window_doublings} doublings of the window (run {j.run(k).folder})")
+    init = ngspice.spiceinit()
+    tasks = [t for j in logic for t in j.searches(init)]
+    if tasks:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            futures = [pool.submit(t) for t in tasks]
+            try:
+                count += sum(f.result() for f in futures)
+            except Exception:
+                for f in futures:  # searches not started are dropped; the first error stands
+                    f.cancel()
+                raise
     return count
 
 
@@ -180,7 +211,12 @@ def make_lib(names: list[str], corners: list[Corner], st: Settings, root: Path,
                 plan.append((corner, name, s, None, keep[1]))
                 report.append(f"{name} {corner.name}: kept (stamp unchanged)")
             else:
-                job = Job(st.cells[name], corner, st, netlist, lef, work / corner.name / name)
+                spec, folder = st.cells[name], work / corner.name / name
+                if spec.flop:
+                    job = flop.FlopJob(spec, corner, st, netlist, lef, folder,
+                                       lambda lef=lef, name=name: area(lef, name))
+                else:
+                    job = Job(spec, corner, st, netlist, lef, folder)
                 plan.append((corner, name, s, job, None))
     jobs = [p[3] for p in plan if p[3] is not None]
     runs = run_jobs(jobs, workers)
@@ -191,7 +227,7 @@ def make_lib(names: list[str], corners: list[Corner], st: Settings, root: Path,
                 continue
             if job is not None:
                 text = job.block(s)
-                report.append(f"{name} {corner.name}: characterised ({len(job.points)} points)")
+                report.append(job.summary())
             blocks.append(text)
         _write(lib_path(lib_dir, corner), liberty.library(corner, st, blocks))
     report.append(f"zutile lib: {runs} ngspice runs, {workers} workers, wall "

@@ -70,6 +70,29 @@ def crossing(wave: Wave, level: float, edge: str, after: float = -math.inf) -> f
     raise MeasureError(f"no {edge} crossing of {level:g} after t = {after:g}")
 
 
+def crossings(wave: Wave, level: float, after: float = -math.inf) -> list[tuple[float, str]]:
+    """Every crossing of `level` at or after `after`: (time, 'rise' or 'fall'), in order.
+
+    A sample exactly on the level is taken as the side it came from, so a wave that touches
+    the level and turns back does not count as crossing.
+    """
+    t, y = wave
+    start = max(after, t[0])
+    prev_t, prev_v = start, value_at(wave, start)
+    side = prev_v > level
+    out = []
+    for i in range(len(t)):
+        if t[i] <= prev_t:
+            continue
+        now = y[i] > level if y[i] != level else side
+        if now != side:
+            a, b = prev_v - level, y[i] - level
+            out.append((prev_t + (t[i] - prev_t) * (-a) / (b - a), "rise" if now else "fall"))
+            side = now
+        prev_t, prev_v = t[i], y[i]
+    return out
+
+
 def value_at(wave: Wave, when: float) -> float:
     """The wave's value at `when`, linear between samples; outside the span, an error."""
     t, y = wave

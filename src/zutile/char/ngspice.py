@@ -33,21 +33,49 @@ class Run:
     outputs: tuple[str, ...]  # files the run must write in its folder
 
 
-def header(corner: Corner, title: str) -> str:
-    """Title, the kit's model sections for the corner, temperature and supply parameter."""
+def header(corner: Corner, title: str, netlist: Path | None = None) -> str:
+    """Title, the kit's model sections for the corner, temperature and supply parameter.
+
+    A netlist that holds only thick-oxide MOS, R and C needs only cornerMOShv; leaving out
+    the low-voltage MOS and diode sections saves about 0.3 s of parsing in every run (of
+    about 0.45 s to start), the same models simulating the same devices.
+    """
     models = Path(_pdk()) / "ihp-sg13g2/libs.tech/ngspice/models"
-    for name in ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerDIO.lib"):
+    mos = f"mos_{corner.process}"
+    names = ["cornerMOShv.lib"] if netlist and hv_only(netlist) else \
+        ["cornerMOSlv.lib", "cornerMOShv.lib", "cornerDIO.lib"]
+    lines = [f"* {title}"]
+    for name in names:
         if not (models / name).is_file():
             raise SimError(f"kit model file missing: {models / name}")
-    mos = f"mos_{corner.process}"
-    return "\n".join([
-        f"* {title}",
-        f".lib {models}/cornerMOSlv.lib {mos}",
-        f".lib {models}/cornerMOShv.lib {mos}",
-        f".lib {models}/cornerDIO.lib dio_{corner.process}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-        ""])
+        section = f"dio_{corner.process}" if name == "cornerDIO.lib" else mos
+        lines.append(f".lib {models}/{name} {section}")
+    return "\n".join(lines + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""])
+
+
+HV_MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def hv_only(netlist: Path) -> bool:
+    """Whether every device of the netlist is a thick-oxide MOS, a resistor, a capacitor or
+    an instance of a subcircuit it defines. Anything else (a diode, a continuation line, an
+    include, a model the file does not define) counts as needing every section."""
+    lines = [ln.strip() for ln in Path(netlist).read_text().splitlines()]
+    lines = [ln for ln in lines if ln and not ln.startswith("*")]
+    defined = {ln.split()[1] for ln in lines
+               if ln.lower().startswith(".subckt") and len(ln.split()) > 1}
+    for line in lines:
+        head = line[0].lower()
+        if head == "." and line.split()[0].lower() in (".subckt", ".ends", ".end"):
+            continue
+        if head in "rc":
+            continue
+        if head == "x":
+            model = [w for w in line.split()[1:] if "=" not in w][-1:]
+            if model and (model[0] in HV_MOS or model[0] in defined):
+                continue
+        return False
+    return True
 
 
 def spiceinit() -> str:

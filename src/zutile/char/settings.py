@@ -1,4 +1,5 @@
-"""Load spec/char.toml: thresholds, table indices, step rules and each cell's logic."""
+"""Load spec/char.toml: thresholds, table indices, step rules, the flip-flop method and each
+cell's logic (a flip-flop's with its own table indices)."""
 
 from __future__ import annotations
 
@@ -19,14 +20,46 @@ class SettingsError(ValueError):
 
 
 @dataclass(frozen=True)
+class FlopSpec:
+    """A positive-edge flip-flop: Liberty ff (IQ, IQN) { clocked_on; next_state }, its
+    output following IQ, and its own table indices (chosen from [tables])."""
+    clock: str                               # clocked_on: the state is taken as this pin rises
+    data: str                                # next_state
+    clk_q_slew_ns: tuple[float, ...]         # CLK->Q tables: clock slew ...
+    clk_q_load_pf: tuple[float, ...]         # ... by load (drive 1; times the cell's drive)
+    constraint_slew_ns: tuple[float, ...]    # setup and hold: data slew, and clock slew
+    constraint_load_pf: float                # the load on Q while setup and hold are searched
+
+
+@dataclass(frozen=True)
+class FlopMethod:
+    """[flop]: how setup and hold are searched and how flip-flop runs are stepped."""
+    pushout_share: float   # Clk-Q may grow by this share of nominal and still count as stored
+    bracket_ps: float      # bisection stops at this bracket ...
+    max_steps: int         # ... which it must reach in at most this many steps
+    reltol: float          # ngspice's truncation-error control for flip-flop runs
+    trtol: float
+    step_share: float      # largest step: this share of the run's longest ramp, ...
+    step_min_ps: float     # ... between these bounds
+    step_max_ps: float
+
+    def step_ps(self, ramp_ns: float) -> float:
+        """The largest time step of a run whose longest input ramp is ramp_ns."""
+        return min(max(self.step_share * ramp_ns * 1000, self.step_min_ps), self.step_max_ps)
+
+
+@dataclass(frozen=True)
 class CellSpec:
     name: str
     drive: float = 1.0
     outputs: tuple[tuple[str, str], ...] = ()  # (pin, Liberty function)
     physical: str = ""                          # "tap" or "fill" for cells without logic
+    flop: FlopSpec | None = None
 
     @property
     def inputs(self) -> tuple[str, ...]:
+        if self.flop:
+            return tuple(sorted((self.flop.clock, self.flop.data)))
         names = {p for _, f in self.outputs for p in PIN.findall(f)}
         return tuple(sorted(names))
 
@@ -45,6 +78,7 @@ class Settings:
     settle_share: float
     window_ns: float
     window_doublings: int
+    flop: FlopMethod
     cells: dict[str, CellSpec]
     text: str  # the file as read, for the stamp
 
@@ -71,11 +105,70 @@ def _ascending(key: str, values: list) -> tuple[float, ...]:
     return tuple(float(v) for v in values)
 
 
-def _cell(name: str, body: dict) -> CellSpec:
+def _subset(key: str, values, allowed: tuple[float, ...], size: int) -> tuple[float, ...]:
+    """A rising list of `size` values, each one of `allowed` (the [tables] indices)."""
+    if not isinstance(values, list):
+        raise SettingsError(f"key {key}: a list of {size} numbers is needed")
+    got = _ascending(key, values)
+    if len(got) != size:
+        raise SettingsError(f"key {key}: {size} values are needed, not {len(got)}")
+    strays = [v for v in got if v not in allowed]
+    if strays:
+        raise SettingsError(f"key {key}: {strays[0]:g} is not in the [tables] index "
+                            f"{list(allowed)}")
+    return got
+
+
+FF_KEYS = {"clocked_on", "next_state", "clk_q_slew_ns", "clk_q_load_pf", "constraint_slew_ns",
+           "constraint_load_pf"}
+
+
+def _ff(cell: str, body, outputs, slews: tuple[float, ...], loads: tuple[float, ...],
+        pin_slew: float) -> FlopSpec:
+    """The [cell.NAME.ff] table of a flip-flop. Sizes as architecture section 9: CLK->Q
+    5 x 5, setup and hold 3 x 3."""
+    where = f"{cell}.ff"
+    if not isinstance(body, dict):
+        raise SettingsError(f"{where}: not a table")
+    unknown, missing = set(body) - FF_KEYS, FF_KEYS - set(body)
+    if unknown or missing:
+        word = "unknown" if unknown else "missing"
+        raise SettingsError(f"{where}: {word} key {sorted(unknown or missing)[0]}")
+    clock, data = body["clocked_on"], body["next_state"]
+    for key, pin in (("clocked_on", clock), ("next_state", data)):
+        # A falling-edge clock ("!CLK") or a next state of several pins is not characterised yet.
+        if not isinstance(pin, str) or not PIN.fullmatch(pin) or pin in ("IQ", "IQN"):
+            raise SettingsError(f"{where}.{key}: {pin!r} is not one pin name "
+                                "(rising clock, next state of one data pin)")
+    if clock == data:
+        raise SettingsError(f"{where}: clocked_on and next_state are the same pin {clock}")
+    if len(outputs) != 1 or outputs[0][1] != "IQ":
+        raise SettingsError(f"{cell}.outputs: a flip-flop has one output whose function "
+                            "is \"IQ\" (other outputs are not characterised yet)")
+    cq_slew = _subset(f"{where}.clk_q_slew_ns", body["clk_q_slew_ns"], slews, 5)
+    cq_load = _subset(f"{where}.clk_q_load_pf", body["clk_q_load_pf"], loads, 5)
+    c_slew = _subset(f"{where}.constraint_slew_ns", body["constraint_slew_ns"], slews, 3)
+    c_load = body["constraint_load_pf"]
+    # The nominal Clk-Q of each search is read from the CLK->Q table, and pin capacitance and
+    # energy from its runs at pin_point's slew: so these must be points of that table.
+    if [v for v in c_slew if v not in cq_slew]:
+        raise SettingsError(f"key {where}.constraint_slew_ns: each value must also be in "
+                            "clk_q_slew_ns (the nominal Clk-Q comes from that table)")
+    if pin_slew not in cq_slew:
+        raise SettingsError(f"key {where}.clk_q_slew_ns: must hold the pin_point slew "
+                            f"{pin_slew:g} (pin capacitance and energy come from that run)")
+    if isinstance(c_load, bool) or not isinstance(c_load, (int, float)) or c_load not in cq_load:
+        raise SettingsError(f"key {where}.constraint_load_pf: {c_load!r} must be one of "
+                            "clk_q_load_pf")
+    return FlopSpec(clock, data, cq_slew, cq_load, c_slew, float(c_load))
+
+
+def _cell(name: str, body: dict, slews: tuple[float, ...] = (), loads: tuple[float, ...] = (),
+          pin_slew: float = 0.0) -> CellSpec:
     where = f"cell.{name}"
     if not isinstance(body, dict):
         raise SettingsError(f"{where}: not a table")
-    unknown = set(body) - {"drive", "outputs", "physical"}
+    unknown = set(body) - {"drive", "outputs", "physical", "ff"}
     if unknown:
         raise SettingsError(f"{where}: unknown key {sorted(unknown)[0]}")
     physical = body.get("physical", "")
@@ -89,6 +182,12 @@ def _cell(name: str, body: dict) -> CellSpec:
         raise SettingsError(f"{where}.drive: a positive number is needed")
     if not isinstance(outputs, dict) or not outputs:
         raise SettingsError(f"{where}.outputs: a table of pin = function is needed")
+    if "ff" in body:
+        flop = _ff(where, body["ff"], sorted(outputs.items()), slews, loads, pin_slew)
+        for pin in outputs:
+            if not PIN.fullmatch(pin) or pin in (flop.clock, flop.data):
+                raise SettingsError(f"{where}.outputs.{pin}: not an output pin name")
+        return CellSpec(name, float(drive), tuple(sorted(outputs.items())), flop=flop)
     for pin, func in outputs.items():
         if not PIN.fullmatch(pin) or not isinstance(func, str) or not FUNCTION.fullmatch(func):
             raise SettingsError(f"{where}.outputs.{pin}: {func!r} is not a Liberty function")
@@ -128,9 +227,37 @@ def load(path: str | Path) -> Settings:
     window, doublings = _get(data, "sim.window_ns", num), _get(data, "sim.window_doublings", int)
     if window <= 0 or not 0 <= doublings <= 8:
         raise SettingsError("sim: window_ns must be positive, window_doublings 0 to 8")
+    flop = _method(data)
     cells = data.get("cell")
     if not isinstance(cells, dict) or not cells:
         raise SettingsError(f"{path}: no [cell.NAME] tables")
+    pin_slew = slews[point[0]]
     return Settings(mid / 100, lo / 100, hi / 100, slews, loads, (point[0], point[1]),
                     float(share), float(smin), float(smax), float(settle), float(window),
-                    doublings, {n: _cell(n, b) for n, b in cells.items()}, text)
+                    doublings, flop, {n: _cell(n, b, slews, loads, pin_slew)
+                                      for n, b in cells.items()}, text)
+
+
+def _method(data: dict) -> FlopMethod:
+    num = (int, float)
+    pushout = _get(data, "flop.pushout_pct", num)
+    if not 0 < pushout < 100:
+        raise SettingsError("key flop.pushout_pct: must lie in (0, 100)")
+    bracket, steps = _get(data, "flop.bracket_ps", num), _get(data, "flop.max_steps", int)
+    if not 0 < bracket <= 100:
+        raise SettingsError("key flop.bracket_ps: must lie in (0, 100]")
+    if not 1 <= steps <= 30:
+        raise SettingsError("key flop.max_steps: must be 1 to 30")
+    reltol, trtol = _get(data, "flop.reltol", num), _get(data, "flop.trtol", num)
+    if not 0 < reltol <= 0.01:
+        raise SettingsError("key flop.reltol: must lie in (0, 0.01]")
+    if not 1 <= trtol <= 7:
+        raise SettingsError("key flop.trtol: must lie in [1, 7]")
+    share = _get(data, "flop.step_share", num)
+    smin, smax = _get(data, "flop.step_min_ps", num), _get(data, "flop.step_max_ps", num)
+    if not 0 < share <= 1:
+        raise SettingsError("key flop.step_share: must lie in (0, 1]")
+    if not 0 < smin <= smax <= 1000:
+        raise SettingsError("flop: need 0 < step_min_ps <= step_max_ps <= 1000")
+    return FlopMethod(pushout / 100, float(bracket), steps, float(reltol), float(trtol),
+                      float(share), float(smin), float(smax))

@@ -1,0 +1,162 @@
+"""Setup and hold of a flip-flop at one (data slew, clock slew): the cases, their bracket
+ends, the deck of one run at a signed offset, and the verdict read from it.
+
+Architecture section 9 and design review F3. A case is a Liberty constraint: setup_rising
+or hold_rising, rise_constraint or fall_constraint by the edge of D. Setup offset: CLK's
+50% time less D's; hold offset: the 50% time of D's edge after CLK less CLK's. A larger
+offset is the easier one. A run stores correctly when Q, which starts at the other level,
+crosses 50% once, towards the stored bit, with Clk-Q at most (1 + pushout) times the
+nominal of that output edge, and ends at the stored rail. The nominal is the CLK->Q
+table's figure at the clock slew and constraint load: D changed half a period before CLK.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import floprun, measure
+from .corners import Corner
+from .ngspice import Run
+from .settings import CellSpec, Settings
+
+KINDS = ("setup", "hold")
+EDGES = ("rise", "fall")
+
+
+@dataclass(frozen=True)
+class Case:
+    kind: str            # "setup" or "hold"
+    edge: str            # the edge of D the constraint is for
+    i_data: int          # into the flop's constraint_slew_ns
+    i_clock: int
+    data_ramp_ns: float
+    clock_ramp_ns: float
+    window_ns: float
+    nominal_ns: float    # Clk-Q of the edge of Q this case stores
+    width_ns: float      # the bracket, bracket_ps times 2 ** max_steps
+
+    @property
+    def stores(self) -> bool:
+        """The bit that the capturing edge must store: setup stores D's new level, hold
+        keeps the level D held before it moved."""
+        return (self.edge == "rise") == (self.kind == "setup")
+
+    @property
+    def ends_ns(self) -> tuple[float, float]:
+        """(fail end, pass end). Setup fails with D's 50% as late as Q's nominal 50%, when
+        the master has long closed; hold passes there, for the same reason. The other end
+        lies the whole bracket away, so the search needs exactly max_steps halvings."""
+        if self.kind == "setup":
+            return -self.nominal_ns, self.width_ns - self.nominal_ns
+        return self.nominal_ns - self.width_ns, self.nominal_ns
+
+    @property
+    def lead_ns(self) -> float:
+        """How long before CLK's 50% a hold case's D takes the stored bit: past every
+        offset of the bracket, so the edge that follows never meets it."""
+        return self.width_ns + self.data_ramp_ns + self.window_ns
+
+    @property
+    def clock50_ns(self) -> float:
+        """The capturing edge's 50% time: after the storing edge, its fall and the lead."""
+        r = self.clock_ramp_ns
+        fall = floprun.T_START_NS + r + self.window_ns
+        return fall + r + self.window_ns + self.lead_ns + self.data_ramp_ns / 2
+
+    def stop_ns(self, offset_ns: float) -> float:
+        late = max(self.clock_ramp_ns / 2, abs(offset_ns) + self.data_ramp_ns / 2)
+        return self.clock50_ns + late + self.window_ns
+
+
+@dataclass(frozen=True)
+class Verdict:
+    passed: bool
+    clk_q_ns: float | None   # the crossing towards the stored bit, if Q made one
+    why: str                 # what failed ("" when it passed)
+
+
+def cases(spec: CellSpec, st: Settings, nominal_ns: dict[tuple[int, bool], float]) -> list[Case]:
+    """Every case of the 3 x 3 tables. nominal_ns: (clock slew index, stored bit) to Clk-Q."""
+    ff = spec.flop
+    width = st.flop.bracket_ps * 2 ** st.flop.max_steps / 1000
+    out = []
+    for i, d_slew in enumerate(ff.constraint_slew_ns):
+        for j, c_slew in enumerate(ff.constraint_slew_ns):
+            rd, rc = (s / (st.slew_high - st.slew_low) for s in (d_slew, c_slew))
+            window = max(st.window_ns, 3 * max(rd, rc))
+            for kind in KINDS:
+                for edge in EDGES:
+                    stores = (edge == "rise") == (kind == "setup")
+                    nominal = nominal_ns[(ff.clk_q_slew_ns.index(c_slew), stores)]
+                    out.append(Case(kind, edge, i, j, rd, rc, window, nominal, width))
+    return out
+
+
+def deck(spec: CellSpec, st: Settings, corner: Corner, netlist: Path, order: list[str],
+         c: Case, offset_ns: float) -> str:
+    """The circuit and control block of one run at a signed offset.
+
+    D starts at the level not stored; a first rising CLK stores it, so Q starts there.
+    Setup: D moves to the stored bit at the offset before the capturing edge. Hold: D moves
+    to the stored bit lead_ns before it and back at the offset after it.
+    """
+    ff, vdd = spec.flop, corner.vdd
+    (out_pin, _), = spec.outputs
+    lo, hi = c.ends_ns
+    if not lo - 1e-9 <= offset_ns <= hi + 1e-9:  # the search's offsets come back through ps
+        raise ValueError(f"offset {offset_ns:g} ns lies outside the bracket {lo:g} to {hi:g} ns")
+    rc, rd, t50 = c.clock_ramp_ns, c.data_ramp_ns, c.clock50_ns
+    fall = floprun.T_START_NS + rc + c.window_ns
+    clk = [(0, 0), (floprun.T_START_NS, 0), (floprun.T_START_NS + rc, vdd), (fall, vdd),
+           (fall + rc, 0), (t50 - rc / 2, 0), (t50 + rc / 2, vdd)]
+    first, stored = (0.0 if c.stores else vdd), (vdd if c.stores else 0.0)
+    d = [(0, first)]
+    moves = [t50 - offset_ns] if c.kind == "setup" else [t50 - c.lead_ns, t50 + offset_ns]
+    for k, m in enumerate(moves):
+        level_from, level_to = (first, stored) if k == 0 else (stored, first)
+        d += [(m - rd / 2, level_from), (m + rd / 2, level_to)]
+    nets = {"VDD": "vdd", "VSS": "vss", ff.clock: "clk", ff.data: "d", out_pin: "q"}
+    text = lambda pts: "pwl(" + " ".join(f"{t:.6g}n {v:g}" for t, v in pts) + ")"
+    lines = [f".include {netlist.resolve()}",
+             f"xdut {' '.join(nets.get(port, port.lower()) for port in order)} {spec.name}",
+             "vvdd vdd 0 {vdd}", "vvss vss 0 0",
+             f"vclk clk 0 {text(clk)}", f"vd d 0 {text(d)}",
+             f"cload q 0 {ff.constraint_load_pf * spec.drive:.6g}p"]
+    lines += floprun.options(st)
+    step = st.flop.step_ps(max(rc, rd))
+    lines += [".control", f"tran {step:.4g}p {c.stop_ns(offset_ns):.6g}n 0 {step:.4g}p",
+              "wrdata out.dat v(clk) v(q)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def make_run(folder: Path, spec: CellSpec, st: Settings, corner: Corner, netlist: Path,
+             order: list[str], c: Case, offset_ns: float) -> Run:
+    return Run(folder, deck(spec, st, corner, netlist, order, c, offset_ns), ("out.dat",))
+
+
+def verdict(folder: Path, c: Case, vdd: float, st: Settings) -> Verdict:
+    """Whether the run stored correctly. A run whose first edge did not set Q, or whose
+    file cannot be read, is an error (MeasureError), never a verdict."""
+    w = measure.read_wrdata(folder / "out.dat", ["clk", "q"])
+    q, tol, mid = w["q"], st.settle_share * vdd, st.delay_share * vdd
+    start = (c.clock50_ns - c.clock_ramp_ns / 2) * 1e-9
+    was = measure.value_at(q, start)
+    if abs(was - (0.0 if c.stores else vdd)) > tol:
+        raise measure.MeasureError(f"{folder}: Q is {was:.3g} V before the capturing edge, "
+                                   "not the level the first edge stored")
+    t_clk = measure.crossing(w["clk"], mid, "rise", start)
+    toward = "rise" if c.stores else "fall"
+    moves = measure.crossings(q, mid, start)
+    end = q[1][-1]
+    delay = (moves[0][0] - t_clk) * 1e9 if moves and moves[0][1] == toward else None
+    if not moves:
+        return Verdict(False, None, "Q did not move")
+    if len(moves) > 1 or moves[0][1] != toward:
+        return Verdict(False, delay, f"Q crossed 50% {len(moves)} times")
+    if delay > (1 + st.flop.pushout_share) * c.nominal_ns:
+        return Verdict(False, delay, f"Clk-Q {delay:.6g} ns is over {1 + st.flop.pushout_share:g}"
+                       f" x nominal {c.nominal_ns:.6g} ns")
+    if abs(end - (vdd if c.stores else 0.0)) > tol:
+        return Verdict(False, delay, f"Q ends at {end:.3g} V")
+    return Verdict(True, delay, "")

@@ -1,0 +1,93 @@
+"""Readings of the flip-flop bench's runs: Clk-Q of a capture, the push-out verdict, and
+the charge over swing on CLK and D.
+
+A capture stores correctly when Q, which sits at the other level before the capture
+edge, crosses 50% once, towards the stored bit, and ends at that rail; it passes when its
+Clk-Q (50% CLK to 50% Q) is also at most (1 + PUSHOUT) times the nominal of that Q edge.
+A run whose first edge left Q at the wrong level, or whose file is garbled, is an error
+(MeasureError), never a verdict.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..char import measure
+from ..char.measure import MeasureError
+from .flopdeck import HALF_PERIOD_PS, TC_PS
+
+PUSHOUT = 0.05      # R6.2: setup and hold give a 5% rise in Clk-Q
+SETTLED = 0.01      # Q within this share of VDD of a rail counts as at it
+CAPTURE_NAMES = ["clk", "d", "q"]
+PINS_NAMES = ["clk", "d", "q", "iclk", "id"]
+# The pins deck's measured edges (50% points, ps): CLK rise and fall with D low, then D
+# rise and fall with CLK low; each edge is integrated over the 5 ns around it.
+PIN_EDGES_PS = {"clk": (12000.0, 17000.0), "d": (22000.0, 27000.0)}
+PIN_HALF_WINDOW_PS = 2500.0
+
+
+@dataclass(frozen=True)
+class Verdict:
+    passed: bool
+    clk_q_ps: float | None   # Q's 50% crossing towards the stored bit, if it made one
+    why: str                 # what failed ("" when it passed)
+
+
+def _capture(waves: dict, vdd: float, stores: int) -> tuple[float | None, str]:
+    """(Clk-Q in ps, or None, and what went wrong, or "") of the capture edge."""
+    clk, q = waves["clk"], waves["q"]
+    t_clk = measure.crossing(clk, 0.5 * vdd, "rise", (TC_PS - HALF_PERIOD_PS / 2) * 1e-12)
+    before, target = measure.value_at(q, t_clk), vdd * stores
+    if abs(before - (vdd - target)) > SETTLED * vdd:
+        raise MeasureError(f"Q is {before:.3g} V at the capture edge, not the level "
+                           f"{vdd - target:g} V that the first edge stored")
+    # From the other rail, Q's first 50% crossing can only be towards the stored bit.
+    moves = measure.crossings(q, 0.5 * vdd, t_clk)
+    if not moves:
+        return None, "Q did not move"
+    delay = (moves[0][0] - t_clk) * 1e12
+    if len(moves) > 1:
+        return delay, f"Q crossed 50% {len(moves)} times"
+    end = q[1][-1]
+    if abs(end - target) > SETTLED * vdd:
+        return delay, f"Q ends at {end:.3g} V"
+    return delay, ""
+
+
+def clk_q(waves: dict, vdd: float, stores: int) -> float:
+    """Clk-Q (ps) of a run that must store cleanly: a nominal run."""
+    delay, why = _capture(waves, vdd, stores)
+    if why:
+        raise MeasureError(f"the capture did not store {stores}: {why}")
+    return delay
+
+
+def judge(waves: dict, vdd: float, stores: int, nominal_ps: float) -> Verdict:
+    """Whether a capture stored `stores` within the push-out of its edge's nominal."""
+    if not nominal_ps > 0:
+        raise MeasureError(f"nominal Clk-Q {nominal_ps!r} ps is not a positive number")
+    delay, why = _capture(waves, vdd, stores)
+    limit = (1 + PUSHOUT) * nominal_ps
+    if not why and delay > limit:
+        why = f"Clk-Q {delay:.4f} ps is over {limit:.4f} ps"
+    return Verdict(not why, delay, why)
+
+
+def pin_caps(waves: dict, vdd: float) -> dict[str, float]:
+    """Charge into each pin over its rising edge, and out over its falling edge, divided
+    by the swing (fF); Q must hold still, so no output edge adds to either pin."""
+    q = waves["q"]
+    start = (PIN_EDGES_PS["clk"][0] - PIN_HALF_WINDOW_PS) * 1e-12
+    if measure.crossings(q, 0.5 * vdd, start) or abs(q[1][-1]) > SETTLED * vdd:
+        raise MeasureError("Q moved during the pin-capacitance edges")
+    out = {}
+    for pin, (rise, fall) in PIN_EDGES_PS.items():
+        measure.crossing(waves[pin], 0.5 * vdd, "rise", (rise - PIN_HALF_WINDOW_PS) * 1e-12)
+        measure.crossing(waves[pin], 0.5 * vdd, "fall", (fall - PIN_HALF_WINDOW_PS) * 1e-12)
+        for edge, t50, sign in (("rise", rise, 1.0), ("fall", fall, -1.0)):
+            t0, t1 = ((t50 - PIN_HALF_WINDOW_PS) * 1e-12, (t50 + PIN_HALF_WINDOW_PS) * 1e-12)
+            # ngspice's i(vclk) is the current entering the source at its + node, which
+            # is the pin's net: the charge into the pin is its negative.
+            charge = -measure.integral(waves["i" + pin], t0, t1)
+            out[f"{pin}_{edge}"] = sign * charge / vdd * 1e15
+    return out

@@ -35,8 +35,11 @@ Definitions follow *zutile — architecture*, sections 9 and 10.
   whose stamp is unchanged is copied from the committed file. `make lib-check`, part of
   `make`, fails when a committed stamp differs from the build's inputs.
 - Cells handled today: single-output combinational cells whose every input has one
-  sensitising side state, taps and fillers. Flip-flops (setup, hold, Clk-Q tables) come with
-  `zt_tgff_1`; `plan:review:F8_flop_lib_time` stays on `signoff/pending` until then.
+  sensitising side state, taps and fillers, and positive-edge flip-flops with one data pin
+  and Q = IQ (*Flip-flops* below).
+- Model sections: a netlist that holds only thick-oxide MOS, R and C loads `cornerMOShv`
+  alone (about 0.3 s less per run). `zt_inv_1`'s and `zt_clkbuf_4`'s runs (three table
+  points and the leakage run of each, both corners) gave byte-identical output both ways.
 
 ### Time step
 
@@ -54,6 +57,126 @@ a scratch copy of `spec/char.toml`, 2026-12-20, 8 cores: 77.5 s against 16.4 s.
 byte-identical files. With the stamps current it runs nothing (0.1 s). After a comment was
 added to `build/extracted/zt_inv_1.spice`, `zutile lib` characterised `zt_inv_1` at both
 corners and kept the tap and the fillers.
+
+## Flip-flops
+
+Definitions of *zutile — architecture*, section 9, and design review F3. A flip-flop's
+`[cell.NAME.ff]` in `spec/char.toml` names its clock and data pin and its own indices, taken
+from `[tables]`: CLK->Q by clock slew (0.02, 0.25, 0.5, 1 and 2 ns) and load (0.001 to
+0.16 pF; 5 x 5, middle 0.5 ns and 0.02 pF, about four standard loads), setup and hold by data
+slew and clock slew (0.02, 0.25 and 2 ns). The clock slews are closer above 0.25 ns, where
+Clk-Q bends with the clock ramp: on the schematic, with 0.5 straight to 2 ns, signoff's
+between-points reading at 1.25 ns gave 254.7 ps from the table against 267.6 ps simulated
+(4.8%); with 1 ns added, the table holds the bend (Clk-Q rises to 1 ns and falls again at
+2 ns, where the clock inverter switches before CLK reaches 50%). `[flop]`
+holds the method: the 10% push-out, the 0.25 ps bracket, the 14 halvings, the step rule.
+
+- Sequence runs (`zutile.char.sequence`, `floprun`). Every slot of a run has one input edge
+  and then a settling window, as for combinational arcs (window doubled until Q sits within
+  1% of its rail at each slot's end). A first rising CLK stores D = 0, the power-up state
+  being unknown. CLK->Q: one run per (clock slew, load); D rises, then falls, half a
+  four-slot period before the edge that stores it, and that edge gives `cell_rise` or
+  `cell_fall` (50% to 50%) and the 20-80% transition of Q; D's ramp is the clock's.
+- Energy (pJ): drawn from VDD over the edge's slot, less the mean leakage of the states
+  before and after it, less C VDD dV where Q charges its load. Q's `internal_power`
+  (related_pin CLK, 5 x 5) holds the whole of a CLK rise that moves Q. One energy run per
+  clock slew, at 0.02 pF, gives CLK's groups by `when` over D and Q (rise and fall with
+  D = Q; fall with D unequal to Q; the rise with D unequal to Q is written 0, being Q's) and
+  D's by `when` over CLK.
+- Pin capacitance: charge over swing in that energy run at 0.25 ns (`pin_point`'s slew):
+  CLK, the mean of its two edges of each direction with D = Q; D, its edges while CLK is low.
+- Leakage (`flopleak`): all eight states of (CLK, D, Q). An operating point cannot set Q
+  (the slave holds either level with CLK low, and ngspice starts each `op` afresh), and a DC
+  sweep carrying the state lost it where a latch flipped. So one transient sets each state
+  by clock edges and holds it for 1 s, the step growing to 0.1 s under `method=gear`: each
+  hold ends as a DC solution in its state's basin. On the schematic at typ_3p30V_25C every
+  state agreed with a DC sweep's operating point within 0.01%; a state whose leakage still
+  moves by 1% over the second half of its hold is an error.
+- Setup and hold (`constraint`, `search`). Offsets are signed, 50% to 50%: setup is CLK's
+  time less D's, hold the time of D's edge after CLK less CLK's. Each case (setup or hold,
+  D rising or falling, 3 x 3 slews) stores one bit, and its nominal is the CLK->Q table's
+  figure for that bit's Q edge at its clock slew and 0.02 pF: D changed half a period
+  before CLK. A run passes when Q, which a first edge set to the other level, crosses 50%
+  once, towards the stored bit, with Clk-Q at most 1.1 x nominal, and ends within 1% of the
+  stored rail. The search checks both ends of a 4.096 ns bracket (setup fails at
+  -nominal, where D's 50% meets Q's; hold passes at +nominal), then halves it 14 times to
+  0.25 ps and gives the least offset that was run and passed. An end that does not hold
+  stops `make lib` with the case and its last run; each search leaves its record in
+  `build/char/CORNER/CELL/KIND_EDGE_dIcJ.txt`.
+- Liberty (`libflop`, `flopview`): `ff (IQ, IQN)` with `clocked_on` and `next_state`, Q's
+  `function : "IQ"` and its `rising_edge` arc, `setup_rising` and `hold_rising` on D with
+  `rise_constraint` and `fall_constraint` (index_1 D's slew, index_2 CLK's), `clock : true`
+  on CLK. OpenSTA reads it with no complaint; Yosys reads it, and `dfflibmap` maps
+  `$_DFF_P_` to `zt_tgff_1` (`tests/test_char_libflop.py`).
+- Runs: the leakage and sequence runs join the combinational runs in the pool; then each
+  search is one task of the pool, its 16 runs one after another.
+
+### Flip-flop time step
+
+Flip-flop runs leave the step to ngspice's truncation-error control, tightened (`reltol`
+1e-4, `trtol` 1), under a largest step of 10% of the run's longest ramp, between 50 and
+500 ps: most of a run is quiet, where a step cap tied to the fastest edge costs 5 to 30
+times as much (a probe at 0.25 ns and 0.02 pF, typ_3p30V_25C, on an earlier revision of the
+schematic: 0.8 s against 26 s for a fixed 1 ps step, Clk-Q within 0.06 ps and 0.12 ps of it).
+
+Against a finer run (`reltol` 1e-5, step 1% of the ramp between 5 and 50 ps), every table of
+`zt_tgff_1` at typ_3p30V_25C on its schematic differed by at most: Clk-Q 0.53 ps (0.16%);
+transition 3.2 ps (0.7%, at 460 ps; 0.48 ps at 21 ps); setup and hold 0.90 ps (0.41%);
+energy 3.3 fJ (0.92%), but D's edges with CLK high, small figures, by up to 1.9 fJ (11% of
+a 0.5 fJ figure); capacitance
+0.23%; leakage unchanged (its own run). Run: `zutile lib zt_tgff_1` in a scratch project
+holding a copy of `cells/zt_tgff_1.spice` as its extracted netlist, typ_3p30V_25C only,
+4 workers, 2026-12-20: 106.5 s wall and 384 s CPU against 316.6 s and 1156 s.
+
+### Flip-flop run time (design review F8)
+
+`zt_tgff_1` at both corners from an empty `lib/`, on the same scratch project: 1217 ngspice
+runs (per corner one leakage run, 30 sequence runs, 36 searches of 16 runs), 290 s wall and
+570 s CPU with `ZUTILE_JOBS=2` under `taskset -c 0,1`, 2026-12-20 (an earlier run of the same
+work while the machine was busier: 368 s). The budget is 10 minutes. The typical file of that
+run and of a run with 4 workers were identical but for the stamp.
+
+### zt_tgff_1
+
+The committed Liberty, from `make lib` on the extracted netlist (2026-12-20, before this
+issue's commit; 1451 ngspice runs for all cells on 8 workers, 165.0 s wall), at the middle
+of its tables: CLK->Q at 0.5 ns clock slew and 0.02 pF, setup and hold at 0.25 ns data and
+clock slew, in ps; pin capacitance in fF.
+
+| figure | typ_3p30V_25C | slow_3p00V_125C |
+|---|---|---|
+| Clk-Q rise, fall (`cell_rise`, `cell_fall`) | 332.16, 370.93 | 508.52, 569.88 |
+| Q transition rise, fall (20-80%) | 69.71, 52.29 | 110.25, 78.47 |
+| setup, D rise and fall (`setup_rising`) | 237.04, 354.55 | 325.21, 541.00 |
+| hold, D rise and fall (`hold_rising`) | -150.55, -199.29 | -197.25, -291.71 |
+| CLK, D capacitance | 5.577, 2.540 | 5.385, 2.495 |
+
+These setup and hold figures take a 10% push-out (architecture section 9); the `tgff`
+bench's take 5% at other slews and load (*The zt_tgff_1 flip-flop bench*), so the two do not
+meet.
+
+Not committed: the same run on the schematic, before the layout existed (0.25 ns slews,
+0.02 pF, with the first clock slew grid), in ps:
+
+| figure | typ_3p30V_25C | slow_3p00V_125C |
+|---|---|---|
+| Clk-Q rise, fall | 285.24, 305.72 | 425.84, 459.70 |
+| setup rise, fall | 243.26, 342.28 | 331.66, 507.55 |
+| hold rise, fall | -154.78, -194.51 | -202.05, -270.66 |
+
+Cross-check of setup (rise, typ_3p30V_25C, middle of the table), in
+`tests/test_char_flop_crosscheck.py`: a sweep of offsets 200 to 300 ps in steps of 10 ps
+through a deck written in the test (its own timing, a fixed 10 ps step, its own nominal of
+285.58 ps), read where Clk-Q crosses 1.1 x nominal, gave 243.38 ps; the bisection with that
+nominal gave 242.92 ps, and `make lib`'s with the table's nominal 243.26 ps. The test holds
+the two within 2 ps; setup for D falling lies about 100 ps away.
+
+signoff's own `liberty` and `arcs` checks, run on a scratch configuration of kind models
+with the schematic as netlist and the two files above: OpenSTA and Yosys read both with no
+complaint; 42 of 42 `arcs` items passed (each delay and slew, at a grid point and between
+points, within 5% or 2 ps; the cell works at each setup and hold it drew, four per corner,
+and is disturbed 30% short of it; capacitance, leakage and energy). One `liberty` item failed:
+`cells/zt_tgff_1.v` has no `specify` block for CLK -> Q.
 
 ## The fo4 bench (design review F5)
 

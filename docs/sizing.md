@@ -1,7 +1,8 @@
 # zt_tgff_1 sizing (R5)
 
-`zutile.study.sizing` sizes the Clk-Q path of the future `zt_tgff_1` by logical effort and
-writes `spec/tgff_sizes.toml`, from which `cells/zt_tgff_1.spice` is to be drawn. The path
+`zutile.study.sizing` sizes the Clk-Q path of `zt_tgff_1` by logical effort and writes
+`spec/tgff_sizes.toml`, whose widths `cells/zt_tgff_1.spice` carries (`tests/test_tgff.py`
+holds each device to its group; I1 is drawn in two fingers, *zt_hv cells*). The path
 and the method are those of *Analysis and Design of Low-Energy Flip-Flops*, section 4
 (Figure 6, the critical path of the TGFF of Figure 3(a)); the process figures are our own.
 

@@ -1,0 +1,147 @@
+# The zt_tgff_1 flip-flop bench (R6.1 to R6.5, R7.2)
+
+The `tgff` bench of `signoff/zutile.toml` measures Clk-Q, setup, hold, D, R and the pin
+capacitances of `zt_tgff_1` at each corner, on the netlist signoff extracts. It is a
+`command` bench (`python -m zutile.study.tgff`, cell `zt_tgff_1`): signoff runs it once for
+each corner with the corner's header and the extracted netlist, and judges the figures it
+prints as `name = number`. Definitions follow *zutile — architecture*, section 10, and
+*zutile — design review of the plan*, rows F3 and F9.
+
+## Conditions
+
+- Load: a capacitor of 4 SL on Q. Input ramps: straight, 0-100% time = FO4 slew / 0.6
+  (the FO4 slew is a 20-80% time). SL (row `sl`) and the FO4 slew (row `fo4_slew`) of the
+  running corner are read from the committed `spec/values.csv`; a missing file, a missing or
+  garbled row, or a value that is not a positive number stops the bench (exit 1).
+- Clock: period 10 ns, 50% duty. Delays 50% to 50%.
+- Netlist: `$SIGNOFF_NETLIST`; its `zt_tgff_1` must have the ports `CLK D Q VDD VSS` in
+  that order (the decks connect them so). The bench prints which netlist it used and
+  whether it is the extracted layout or the schematic (design review F13).
+
+## Runs
+
+Two fixed decks, each a plain ngspice deck with a title line, copied into every run's
+folder beside a `params.spice` that `zutile.study.flopdeck` writes (the corner's header,
+the netlist, the ramp, the load and D's waveform):
+
+- `benches/tgff.sp`, one capture: CLK rises at 2 ns (Q takes D's first level), falls at
+  7 ns and rises again at 12 ns (the capture). D starts at the level not stored, moves to
+  the stored level at its 50% point 12 ns - ts, and for hold moves back at 12 ns + th.
+- `benches/tgff_pins.sp`: CLK rises and falls with D low and Q low, then D rises and falls
+  with CLK low (the master follows, the slave holds Q), so no output edge adds to a pin's
+  charge.
+
+Every ngspice run has its own folder under `$SIGNOFF_DIR/tgff/` with a `.spiceinit` holding
+`set num_threads=1` and the kit's OSDI models. The pool runs `ZUTILE_JOBS` at once (default:
+half the cores the process may use, at least one, since signoff runs the two corners side by
+side). Every search has a fixed count of runs and no run has a time limit. A run that exits
+non-zero, prints an ngspice error or writes no waveform, a capture whose first edge did not
+set Q, and a search whose bracket ends do not fail and pass as they must, each stop the
+bench with exit 1 and no figures. Each search leaves a trace (`bisect.txt`, `sweep.txt`:
+run, offset, verdict, Clk-Q, reason) beside its runs.
+
+## Definitions
+
+| figure | definition |
+|---|---|
+| `clkq_rise_ps`, `clkq_fall_ps` | nominal Clk-Q of each Q edge: 50% CLK to 50% Q, D changed half a period (5 ns) before CLK |
+| `clkq_ps` | the larger of the two |
+| pass | Q, at the other level before the capture, crosses 50% once towards the stored bit, ends within 1% of VDD of its rail, and its Clk-Q is at most 1.05 x the nominal of that Q edge |
+| setup offset | CLK's 50% time less D's (positive: D before CLK); a D rise stores 1 (Q rise nominal), a D fall stores 0 (Q fall nominal) |
+| hold offset | the 50% time of D's change after CLK less CLK's (negative: D moves back before CLK); D moved to the captured level half a period before CLK; a D rise keeps 0 (Q fall nominal), a D fall keeps 1 (Q rise nominal) |
+| `setup_drise_ps` and so on | the least passing offset of that case, by bisection |
+| `setup_ps`, `hold_ps` | the larger over D rise and D fall, by bisection (signed) |
+| `setup_sweep_ps`, `hold_sweep_ps` (and per D edge) | the same by the two-level sweep |
+| `setup_gap_ps`, `hold_gap_ps` | the larger over the two D edges of \|bisection - sweep\| |
+| `d_ps`, `r_ps` | D = 1.05 `clkq_ps` + `setup_ps`; R = `clkq_ps` - `hold_ps` |
+| `cclk_ff`, `cd_ff` | charge into the pin over its rising edge and out over its falling edge, each over the swing, their mean (each edge also printed) |
+| `sl_ff` | the SL the load was made of |
+
+## Bisection and sweep (R7.2)
+
+Both methods use the same verdict and the same bracket, whose ends are checked before
+anything else: for setup, the failing end is D's 50% one nominal Clk-Q after CLK (the
+master has long closed) and the passing end 1638.4 ps above it; for hold, the passing end
+is one nominal after CLK and the failing end 1638.4 ps below.
+
+- Bisection (`zutile.char.search.least_passing`): 14 halvings of the 1638.4 ps bracket,
+  to 0.1 ps; 16 runs. Its answer is the last offset that passed.
+- Sweep: a fixed coarse grid from the failing end in 20 ps steps (83 points, the last at
+  or past the passing end; the first must fail and the last pass), then a 1 ps grid on the
+  19 points inside the coarse pair where the verdict first turns to pass; 102 runs. Its
+  answer is Clk-Q interpolated linearly between the last failing and the first passing
+  point to where it meets 1.05 x the nominal (*zutile — architecture*, section 10). Both
+  points must have a Clk-Q, the failing one over the limit and the passing one at or under
+  it; otherwise the bench stops with exit 1 (a capture that failed for another reason next
+  to the crossing leaves nothing to interpolate).
+
+How the two are compared: for each case, |bisection - sweep|; the gap figure is the larger
+of the two D edges' gaps (never smaller than the gap between `setup_ps` and
+`setup_sweep_ps`). Why the bracket is small enough: where Clk-Q meets the limit at an
+offset x and the verdict stays pass above it, bisection lands in [x, x + 0.1 ps], and the
+sweep, a straight line through two points 1 ps apart on a push-out curve that bends
+little over 1 ps, lands within a few hundredths of a ps of x. So the two differ by about
+0.1 ps, well inside the 2 ps rows; a larger gap comes from verdicts that flip back and
+forth near x (simulation noise) or a curve far from straight, which is what the rows bound.
+`tests/test_study_tgff.py` holds both searches to a made-up push-out curve (crossing just
+inside the bracket, just outside either end, negative hold, the sweep within 0.02 ps of
+the crossing), checks the fixed counts, and refuses a crossing that cannot be interpolated.
+
+## Time step
+
+ngspice's truncation-error control, tightened (`reltol=1e-4 trtol=1`), under a 50 ps largest
+step; against a 1 ps largest step with the default tolerances on the same deck at
+typ_3p30V_25C (the extracted netlist of 19:34, 2026-12-20, an earlier revision of the layout whose pin bars were 0.16 um tall): nominal Clk-Q 300.786 against
+300.787 ps (Q rise) and 337.676 against 337.625 ps (Q fall); at the setup point of D rise
+(+234.51 ps) Clk-Q 315.81 against 315.65 ps, which with the curve's slope there (0.55 ps per
+ps) moves setup by about 0.3 ps; at the hold point of D rise (-111.12 ps) 354.5 against
+354.25 ps (about 0.45 ps of hold). Cclk 5.438 against 5.443 fF, Cd 2.419 against 2.423 fF. A
+capture run takes 1.25 s against 16 s. Between neighbouring offsets Clk-Q wanders by about
+0.1 ps (the step pattern changes), which is the noise the gap rows see: the run before the
+one below, which wrote the offsets into `params.spice` to 6 digits instead of 10, gave a
+slow setup of 560.28 ps (gap 0.6 ps) and every other figure the same.
+
+## Figures
+
+Run: the signoff run inside `make all`, 2026-12-20 20:10, on commit 7d54230 with this
+issue's `zt_tgff_1` work before its commit (the netlist signoff extracted from the layout);
+the bench's own log is `build/signoff/zutile/spec/tgff/CORNER/command.log`.
+
+| figure | typ_3p30V_25C | slow_3p00V_125C |
+|---|---|---|
+| Clk-Q (Q rise / Q fall) | 339.06 ps (302.11 / 339.06) | 523.12 ps (462.72 / 523.12) |
+| setup by bisection (D rise / D fall) | 334.14 ps (233.39 / 334.14) | 560.38 ps (343.08 / 560.38) |
+| setup by sweep | 334.05 ps (233.40 / 334.05) | 560.37 ps (343.04 / 560.37) |
+| setup gap (row: at most 2 ps) | 0.09 ps | 0.04 ps |
+| hold by bisection (D rise / D fall) | -109.74 ps (-109.74 / -131.89) | -157.18 ps (-157.18 / -224.38) |
+| hold by sweep | -109.84 ps (-109.84 / -131.83) | -157.21 ps (-157.21 / -224.57) |
+| hold gap (row: at most 2 ps) | 0.10 ps | 0.19 ps |
+| D = 1.05 Clk-Q + setup | 690.15 ps | 1109.66 ps |
+| R = Clk-Q - hold | 448.80 ps | 680.30 ps |
+| Cclk (rise / fall) | 5.582 fF (5.580 / 5.584) | 5.389 fF (5.388 / 5.391) |
+| Cd (rise / fall) | 2.549 fF (2.551 / 2.546) | 2.496 fF (2.496 / 2.495) |
+| SL used (4 SL load) | 5.393 fF (21.57 fF) | 5.140 fF (20.56 fF) |
+| input ramp 0-100% (FO4 slew) | 214.3 ps (128.56 ps) | 315.8 ps (189.49 ps) |
+
+Both agreement rows are met at both corners, with the gap about the bisection's 0.1 ps
+bracket. The slower D edge sets setup at both corners: D fall, which reaches the master
+through the minimum-width isolation inverter's PMOS. Hold is negative at both corners, so
+R exceeds Clk-Q.
+
+Run time (the bench's own line): typ_3p30V_25C 143.4 s wall, 513.7 s CPU; slow_3p00V_125C
+137.3 s wall, 486.2 s CPU; 475 ngspice runs each on 4 workers, the two corners side by side
+on 8 cores, within the signoff run (169.9 s wall for all of it).
+
+## Compared with a hand calculation
+
+Cclk, from the gate widths: the clock inverter I1 has `zt_inv_1`'s widths and lengths
+(1.0/0.45 um NMOS, 1.4/0.40 um PMOS), so its gates draw `zt_inv_1`'s Liberty Cin(A) less
+that cell's own A wiring (extracted: 0.556 fF to the rails and 0.090 fF to Y, counted
+twice since Y swings the other way: 0.737 fF), 3.843 fF at typ and 3.643 fF at slow. CLK's
+wiring in the run's netlist adds 1.631 fF: each coupling capacitance once to still nets,
+twice to `ckb` (which swings the other way) and not at all to `ck` (which follows CLK). By
+hand 5.474 fF (typ) and 5.274 fF (slow) against the bench's 5.582 and 5.390 fF: 2.0% and
+2.2% below. A factor of 2, or CLK swapped with D (2.5 fF), would stand far outside. The
+same calculation is `test_cclk_against_the_gate_and_wiring_by_hand` in
+`tests/test_study_tgff.py`, which builds and extracts `zt_inv_1` and `zt_tgff_1` in a copy
+of the project as the main job does, runs the pins deck once (about 2 s) and allows 10%.
