@@ -130,11 +130,13 @@ holding a copy of `cells/zt_tgff_1.spice` as its extracted netlist, typ_3p30V_25
 
 ### Flip-flop run time (design review F8)
 
-`zt_tgff_1` at both corners from an empty `lib/`, on the same scratch project: 1217 ngspice
-runs (per corner one leakage run, 30 sequence runs, 36 searches of 16 runs), 290 s wall and
-570 s CPU with `ZUTILE_JOBS=2` under `taskset -c 0,1`, 2026-12-20 (an earlier run of the same
-work while the machine was busier: 368 s). The budget is 10 minutes. The typical file of that
-run and of a run with 4 workers were identical but for the stamp.
+`zutile lib` on all six cells of `make lib` in a copy of the project at commit e35fe0d,
+after a comment line was added to `build/extracted/zt_tgff_1.spice` so that only its stamp
+changed, under `taskset -c 0,1` (two workers), 2026-12-20: it kept the other five cells and
+redid `zt_tgff_1` at both corners, 1216 ngspice runs (per corner one leakage run, 30
+sequence runs, 36 searches of 16 runs), in 410.1 s wall and 810.8 s CPU. The budget is 10
+minutes. The files it wrote equal the committed ones but for the stamp. The first run on the
+schematic, before the layout existed: 290 s wall and 570 s CPU under the same conditions.
 
 ### zt_tgff_1
 

@@ -7,18 +7,18 @@ passed in the run named; everything else is still open and has a row in `signoff
 
 | id | finding, in short | shown by | state |
 |---|---|---|---|
-| F1 | a one-site tap cannot hold a contacted tie; bare row edges break the deck | `spec/row_template.toml` gives `zt_tap_1` four sites with the ties centred (0.81 um from each side); signoff `drc` on `zt_tap_1`, `zt_fill_1`, `zt_fill_2`, `zt_inv_1` between taps, and `abutment` (every pair and flip, rows sharing rails); `tests/test_template.py` refuses a tie under Act.d and a side margin under half of Act.b | cells shown: the signoff run inside `.ci/run` on a clean clone, 2026-12-20, on 8 cores and again under `taskset -c 0,1` (SIGNOFF OPEN, these items passing); the planted fault `tie_at_edge` stands on a 'tool:' row, with `tests/test_fault_tie_at_edge.py` in its place; block drc comes in step 4 |
+| F1 | a one-site tap cannot hold a contacted tie; bare row edges break the deck | `spec/row_template.toml` gives `zt_tap_1` four sites with the ties centred (0.81 um from each side); signoff `drc` on `zt_tap_1`, `zt_fill_1`, `zt_fill_2`, `zt_inv_1` between taps, and `abutment` (every pair and flip, rows sharing rails); `tests/test_template.py` refuses a tie under Act.d and a side margin under half of Act.b | cells shown: the signoff run inside `.ci/run` on a clean clone, 2026-12-20, on 8 cores and again under `taskset -c 0,1` (SIGNOFF OPEN, these items passing); the planted fault `tie_at_edge` stands on a 'tool:' row, with `tests/test_fault_tie_at_edge.py` in its place; block drc comes in step 4. With `zt_tgff_1` added (issue 8), abutment's sample of junctions took in a flipped `zt_tap_1` diagonally against a `zt_fill_1` and failed pSD.a (a 0.06 um neck from the first template's 0.03 um pSD overshoot); the template's pSD now reaches 0.16 um over the top edge and `zutile.template` refuses an overshoot between 0 and half of pSD.a, after which the same run passed |
 | F2 | the macro could not be wired as drawn | macro `lvs` and `drc`; a tiler test with two nets forced onto one track, which must fail | step 7 (macro) |
-| F3 | Clk-Q nominal was circular and mixed the output edges | unit tests on a synthetic push-out curve (bracket just inside, just outside, negative hold); the `*_setup_agree` and `*_hold_agree` rows | step 3 (flip-flop bench) |
+| F3 | Clk-Q nominal was circular and mixed the output edges | unit tests of the bisection (`tests/test_char_search.py`: a bracket just inside and just outside at either end, a negative hold, a search that never brackets, the step limit exact and just past) and of the tgff bench's bisection and sweep on a made-up push-out curve (`tests/test_study_tgff.py`); nominal Clk-Q per output edge with D changed half a period before CLK, each case against its own edge's nominal (`tests/test_char_constraint.py`, `tests/test_char_flopjob.py`, `tests/test_study_tgff.py`); the `tgff_setup_agree` and `tgff_hold_agree` rows | shown for `zt_tgff_1`: the signoff run inside `make all` before commit e35fe0d, 2026-12-20, passes both rows (setup gap 0.09 and 0.04 ps, hold gap 0.10 and 0.19 ps, typ and slow; *The zt_tgff_1 flip-flop bench*); signoff `arcs` finds the cell working at each Liberty setup and hold and disturbed 30% short of it; the other flip-flops' rows come with them (steps 4 and 6) |
 | F4 | `tapcell -distance` is not the in-row pitch | signoff `drc` (LU.a, LU.b) on the routed block; `tap.pitch_um` and `tap.max_cell_sites` in the template, whose limits `tests/test_template.py` holds (40.32 um pitch refused) | template shown in step 1; block in step 4 |
 | F5 | sizing read two constants from one FO4 figure | the `fo4` bench sweeps h = 1 to 6 and prints `tau_ps` and `pinv` (slope and intercept); `tests/test_study_fo4.py` holds the fit to a hand calculation on two made-up points (30 and 80 ps at h = 1 and 6: tau 10 ps, pinv 2), a three-point least-squares case and made-up waveforms; `tests/test_crosscheck.py` holds tau (4 + pinv) to the FO4 delay; `tests/test_study_sizing.py` holds `zutile.study.sizing` (which reads tau and pinv as two rows) to hand calculations of made-up paths and the committed `spec/tgff_sizes.toml` to what it writes | shown: the signoff run inside `make`, 2026-12-20, prints `fo4_tau` and `fo4_pinv` at both corners (*zt_hv characterisation*, Figures); `python -m zutile.study.sizing` reads both (*zt_tgff_1 sizing*, Inputs) |
 | F6 | MBFF4 can outgrow the latch-up reach | `tap.max_cell_sites` = 79 in the template (checked at load); the MBFF4 width in its issue; signoff `drc` on the cell between taps | template shown in step 1; cell in step 4 |
 | F7 | GTGFF stores !D at the first edge after power-up | signoff `logic` (all states); the stale-state bench | step 6 |
-| F8 | `make lib` over budget | `make lib` wall and CPU time printed; one flip-flop at both corners within 10 min on 2 cores | printing shown: `zutile lib` prints runs, workers, wall and CPU time (four cells, both corners: about 21 s on 8 cores, 45 s under `taskset -c 0,1`, 2026-12-20); the flip-flop budget is open until `zt_tgff_1` (step 3) |
-| F9 | the study benches took 15 to 30 min of CI | bench wall and CPU time printed in CI | step 3 |
+| F8 | `make lib` over budget | `make lib` wall and CPU time printed; one flip-flop at both corners within 10 min on 2 cores | shown: `zutile lib` prints runs, workers, wall and CPU time; after a change to `zt_tgff_1`'s netlist it redid that cell alone at both corners in 410.1 s wall and 810.8 s CPU under `taskset -c 0,1`, 2026-12-20, commit e35fe0d (*zt_hv characterisation*, Flip-flop run time); the macro's budget comes in step 7 |
+| F9 | the study benches took 15 to 30 min of CI | bench wall and CPU time printed in CI | shown for `zt_tgff_1`: the `tgff` bench prints its wall and CPU time (two-level sweep, a pool of half the cores per corner; 143 s wall and 514 s CPU at typ on 8 cores, *The zt_tgff_1 flip-flop bench*); the mbff4 and gtgff benches come in steps 4 and 6 |
 | F10 | 40 min on 8 cores does not keep a 2-core CI inside 120 | the timed 2-core run (`taskset -c 0,1`) in the issues that add a flip-flop or the macro; `.ci/run` prints each stage's wall and CPU time from step 1 | steps 3, 4, 6, 7 |
 | F11 | the macro's logic and arcs checks are the heaviest part of CI | signoff run time with the macro, on 8 and 2 cores | step 7 |
-| F12 | a three-hour issue could not fit a session after a layout change | incremental `make lib` (netlist hash); `make lib` after a one-cell change redoes only that cell | shown: each Liberty cell carries a stamp (netlist, LEF, corner, settings, characteriser source); `tests/test_libgen.py` changes one cell's netlist and finds only that cell redone, a second run byte-identical, and a LEF change found stale; a run of 2026-12-20 after a change to `zt_inv_1`'s netlist redid `zt_inv_1` alone; `make lib-check` in `make` fails on a stale committed cell |
+| F12 | a three-hour issue could not fit a session after a layout change | incremental `make lib` (netlist hash); `make lib` after a one-cell change redoes only that cell | shown: each Liberty cell carries a stamp (netlist, LEF, corner, settings, characteriser source); `tests/test_libgen.py` changes one cell's netlist and finds only that cell redone, a second run byte-identical, and a LEF change found stale; a run of 2026-12-20 after a change to `zt_inv_1`'s netlist redid `zt_inv_1` alone; `make lib-check` in `make` fails on a stale committed cell; after a change to `zt_tgff_1`'s netlist, `zutile lib` on all six cells kept five and redid the flip-flop alone (2026-12-20, commit e35fe0d) |
 | F13 | R3.5 and R3.6 pulled against each other | `sl` row and `sl_ff` in each flip-flop bench, from `zt_buf_1`'s schematic until it is drawn | schematic shown: `cells/zt_buf_1.spice` and the `sl` bench, which prints `sl_from_layout` (0 today); signoff run measures the stretch row on layouts only, so `signoff sim ... sl --schematic` in `make` stands in ('tool:' row `plan:figure:sl`) and `spec/values.csv` carries SL with netlist `schematic`; `tests/test_study_sl.py` holds the charge over swing to a hand calculation; the flip-flop benches come in step 3; the drawn cell in step 5 |
 
 ## Cases from the second review of the plan
