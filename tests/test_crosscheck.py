@@ -119,3 +119,18 @@ def test_verilog_setup_and_hold_are_the_typical_table():
     for kind, value in (("setup_rising", setup), ("hold_rising", hold)):
         want = max(_constraint("zt_tgff_1", kind, e) for e in ("rise", "fall"))
         assert value == pytest.approx(want, abs=0.001), kind
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tgff_bench_clkq_against_liberty(corner):
+    # A second simulation: zt_tgff_1's CLK->Q tables at the FO4 slew and 4 SL give the tgff
+    # bench's Clk-Q (the larger edge) within 5%, from the larger edge of the tables too; a
+    # swapped edge (Q rise is some 40 ps faster) or a factor of 2 would stand outside.
+    values = ROOT / "spec" / "values.csv"
+    slew = figures.value(values, "fo4_slew", corner) * 1e-3
+    load = 4 * figures.value(values, "sl", corner) * 1e-3
+    rise, fall = (lookup(corner, name, slew, load, "zt_tgff_1")
+                  for name in ("cell_rise", "cell_fall"))
+    assert fall > rise
+    assert max(rise, fall) * 1e3 == pytest.approx(
+        figures.value(values, "tgff_clkq", corner), rel=0.05)
