@@ -18,10 +18,10 @@ import threading
 import time
 from pathlib import Path
 
-OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
-# Words by which ngspice reports a failed run while still exiting 0.
-FAILURES = ("Error", "error:", "Simulation interrupted", "Timestep too small",
-            "doAnalyses:", "aborted", "no simulations run")
+# The kit's compact models, and the words by which ngspice reports a failed run while
+# still exiting 0: as make lib reads them.
+from ..char.ngspice import FAILURES, OSDI
+
 JOBS_VAR = "ZUTILE_JOBS"
 
 
