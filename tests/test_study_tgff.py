@@ -13,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
+from zutile.char import ngspice
 from zutile.char.measure import MeasureError
 from zutile.char.search import SearchError
 from zutile import cellgen
@@ -454,13 +455,6 @@ def test_jobs_half_the_cores_or_the_variable(monkeypatch):
             spicepool.jobs()
 
 
-def test_spiceinit_needs_the_kit(tmp_path):
-    with pytest.raises(spicepool.SpiceError):
-        spicepool.spiceinit(None)
-    with pytest.raises(spicepool.SpiceError):
-        spicepool.spiceinit(str(tmp_path))
-
-
 # -- Cclk against a hand calculation (one ngspice run, about 2 s) --
 # Share of a coupling capacitance's value that CLK's edge draws, by the other net's motion:
 # still nets 1, ckb (!CLK, full swing the other way) 2, ck (follows CLK) 0.
@@ -507,7 +501,7 @@ def test_cclk_against_the_gate_and_wiring_by_hand(tmp_path, extracted):
     values = ROOT / "spec" / "values.csv"
     cond = flopdeck.Conditions(TYP, VDD, flopinputs.corner_figure(values, "fo4_slew", TYP) / 0.6,
                                4 * flopinputs.corner_figure(values, "sl", TYP), header, tgff_net)
-    pool = spicepool.Pool(1, spicepool.spiceinit(pdk))
+    pool = spicepool.Pool(1, ngspice.spiceinit())
     caps = flopbench.Bench("tgff", cond, tmp_path, pool).pins()
     cclk = 0.5 * (caps["clk_rise"] + caps["clk_fall"])
     assert cclk == pytest.approx(hand, rel=0.10), (cclk, hand)

@@ -27,6 +27,7 @@ from ..template import RowTemplate
 SITES = 37
 LINE_UM = 0.16   # GatPoly line in the channel (Gat.a 0.13), Metal1 lane and riser (M1.a)
 PAD_UM = CONT_UM + 2 * 0.07  # GatPoly around a Cont (Cnt.d)
+GAT_D_UM = 0.07  # Gat.d: a comb stands this far above the Activ it crosses
 BUS = (0.09, 0.25)  # lower ck bus; 0.09 from the edge, so a flipped row keeps Gat.b
 NMOS_BOTTOM = 0.61  # bus top + Gat.b (0.18) + Gat.c (0.18): other gates' end caps clear it
 PMOS_TOP = 4.01     # the same distance under the upper bus
@@ -65,6 +66,8 @@ class Geometry:
         self.c = [x for r in n for x in r.cols]
         self.n_top = [y for r in n for y in r.y1]
         self.p_bottom = [y for r in p for y in r.y0]
+        self.n_half = [f.l_um / 2 for r in n for f in r.fingers]
+        self.p_half = [f.l_um / 2 for r in p for f in r.fingers]
 
 
 def _rows(b: CellBuilder, sch: Schematic) -> Geometry:
@@ -111,9 +114,15 @@ def _pad(b: CellBuilder, x: float, y: float, dx: float = 0.0, reach: float | Non
 
 
 def _lane(b: CellBuilder, x0: float, x1: float, lane: str) -> None:
-    y = LANE[lane]
-    b.m1(round(min(x0, x1) - LINE_UM / 2, 6), round(y - LINE_UM / 2, 6),
-         round(max(x0, x1) + LINE_UM / 2, 6), round(y + LINE_UM / 2, 6))
+    _lane_xy(b, x0, x1, LANE[lane])
+
+
+def _comb(b: CellBuilder, geo: "Geometry", k0: int, k1: int) -> None:
+    """GatPoly joining gates k0 to k1 just above their NMOS Activ, across the columns
+    between (Gat.d to their Activ); it merges with each gate's end cap."""
+    y = round(max(geo.n_top[k0:k1 + 1]) + GAT_D_UM, 6)
+    b.rect("GatPoly", round(geo.g[k0] - geo.n_half[k0], 6), y,
+           round(geo.g[k1] + geo.n_half[k1], 6), round(y + LINE_UM, 6))
 
 
 def _riser(b: CellBuilder, x: float, y0: float, y1: float) -> None:
@@ -157,7 +166,6 @@ def build(tpl: RowTemplate, sch: Schematic, devices: dict, sites: int = SITES
     b = CellBuilder(tpl, sch.name, sites)
     b.frame()
     geo = _rows(b, sch)
-    g, c = geo.g, geo.c
     top_bus = (round(tpl.height_um - BUS[1], 6), round(tpl.height_um - BUS[0], 6))
     for k in (C_V1, C_V2, C_V3, C_V4, C_V5, C_V6, C_V7):
         _rail(b, geo, k)
@@ -172,16 +180,15 @@ def build(tpl: RowTemplate, sch: Schematic, devices: dict, sites: int = SITES
 def _clocks(b: CellBuilder, geo: Geometry, top_bus: tuple[float, float]) -> None:
     g, c = geo.g, geo.c
     # ck buses: GatPoly under both rails, from the tab to the last gate on ck.
-    b.rect("GatPoly", TAB_X - PAD_UM / 2, BUS[0], g[STB] + 0.225, BUS[1])
-    b.rect("GatPoly", TAB_X - PAD_UM / 2, top_bus[0], g[SK1] + 0.2, top_bus[1])
+    b.rect("GatPoly", TAB_X - PAD_UM / 2, BUS[0], round(g[STB] + geo.n_half[STB], 6), BUS[1])
+    b.rect("GatPoly", TAB_X - PAD_UM / 2, top_bus[0], round(g[SK1] + geo.p_half[SK1], 6),
+           top_bus[1])
     for k in (MK1, STA, STB):  # NMOS on ck: the gate reaches down to the bus
-        l2 = geo.n[0].fingers[0].l_um / 2
-        b.rect("GatPoly", round(g[k] - l2, 6), BUS[0], round(g[k] + l2, 6),
-               round(NMOS_BOTTOM - ENDCAP_UM, 6))
+        b.rect("GatPoly", round(g[k] - geo.n_half[k], 6), BUS[0],
+               round(g[k] + geo.n_half[k], 6), round(NMOS_BOTTOM - ENDCAP_UM, 6))
     for k in (MT, SK1):  # PMOS on ck: up to the upper bus
-        l2 = geo.p[0].fingers[0].l_um / 2
-        b.rect("GatPoly", round(g[k] - l2, 6), round(PMOS_TOP + ENDCAP_UM, 6),
-               round(g[k] + l2, 6), top_bus[1])
+        b.rect("GatPoly", round(g[k] - geo.p_half[k], 6), round(PMOS_TOP + ENDCAP_UM, 6),
+               round(g[k] + geo.p_half[k], 6), top_bus[1])
     # The buses' tabs and contacts, joined by Metal1 to I2's ck column, a strap from its
     # NMOS to its PMOS contact: the strap is left of the ckb lane, which starts at I2's gate.
     for y, bus in ((BUS_M1[0], BUS), (BUS_M1[1], top_bus)):
@@ -210,9 +217,7 @@ def _clocks(b: CellBuilder, geo: Geometry, top_bus: tuple[float, float]) -> None
     # CLK: I1's two gates, joined by a comb on their NMOS end caps across the ckb strap.
     for k in (I1A, I1B):
         _straight(b, geo, k)
-    y = geo.n_top[I1A]
-    b.rect("GatPoly", g[I1A] - 0.225, round(y + 0.07, 6), g[I1B] + 0.225,
-           round(y + 0.07 + LINE_UM, 6))
+    _comb(b, geo, I1A, I1B)
     _pad(b, g[I1A], LANE["nA"])
 
 
@@ -243,9 +248,7 @@ def _master(b: CellBuilder, geo: Geometry) -> None:
     _pad(b, g[MI1], LANE["nA"], reach=geo.n_top[MI1] + ENDCAP_UM)
     _pad(b, g[MI1], LANE["pA"], reach=geo.p_bottom[MI1] - ENDCAP_UM)
     # Minv's second gate: a comb just above the NMOS Activ (Gat.d), across mb's column.
-    y = geo.n_top[MI1]
-    b.rect("GatPoly", g[MI1] - 0.225, round(y + 0.07, 6), g[MI2] + 0.225,
-           round(y + 0.07 + LINE_UM, 6))
+    _comb(b, geo, MI1, MI2)
     # mb: MK2's gate joins its two sides; lanes nB and pB carry it on to the slave TG.
     _straight(b, geo, MK2)
     _pad(b, g[MK2], LANE["nB"])
@@ -280,9 +283,7 @@ def _slave(b: CellBuilder, geo: Geometry) -> None:
     _straight(b, geo, I3A)
     _straight(b, geo, I3B)
     _pad(b, g[I3A], LANE["nA"], reach=geo.n_top[I3A] + ENDCAP_UM)
-    y = max(geo.n_top[I3A], geo.n_top[I3B])
-    b.rect("GatPoly", g[I3A] - 0.225, round(y + 0.07, 6), g[I3B] + 0.225,
-           round(y + 0.07 + LINE_UM, 6))
+    _comb(b, geo, I3A, I3B)
     # sb: a strap (the ckb lane has ended), to SK2's gate on pB and I4's on the ckb level.
     _riser(b, c[C_SB], geo.n[0].contact_y, geo.p[0].contact_y)
     _straight(b, geo, SK2)
@@ -296,9 +297,7 @@ def _output(b: CellBuilder, geo: Geometry) -> None:
     for k in (I4A, I4B, I4C):
         _straight(b, geo, k)
     _pad(b, g[I4A], LANE["ckb"])
-    y = max(geo.n_top[k] for k in (I4A, I4B, I4C))
-    b.rect("GatPoly", g[I4A] - 0.225, round(y + 0.07, 6), g[I4C] + 0.225,
-           round(y + 0.07 + LINE_UM, 6))
+    _comb(b, geo, I4A, I4C)
 
 
 def _pins(b: CellBuilder, geo: Geometry) -> None:

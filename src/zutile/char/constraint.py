@@ -135,28 +135,46 @@ def make_run(folder: Path, spec: CellSpec, st: Settings, corner: Corner, netlist
     return Run(folder, deck(spec, st, corner, netlist, order, c, offset_ns), ("out.dat",))
 
 
-def verdict(folder: Path, c: Case, vdd: float, st: Settings) -> Verdict:
-    """Whether the run stored correctly. A run whose first edge did not set Q, or whose
-    file cannot be read, is an error (MeasureError), never a verdict."""
-    w = measure.read_wrdata(folder / "out.dat", ["clk", "q"])
-    q, tol, mid = w["q"], st.settle_share * vdd, st.delay_share * vdd
-    start = (c.clock50_ns - c.clock_ramp_ns / 2) * 1e-9
-    was = measure.value_at(q, start)
-    if abs(was - (0.0 if c.stores else vdd)) > tol:
-        raise measure.MeasureError(f"{folder}: Q is {was:.3g} V before the capturing edge, "
-                                   "not the level the first edge stored")
-    t_clk = measure.crossing(w["clk"], mid, "rise", start)
-    toward = "rise" if c.stores else "fall"
-    moves = measure.crossings(q, mid, start)
-    end = q[1][-1]
-    delay = (moves[0][0] - t_clk) * 1e9 if moves and moves[0][1] == toward else None
+def capture(clk: measure.Wave, q: measure.Wave, vdd: float, stores: bool, start_s: float,
+            settle_share: float) -> tuple[float | None, str]:
+    """Read one capture: (Clk-Q in s, or None, and what went wrong, or "").
+
+    Q must sit at the other level at start_s, before the capturing CLK edge (else
+    MeasureError: the first edge did not set it, so there is no verdict). It stores cleanly
+    when it then crosses 50% once, towards the stored bit, and ends within settle_share of
+    VDD of that rail. Clk-Q is 50% CLK to that crossing. The push-out limit is the caller's.
+    The flip-flop bench (zutile.study.flopwave) reads its captures here too.
+    """
+    tol, mid, target = settle_share * vdd, 0.5 * vdd, vdd if stores else 0.0
+    was = measure.value_at(q, start_s)
+    if abs(was - (vdd - target)) > tol:
+        raise measure.MeasureError(f"Q is {was:.3g} V before the capturing edge, not the "
+                                   "level the first edge stored")
+    t_clk = measure.crossing(clk, mid, "rise", start_s)
+    moves = measure.crossings(q, mid, start_s)
     if not moves:
-        return Verdict(False, None, "Q did not move")
+        return None, "Q did not move"
+    toward = "rise" if stores else "fall"
+    delay = moves[0][0] - t_clk if moves[0][1] == toward else None
     if len(moves) > 1 or moves[0][1] != toward:
-        return Verdict(False, delay, f"Q crossed 50% {len(moves)} times")
-    if delay > (1 + st.flop.pushout_share) * c.nominal_ns:
-        return Verdict(False, delay, f"Clk-Q {delay:.6g} ns is over {1 + st.flop.pushout_share:g}"
-                       f" x nominal {c.nominal_ns:.6g} ns")
-    if abs(end - (vdd if c.stores else 0.0)) > tol:
-        return Verdict(False, delay, f"Q ends at {end:.3g} V")
-    return Verdict(True, delay, "")
+        return delay, f"Q crossed 50% {len(moves)} times"
+    end = q[1][-1]
+    if abs(end - target) > tol:
+        return delay, f"Q ends at {end:.3g} V"
+    return delay, ""
+
+
+def verdict(folder: Path, c: Case, vdd: float, st: Settings) -> Verdict:
+    """Whether the run stored correctly within the push-out. A run whose first edge did not
+    set Q, or whose file cannot be read, is an error (MeasureError), never a verdict."""
+    w = measure.read_wrdata(folder / "out.dat", ["clk", "q"])
+    start = (c.clock50_ns - c.clock_ramp_ns / 2) * 1e-9
+    try:
+        delay_s, why = capture(w["clk"], w["q"], vdd, c.stores, start, st.settle_share)
+    except measure.MeasureError as exc:
+        raise measure.MeasureError(f"{folder}: {exc}") from None
+    delay = None if delay_s is None else delay_s * 1e9
+    if not why and delay > (1 + st.flop.pushout_share) * c.nominal_ns:
+        why = (f"Clk-Q {delay:.6g} ns is over {1 + st.flop.pushout_share:g} x nominal "
+               f"{c.nominal_ns:.6g} ns")
+    return Verdict(not why, delay, why)

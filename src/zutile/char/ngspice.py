@@ -31,6 +31,7 @@ class Run:
     folder: Path
     body: str          # deck after the header: circuit, options and .control block
     outputs: tuple[str, ...]  # files the run must write in its folder
+    files: tuple[tuple[str, str], ...] = ()  # (name, text) written beside the deck first
 
 
 def header(corner: Corner, title: str, netlist: Path | None = None) -> str:
@@ -103,6 +104,8 @@ def run_one(run: Run, head: str, init: str, ngspice: str = "ngspice") -> Path:
     run.folder.mkdir(parents=True)
     deck = (run.folder / "run.sp").resolve()
     deck.write_text(head + run.body)
+    for name, text in run.files:
+        (run.folder / name).write_text(text)
     (run.folder / ".spiceinit").write_text(init)
     env = {k: v for k, v in os.environ.items() if k not in ("SPICE_SCRIPTS",)}
     env["OMP_NUM_THREADS"] = "1"

@@ -12,7 +12,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..char import measure
+from ..char import constraint, measure
 from ..char.measure import MeasureError
 from .flopdeck import HALF_PERIOD_PS, TC_PS
 
@@ -34,24 +34,11 @@ class Verdict:
 
 
 def _capture(waves: dict, vdd: float, stores: int) -> tuple[float | None, str]:
-    """(Clk-Q in ps, or None, and what went wrong, or "") of the capture edge."""
-    clk, q = waves["clk"], waves["q"]
-    t_clk = measure.crossing(clk, 0.5 * vdd, "rise", (TC_PS - HALF_PERIOD_PS / 2) * 1e-12)
-    before, target = measure.value_at(q, t_clk), vdd * stores
-    if abs(before - (vdd - target)) > SETTLED * vdd:
-        raise MeasureError(f"Q is {before:.3g} V at the capture edge, not the level "
-                           f"{vdd - target:g} V that the first edge stored")
-    # From the other rail, Q's first 50% crossing can only be towards the stored bit.
-    moves = measure.crossings(q, 0.5 * vdd, t_clk)
-    if not moves:
-        return None, "Q did not move"
-    delay = (moves[0][0] - t_clk) * 1e12
-    if len(moves) > 1:
-        return delay, f"Q crossed 50% {len(moves)} times"
-    end = q[1][-1]
-    if abs(end - target) > SETTLED * vdd:
-        return delay, f"Q ends at {end:.3g} V"
-    return delay, ""
+    """(Clk-Q in ps, or None, and what went wrong, or "") of the capture edge, read as
+    make lib reads its setup and hold runs (zutile.char.constraint.capture)."""
+    start = (TC_PS - HALF_PERIOD_PS / 2) * 1e-12  # mid low phase, Q long set by the first edge
+    delay, why = constraint.capture(waves["clk"], waves["q"], vdd, bool(stores), start, SETTLED)
+    return (None if delay is None else delay * 1e12), why
 
 
 def clk_q(waves: dict, vdd: float, stores: int) -> float:

@@ -1,64 +1,35 @@
-"""ngspice runs for the study benches: each in its own folder, one thread, at most `jobs`
-at a time, counted.
+"""ngspice runs for the study benches: at most `jobs` at a time, counted, and after the
+first failure no more.
 
-A run copies a fixed deck from benches/ into its folder beside the params.spice written for
-it, and runs `ngspice -b` there with a .spiceinit of its own (one thread, the kit's compact
-models). A run that exits non-zero, prints an error or writes no output raises SpiceError
-naming its deck. No run is stopped by the clock: every search that starts runs is bounded by
-its count of runs instead.
+A run is a fixed deck from benches/ with the params.spice written for it beside it, run by
+zutile.char.ngspice.run_one as make lib runs its decks: a folder of its own, a .spiceinit
+with one thread and the kit's compact models, and a SimError naming the deck for a run that
+exits non-zero, prints an error or writes no output. Searches bound their runs by count.
 """
 
 from __future__ import annotations
 
 import os
 import resource
-import shutil
-import subprocess
 import threading
 import time
 from pathlib import Path
 
-# The kit's compact models, and the words by which ngspice reports a failed run while
-# still exiting 0: as make lib reads them.
-from ..char.ngspice import FAILURES, OSDI
-
-JOBS_VAR = "ZUTILE_JOBS"
-
-
-class SpiceError(RuntimeError):
-    """An ngspice run that failed, or one refused because another already had."""
+from ..char import ngspice
+from ..char.ngspice import SimError as SpiceError  # one error for every ngspice run
 
 
 def jobs() -> int:
     """Workers: ZUTILE_JOBS, else half the cores this process may use (signoff runs the
     corners side by side), at least one."""
-    text = os.environ.get(JOBS_VAR, "")
-    if text:
-        if not text.isdigit() or int(text) < 1:
-            raise SpiceError(f"{JOBS_VAR} must be a whole number of at least 1, not {text!r}")
-        return int(text)
-    return max(1, len(os.sched_getaffinity(0)) // 2)
-
-
-def spiceinit(pdk_root: str | None) -> str:
-    """A run folder's .spiceinit: one thread, and the kit's OSDI models."""
-    if not pdk_root:
-        raise SpiceError("PDK_ROOT is not set: the kit's OSDI models are under "
-                         "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
-    osdi = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    for name in OSDI:
-        if not (osdi / name).is_file():
-            raise SpiceError(f"kit model file missing: {osdi / name}")
-        lines.append(f"osdi {osdi / name}")
-    return "\n".join(lines) + "\n"
+    return ngspice.jobs(max(1, len(os.sched_getaffinity(0)) // 2))
 
 
 class Pool:
     """Runs decks, at most `workers` at once; after the first failure it refuses the rest."""
 
-    def __init__(self, workers: int, init: str, ngspice: str = "ngspice"):
-        self.workers, self.init, self.ngspice = workers, init, ngspice
+    def __init__(self, workers: int, init: str, ngspice_exe: str = "ngspice"):
+        self.workers, self.init, self.ngspice = workers, init, ngspice_exe
         self._slots = threading.BoundedSemaphore(workers)
         self._lock = threading.Lock()
         self.failed = threading.Event()
@@ -72,7 +43,12 @@ class Pool:
             if self.failed.is_set():
                 raise SpiceError(f"not run after an earlier failure: {folder}")
             try:
-                return self._run(folder, deck, params, outputs)
+                run = ngspice.Run(folder, Path(deck).read_text(), outputs,
+                                  (("params.spice", params),))
+                ngspice.run_one(run, "", self.init, self.ngspice)
+                with self._lock:
+                    self.runs += 1
+                return folder
             except Exception as exc:
                 self.abort(exc)
                 raise
@@ -83,36 +59,6 @@ class Pool:
             if self.error is None:
                 self.error = exc
         self.failed.set()
-
-    def _run(self, folder: Path, deck: Path, params: str, outputs: tuple[str, ...]) -> Path:
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        run_sp = folder / "run.sp"
-        shutil.copyfile(deck, run_sp)
-        (folder / "params.spice").write_text(params)
-        (folder / ".spiceinit").write_text(self.init)
-        # The folder's .spiceinit is the whole setup: no site scripts loading models twice.
-        env = {k: v for k, v in os.environ.items() if k != "SPICE_SCRIPTS"}
-        env["OMP_NUM_THREADS"] = "1"
-        try:
-            proc = subprocess.run([self.ngspice, "-b", "run.sp"], cwd=folder, env=env,
-                                  capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        except FileNotFoundError as exc:
-            raise SpiceError(f"{self.ngspice} not found on PATH (deck {run_sp})") from exc
-        with self._lock:
-            self.runs += 1
-        log = proc.stdout + proc.stderr
-        (folder / "run.log").write_text(log)
-        bad = [ln for ln in log.splitlines() if any(w in ln for w in FAILURES)]
-        if proc.returncode != 0 or bad:
-            first = bad[0].strip() if bad else f"exit {proc.returncode}"
-            raise SpiceError(f"ngspice failed on {run_sp}: {first}")
-        for name in outputs:
-            out = folder / name
-            if not out.is_file() or out.stat().st_size == 0:
-                raise SpiceError(f"ngspice wrote no {name} for {run_sp}")
-        return folder
 
     def times(self) -> tuple[float, float]:
         """Wall seconds since the pool was made, and CPU seconds of this process and of

@@ -18,6 +18,7 @@ import os
 import sys
 from pathlib import Path
 
+from ..char import ngspice
 from ..char.measure import MeasureError
 from ..char.search import SearchError
 from . import flopbench, flopdeck, flopinputs, flopwave, spicepool
@@ -58,7 +59,7 @@ def main() -> int:
     try:
         cond = flopinputs.conditions(env, VALUES)
         source = flopinputs.netlist_source(cond.netlist, CELL)
-        pool = spicepool.Pool(spicepool.jobs(), spicepool.spiceinit(env.get("PDK_ROOT")))
+        pool = spicepool.Pool(spicepool.jobs(), ngspice.spiceinit())
         print(f"{BENCH}: netlist of {CELL}: {source}, {cond.netlist}")
         print(f"{BENCH}: {cond.corner}: load {cond.load_ff:.6g} fF (4 SL), input ramps "
               f"{cond.ramp_ps:.6g} ps 0-100% (the FO4 slew over 0.6), read from {VALUES}")
