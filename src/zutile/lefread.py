@@ -1,4 +1,4 @@
-"""Read the macros of a LEF file: size, pins with their use and port shapes, and OBS.
+"""Read the macros of a LEF file: class, size, pins with their use and port shapes, and OBS.
 
 One statement a line, as zutile.views writes LEF. Anything not understood inside a MACRO
 is an error naming the file and line; a missing, empty or unreadable file, an unclosed
@@ -15,7 +15,7 @@ SUPPLY_USES = ("POWER", "GROUND")
 Rect = tuple[float, float, float, float]
 
 # Statements the reader accepts and does not need, per block.
-_MACRO_WORDS = {"CLASS", "FOREIGN", "SYMMETRY", "SITE", "PROPERTY", "SOURCE", "EEQ", "LEQ",
+_MACRO_WORDS = {"FOREIGN", "SYMMETRY", "SITE", "PROPERTY", "SOURCE", "EEQ", "LEQ",
                 "FIXEDMASK"}
 _PIN_WORDS = {"SHAPE", "MUSTJOIN", "NETEXPR", "SUPPLYSENSITIVITY", "GROUNDSENSITIVITY",
               "TAPERRULE", "PROPERTY"}
@@ -41,6 +41,7 @@ class Pin:
 class Macro:
     name: str
     where: str  # file:line of the MACRO statement
+    cls: str = ""  # the CLASS words, e.g. "CORE" or "CORE WELLTAP"; "" when not given
     size: tuple[float, float] | None = None
     pins: list[Pin] = field(default_factory=list)
     obs: dict[str, list[Rect]] = field(default_factory=dict)
@@ -106,6 +107,10 @@ def parse(text: str, where: str) -> list[Macro]:
                 macro.pins.append(pin)
             elif key == "OBS":
                 block, layer = "obs", None
+            elif key == "CLASS":
+                if len(words) < 3:
+                    raise bad("CLASS needs a class")
+                macro.cls = " ".join(words[1:-1])
             elif key == "SIZE" and len(words) == 5 and words[2] == "BY":
                 macro.size = (_number(words[1], bad), _number(words[3], bad))
             elif key == "ORIGIN" and len(words) == 4:

@@ -1,0 +1,255 @@
+"""The block's structural netlist: `flow/block/zt_block.v`, module `zt_block`.
+
+*zutile — architecture*, section 12: ORFS reads this netlist with SYNTH_NETLIST_FILES and
+synthesises nothing. It is a serial-loaded trim-bank front end: `chains` shift registers of
+`stages` `zt_tgff_1` each. Chain i runs SIN[i] -> D of stage 0, Q -> `zt_inv_1` -> D of the
+next stage, and the last Q -> `zt_inv_1` -> SOUT[i]; its flip-flops take their clock from
+a `zt_clkbuf_4` of its own, whose A is the port CLK. Supplies are left out (the flow
+connects them globally).
+
+The netlist must hold every drawn logic cell: each macro of `lef/zt_*.lef` whose CLASS is
+plain CORE. Taps (CORE WELLTAP) and fills (CORE SPACER) are placed by the flow; any other
+class, a drawn logic cell the netlist leaves out, a cell with no LEF and a pin the LEF does
+not have (or has with the other direction) are errors naming the cell.
+
+`python -m zutile.block [--config F] [--out F] [--lef-dir D] [--check]` writes the netlist
+through a temporary name and prints the instances per master and the cell area; with
+--check it writes nothing and fails when the file on disk differs from what it would write.
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import sys
+import tomllib
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from .lefread import LefError, Macro, read
+
+CONFIG = Path("flow/block/block.toml")
+OUT = Path("flow/block/zt_block.v")
+LEF_DIR = Path("lef")
+SITE_LEF = "zt_hv_site.lef"
+MODULE = "zt_block"
+
+FLOP, INV, CLKBUF = "zt_tgff_1", "zt_inv_1", "zt_clkbuf_4"
+# The pins the netlist connects on each master, with the LEF direction each must have.
+PINS = {
+    FLOP: {"CLK": "INPUT", "D": "INPUT", "Q": "OUTPUT"},
+    INV: {"A": "INPUT", "Y": "OUTPUT"},
+    CLKBUF: {"A": "INPUT", "X": "OUTPUT"},
+}
+LOGIC_CLASS = "CORE"
+FLOW_CLASSES = ("CORE WELLTAP", "CORE SPACER")  # placed by the flow, not in the netlist
+KEYS = ("chains", "stages")
+
+
+class BlockError(ValueError):
+    """A bad block config, LEF set or netlist; names the file, key, cell or pin."""
+
+
+@dataclass(frozen=True)
+class Config:
+    chains: int
+    stages: int
+
+
+@dataclass(frozen=True)
+class Instance:
+    master: str
+    name: str
+    pins: tuple[tuple[str, str], ...]  # (pin, net) in the master's PINS order
+
+
+# -- inputs --
+def load_config(path: Path) -> Config:
+    """chains and stages from the block's TOML; anything else, or a value that is not a
+    positive integer, is refused with its key."""
+    try:
+        with Path(path).open("rb") as f:
+            data = tomllib.load(f)
+    except OSError as exc:
+        raise BlockError(f"{path}: cannot read: {exc}") from exc
+    except tomllib.TOMLDecodeError as exc:
+        raise BlockError(f"{path}: not TOML: {exc}") from exc
+    for key in data:
+        if key not in KEYS:
+            raise BlockError(f"{path}: unknown key {key!r}")
+    for key in KEYS:
+        if key not in data:
+            raise BlockError(f"{path}: missing key {key!r}")
+        value = data[key]
+        # bool is an int in Python; `chains = true` is a slip, not a count.
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise BlockError(f"{path}: {key} = {value!r}: not a positive integer")
+    return Config(data["chains"], data["stages"])
+
+
+def read_cells(lef_dir: Path) -> dict[str, Macro]:
+    """Every macro of lef_dir/zt_*.lef but the SITE file, by name."""
+    lef_dir = Path(lef_dir)
+    if not lef_dir.is_dir():
+        raise BlockError(f"{lef_dir}: no such directory")
+    files = sorted(p for p in lef_dir.glob("zt_*.lef") if p.name != SITE_LEF)
+    if not files:
+        raise BlockError(f"{lef_dir}: no cell LEF (zt_*.lef)")
+    cells: dict[str, Macro] = {}
+    for path in files:
+        macros = read(path)
+        if not macros:
+            raise BlockError(f"{path}: no MACRO in this LEF")
+        for m in macros:
+            if m.name in cells:
+                raise BlockError(f"{m.where}: MACRO {m.name} again ({cells[m.name].where})")
+            cells[m.name] = m
+    return cells
+
+
+# -- the logic --
+def instances(cfg: Config) -> list[Instance]:
+    """The chains in order: clock buffer, then flip-flop and inverter per stage."""
+    out = []
+    for c in range(cfg.chains):
+        p, ck = f"c{c}_", f"c{c}_ck"
+        out.append(Instance(CLKBUF, f"{p}ckbuf", (("A", "CLK"), ("X", ck))))
+        for s in range(cfg.stages):
+            d = f"SIN[{c}]" if s == 0 else f"{p}d{s}"
+            y = f"SOUT[{c}]" if s == cfg.stages - 1 else f"{p}d{s + 1}"
+            out.append(Instance(FLOP, f"{p}ff{s}", (("CLK", ck), ("D", d), ("Q", f"{p}q{s}"))))
+            out.append(Instance(INV, f"{p}inv{s}", (("A", f"{p}q{s}"), ("Y", y))))
+    return out
+
+
+def check(insts: list[Instance], cells: dict[str, Macro], lef_dir: Path) -> None:
+    """Every master has a LEF with the pins used, in their direction, and no other signal
+    pin; every plain CORE cell is used; no macro has a class this module does not place."""
+    used = {i.master for i in insts}
+    for name, macro in sorted(cells.items()):
+        if macro.cls not in (LOGIC_CLASS, *FLOW_CLASSES):
+            raise BlockError(f"{macro.where}: {name}: CLASS {macro.cls or '(none)'} is "
+                             f"neither logic (CORE) nor placed by the flow "
+                             f"({', '.join(FLOW_CLASSES)})")
+        if macro.cls == LOGIC_CLASS and name not in used:
+            raise BlockError(f"{macro.where}: {name} is a drawn logic cell the netlist "
+                             f"does not use")
+    for master in sorted(used):
+        if master not in cells:
+            raise BlockError(f"{lef_dir}: {master}: used by the netlist but has no LEF")
+        macro = cells[master]
+        if macro.cls != LOGIC_CLASS:
+            raise BlockError(f"{macro.where}: {master}: CLASS {macro.cls}, not a logic cell")
+        lef_pins = {p.name: p for p in macro.pins if p.signal}
+        for pin, direction in PINS[master].items():
+            if pin not in lef_pins:
+                raise BlockError(f"{macro.where}: {master} has no signal pin {pin}")
+            if lef_pins[pin].direction != direction:
+                raise BlockError(f"{macro.where}: {master} pin {pin} is "
+                                 f"{lef_pins[pin].direction or 'without DIRECTION'}, "
+                                 f"the netlist needs {direction}")
+        extra = sorted(set(lef_pins) - set(PINS[master]))
+        if extra:
+            raise BlockError(f"{macro.where}: {master} pin {extra[0]} would be left open")
+
+
+def area_um2(insts: list[Instance], cells: dict[str, Macro]) -> float:
+    """Sum of the LEF SIZE width x height of every instance (um2)."""
+    total = 0.0
+    for i in insts:
+        if i.master not in cells:
+            raise BlockError(f"{i.master}: used by the netlist but has no LEF")
+        w, h = cells[i.master].size
+        total += w * h
+    return total
+
+
+def verilog(cfg: Config, insts: list[Instance], config: Path, lef_dir: Path) -> str:
+    """The module text; a function of its arguments only, so the same input gives the
+    same bytes."""
+    lines = [
+        f"// Generated by zutile.block from {config.as_posix()} and {lef_dir.as_posix()}/; "
+        f"do not edit.",
+        f"// {MODULE}: serial-loaded trim-bank front end: {cfg.chains} chains of {cfg.stages} "
+        f"{FLOP} with a {INV}",
+        f"// after each stage and one {CLKBUF} per chain. Structural (ORFS "
+        f"SYNTH_NETLIST_FILES);",
+        "// the flow connects the supplies.",
+        f"module {MODULE} (CLK, SIN, SOUT);",
+        "  input CLK;",
+        f"  input [{cfg.chains - 1}:0] SIN;",
+        f"  output [{cfg.chains - 1}:0] SOUT;",
+    ]
+    wires = sorted({net for i in insts for _, net in i.pins
+                    if net != "CLK" and not net.startswith(("SIN[", "SOUT["))},
+                   key=_natural)
+    lines += [f"  wire {w};" for w in wires]
+    for i in insts:
+        conns = ", ".join(f".{pin}({net})" for pin, net in i.pins)
+        lines.append(f"  {i.master} {i.name} ({conns});")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def _natural(name: str) -> tuple:
+    """c2_d10 after c2_d9: digits compare as numbers."""
+    return tuple(int(t) if t.isdigit() else t for t in re.split(r"(\d+)", name))
+
+
+def build(config: Path, lef_dir: Path) -> tuple[str, list[Instance], dict[str, Macro]]:
+    """Read, check and write out: the netlist text, its instances and the cells read."""
+    cfg = load_config(config)
+    cells = read_cells(lef_dir)
+    insts = instances(cfg)
+    check(insts, cells, lef_dir)
+    return verilog(cfg, insts, config, lef_dir), insts, cells
+
+
+def write(path: Path, text: str) -> None:
+    """Write through a temporary name, so a failed run leaves the last good file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_name(path.name + ".part")
+    try:
+        part.write_text(text, encoding="utf-8")
+        os.replace(part, path)
+    finally:
+        part.unlink(missing_ok=True)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m zutile.block", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--config", type=Path, default=CONFIG)
+    ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--lef-dir", type=Path, default=LEF_DIR)
+    ap.add_argument("--check", action="store_true",
+                    help="write nothing; fail if --out differs from what would be written")
+    args = ap.parse_args(argv)
+    try:
+        text, insts, cells = build(args.config, args.lef_dir)
+        if args.check:
+            try:
+                old = args.out.read_text(encoding="utf-8")
+            except OSError as exc:
+                raise BlockError(f"{args.out}: cannot read: {exc}") from exc
+            if old != text:
+                raise BlockError(f"{args.out}: differs from what zutile.block writes from "
+                                 f"{args.config} and {args.lef_dir}/; run python -m zutile.block")
+        else:
+            write(args.out, text)
+    except (BlockError, LefError) as exc:
+        print(f"block: error: {exc}", file=sys.stderr)
+        return 1
+    for master, n in sorted(Counter(i.master for i in insts).items()):
+        print(f"block: {master} {n}")
+    print(f"block: instances = {len(insts)}")
+    print(f"block: cell_area_um2 = {area_um2(insts, cells):.4f} (LEF SIZE, taps and fills "
+          f"aside)")
+    print(f"block: {args.out} is current" if args.check else f"block: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
