@@ -1,13 +1,16 @@
 """Shared helpers for the zutile tests.
 
 The committed row template as an editable dict, small SPICE and GDS inputs written into
-tmp_path, fake Magic executables, one shared build of the cells and a LEF pin reader. The
+tmp_path, fake Magic executables, one shared build of the cells, a LEF pin reader and a
+tiny placed block made by OpenROAD. The
 Via1 pin-access count lives in zutile.access (the access bench uses the same).
 """
 
 from __future__ import annotations
 
 import copy
+import os
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -173,3 +176,60 @@ def lef_pins(text: str) -> dict[str, list[tuple[float, ...]]]:
 def lef_obs(text: str, layer: str = "Metal1") -> list[tuple[float, ...]]:
     """The OBS RECTs (um) on one layer of one macro's LEF text."""
     return _macro(text).obs.get(layer, [])
+
+
+# -- a tiny placed block, made by OpenROAD --
+# One row of 87 sites: taps at 0 and 83 sites (39.84 um apart, the last ending on the row's
+# last site), a flip-flop, an inverter and a fill; its netlist is TINY_V.
+TINY_DEF = """\
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN zt_block ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 41760 4620 ) ;
+ROW ROW_0 zt_hv_site 0 0 N DO 87 BY 1 STEP 480 0 ;
+COMPONENTS 5 ;
+- TAP_0_0 zt_tap_1 + PLACED ( 0 0 ) N ;
+- c0_ff0 zt_tgff_1
+  + SOURCE DIST
+  + FIXED ( 1920 0 ) N ;
+- c0_inv0 zt_inv_1 + PLACED ( 19680 0 ) FN ;
+- FILLER_0_46 zt_fill_2 + PLACED ( 22080 0 ) N ;
+- TAP_0_83 zt_tap_1 + PLACED ( 39840 0 ) N ;
+END COMPONENTS
+END DESIGN
+"""
+
+TINY_V = """\
+module zt_block (D, CK, Y);
+  input D, CK;
+  output Y;
+  wire q;
+  zt_tgff_1 c0_ff0 (.D(D), .CLK(CK), .Q(q));
+  zt_inv_1 c0_inv0 (.A(q), .Y(Y));
+endmodule
+"""
+
+
+@pytest.fixture(scope="session")
+def tiny_block(tmp_path_factory) -> Path:
+    """A directory with tiny.odb, made by OpenROAD from TINY_DEF and the committed LEF,
+    and written.def, the same block written back by OpenROAD's write_def."""
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not on PATH")
+    tech = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    if not tech.is_file():
+        pytest.fail(f"{tech}: the kit's tech LEF is missing")
+    work = tmp_path_factory.mktemp("block")
+    (work / "tiny.def").write_text(TINY_DEF)
+    cells = sorted(p for p in (ROOT / "lef").glob("zt_*.lef") if p.name != "zt_hv_site.lef")
+    lefs = [tech, ROOT / "lef" / "zt_hv_site.lef", *cells]  # the site before any cell
+    script = [f"read_lef {p}" for p in lefs] + [
+        f"read_def {work / 'tiny.def'}", f"write_db {work / 'tiny.odb'}",
+        f"write_def {work / 'written.def'}"]
+    (work / "make.tcl").write_text("\n".join(script) + "\n")
+    subprocess.run(["openroad", "-exit", "-no_init", str(work / "make.tcl")], cwd=work,
+                   check=True, capture_output=True, text=True, timeout=300)
+    return work
