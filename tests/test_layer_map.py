@@ -106,7 +106,8 @@ def _rects(region: db.Region, dbu: float) -> set[tuple[float, ...]]:
 
 def test_built_pins_on_the_kit_pin_layer_match_the_lef(built, tpl, kit):
     """zt_inv_1's shapes on the kit's Metal1 pin layer, named by the kit's Metal1 text,
-    cover per pin the same area as the LEF PIN rectangles."""
+    cover per pin the same area as the LEF PIN rectangles; a supply's also take the kit's
+    Metal1 drawing joined to them (the source straps; *zutile — architecture*, section 6)."""
     layout = db.Layout()
     layout.read(str(built / "zt_inv_1.gds"))
     top = layout.cell("zt_inv_1")
@@ -120,6 +121,9 @@ def test_built_pins_on_the_kit_pin_layer_match_the_lef(built, tpl, kit):
         names = {t.string for t in labels if box.contains(t.trans.disp.to_p())}
         assert len(names) == 1, f"pin shape {box} carries labels {sorted(names)}"
         drawn.setdefault(names.pop(), db.Region()).insert(box)
+    metal = db.Region(top.begin_shapes_rec(layout.find_layer(*kit["Metal1.drawing"]))).merged()
+    for supply in ("VDD", "VSS"):
+        drawn[supply] = drawn[supply] + metal.interacting(drawn[supply])
     lef = {}
     for pin, rects in lef_pins(lef_of(built, "zt_inv_1", tpl)).items():
         region = db.Region()

@@ -1,8 +1,13 @@
 """LEF abstracts of the drawn cells, and the SITE LEF (R4.2; architecture section 6).
 
 Pins come from the drawn Metal1 pin shapes (8/2) and the Metal1 labels (8/25) that name
-them; every other Metal1 shape goes under OBS. Pin directions come from the cell's Verilog
-model. The cell's class follows its role: a tap is CORE WELLTAP, a filler CORE SPACER.
+them. Metal1 joined to a supply's pin shapes (overlapping or touching, at an edge or a
+corner, directly or through other Metal1) belongs to that supply's pin, so the router sees
+it as supply (the tap's straps from its ties to the rails, the source straps of the
+transistors); Metal1 joined to both supplies, or to a supply and a signal pin, is a short
+and an error. Every other Metal1 shape goes under OBS, including a signal pin's Metal1
+outside its pin shapes. Pin directions come from the cell's Verilog model. The cell's
+class follows its role: a tap is CORE WELLTAP, a filler CORE SPACER.
 """
 
 from __future__ import annotations
@@ -60,6 +65,37 @@ def cell_class(name: str, tap: str) -> str:
     return "CORE"
 
 
+def _where(region: db.Region, dbu: float) -> str:
+    """The extent of a region, in um: (left, bottom; right, top)."""
+    b = region.bbox()
+    return f"({_um(b.left, dbu)}, {_um(b.bottom, dbu)}; {_um(b.right, dbu)}, {_um(b.top, dbu)}) um"
+
+
+def supply_nets(metal: db.Region, pin_shapes: dict[str, db.Region], gds: Path, name: str,
+                dbu: float) -> dict[str, db.Region]:
+    """Each supply's Metal1: every piece of merged Metal1 that meets its pin shapes.
+
+    A piece of the merged region is one connected set of Metal1 (KLayout merges shapes that
+    overlap or touch, corners included), so taking whole pieces follows the Metal1 from
+    the rail through any chain of shapes. A piece that meets two supplies, or a supply and
+    a signal pin, is a short: the error names the file, the cell and the piece's extent.
+    """
+    pieces = metal.merged()
+    nets = {s: pieces.interacting(pin_shapes[s]) for s in SUPPLIES}
+    vdd, vss = SUPPLIES
+    both = nets[vdd] & nets[vss]
+    if not both.is_empty():
+        raise ViewError(f"{gds}: cell {name}: Metal1 joins {vdd} and {vss} (a short) at "
+                        f"{_where(both, dbu)}")
+    for supply, net in nets.items():
+        for pin in sorted(p for p in pin_shapes if p not in SUPPLIES):
+            joined = net.interacting(pin_shapes[pin])
+            if not joined.is_empty():
+                raise ViewError(f"{gds}: cell {name}: Metal1 joins {supply} and signal pin "
+                                f"{pin} (a short) at {_where(joined, dbu)}")
+    return nets
+
+
 def lef_text(gds: Path, verilog: Path, tpl: template.RowTemplate, tap: str) -> str:
     layout, top = read_top(gds, ViewError)
     name, dbu = top.name, layout.dbu
@@ -97,10 +133,13 @@ def lef_text(gds: Path, verilog: Path, tpl: template.RowTemplate, tap: str) -> s
     if box.empty() or abs(sites - round(sites)) > 1e-6 or height != tpl.to_dbu(tpl.height_um) \
             or box.left != 0 or box.bottom != 0:
         raise ViewError(f"{gds}: ThickGateOx box {box} is not a cell box of whole sites")
-    all_pins = db.Region()
-    for region in pin_shapes.values():
-        all_pins += region
-    obs = metal - all_pins
+    ports = dict(pin_shapes)
+    for supply, net in supply_nets(metal, pin_shapes, gds, name, dbu).items():
+        ports[supply] = pin_shapes[supply] + net
+    covered = db.Region()
+    for region in ports.values():
+        covered += region
+    obs = metal - covered
     lines = [HEADER.format(src=f"build/gds/{name}.gds").rstrip("\n"),
              "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {name}", f"  CLASS {cell_class(name, tap)} ;", "  ORIGIN 0 0 ;",
@@ -112,7 +151,7 @@ def lef_text(gds: Path, verilog: Path, tpl: template.RowTemplate, tap: str) -> s
             lines += ["    DIRECTION INOUT ;", f"    USE {SUPPLIES[pin]} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines += [f"    DIRECTION {dirs[pin]} ;", "    USE SIGNAL ;"]
-        lines += ["    PORT", "      LAYER Metal1 ;", *_rects(pin_shapes[pin], dbu, "        "),
+        lines += ["    PORT", "      LAYER Metal1 ;", *_rects(ports[pin], dbu, "        "),
                   "    END", f"  END {pin}"]
     if not obs.is_empty():
         lines += ["  OBS", "    LAYER Metal1 ;", *_rects(obs, dbu, "      "), "  END"]
