@@ -15,7 +15,8 @@ CELLS := zt_inv_1 zt_clkbuf_4 zt_tgff_1 zt_tap_1 zt_fill_1 zt_fill_2
 SIGNOFF_CONFIG := signoff/zutile.toml
 TIMED = /usr/bin/time -f "stage $@: wall %e s, cpu %U+%S s"
 
-.PHONY: all test venv cells lef lef-commit extract lib lib-check signoff sl-schematic figures access sizing pending clean
+.PHONY: all test venv cells lef lef-commit extract lib lib-check signoff sl-schematic figures access sizing pending clean \
+	platform block-netlist block block-flow block-check
 
 all: signoff figures access
 
@@ -50,7 +51,7 @@ lib: extract
 lib-check: extract
 	$(TIMED) $(ZUTILE) lib --check $(CELLS)
 
-signoff: lef lib-check
+signoff: lef lib-check block
 	$(TIMED) signoff run $(SIGNOFF_CONFIG) | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' \
 		|| { echo "make: signoff verdict is not PASS or OPEN"; exit 1; }
@@ -76,6 +77,50 @@ access: venv
 # Liberty into spec/tgff_sizes.toml (commit it; a test holds the two together). See *zt_tgff_1 sizing*.
 sizing: venv
 	env PYTHONPATH=$(CURDIR)/src $(PY) -m zutile.study.sizing
+
+# ---- The first OpenROAD block (*zutile — architecture*, section 12) ----
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/orfs/results/zt_hv/zt_block/base
+PYSRC := env PYTHONPATH=$(CURDIR)/src $(PY)
+# ORFS on the zt_hv platform, apart from this make's own variables (MAKEFLAGS would hand it
+# ours); NUM_CORES is the cores this process may use.
+ORFS = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk ZT_ROOT=$(CURDIR) \
+	WORK_HOME=$(CURDIR)/$(BLOCK)/orfs NUM_CORES=$$(nproc)
+
+# build/platform: flow/platform, the committed LEF and Liberty, the built GDS, the kit's
+# technology LEF and KLayout files (run-time copies) and the template's numbers as Tcl.
+platform: cells
+	$(PYSRC) -m zutile.platform
+
+# The committed flow/block/zt_block.v is what zutile.block writes from block.toml and lef/.
+block-netlist: venv
+	$(PYSRC) -m zutile.block --check
+
+# Place and route from scratch (ORFS's log in build/block/flow.txt), then the final views
+# into build/block, where signoff's routed check reads them.
+block-flow: platform block-netlist
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	$(TIMED) $(ORFS) finish > $(BLOCK)/flow.txt 2>&1 \
+		|| { tail -n 40 $(BLOCK)/flow.txt; echo "make: the block flow failed (build/block/flow.txt)"; exit 1; }
+	cp $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds def v spef sdc) $(BLOCK)/
+
+# The block's own checks: the netlist is zt_block.v (T2), taps in aligned columns within the
+# pitch and utilisation (F4), timing at both corners with the extracted parasitics.
+block-check:
+	ZT_ODB=$(BLOCK)/6_final.odb ZT_OUT=$(BLOCK)/insts.txt openroad -exit -no_init -no_splash flow/block/insts.tcl
+	$(PYSRC) -m zutile.blockcheck --dump $(BLOCK)/insts.txt --netlist flow/block/zt_block.v
+	$(PYSRC) -m zutile.tappitch $(BLOCK)/6_final.def --lef-dir lef --min-util 60
+	ZT_ODB=$(BLOCK)/6_final.odb ZT_OUT=$(BLOCK)/access_points.txt openroad -python -no_splash -exit flow/block/pin_access.py
+	$(PYSRC) -m zutile.drtreport $(BLOCK)/orfs/logs/zt_hv/zt_block/base/5_2_route.log \
+		$(BLOCK)/access_points.txt --out $(BLOCK)/router.txt
+	$(PYSRC) -m zutile.blocksta --netlist $(BLOCK)/6_final.v --spef $(BLOCK)/6_final.spef \
+		--sdc flow/block/constraint.sdc --out $(BLOCK)/sta.txt
+
+block: block-flow
+	$(TIMED) $(MAKE) --no-print-directory block-check
 
 pending:
 	@echo "---- signoff/pending (open items) ----"

@@ -42,11 +42,13 @@ proc zt_tap_columns {} {
     zt_tap_fail "rows of [expr {$width / double($dbu)}] um hold no two end caps"
   }
   # Columns from the first site at the pitch; the last one ends on the row's last site.
+  # A column that would overlap that end cap abuts it instead, so no gap passes the pitch.
+  set last [expr {$x0 + $width - $tapw}]
   set columns {}
-  for {set x $x0} {$x + $tapw < $x0 + $width - $tapw} {incr x $pitch} {
-    lappend columns $x
+  for {set x $x0} {$x < $last} {incr x $pitch} {
+    lappend columns [expr {min($x, $last - $tapw)}]
   }
-  lappend columns [expr {$x0 + $width - $tapw}]
+  lappend columns $last
   set n 0
   foreach row $rows {
     set orient [$row getOrient]

@@ -10,7 +10,7 @@ Magic generators; cells are placed and wired with `klayout.db` on one row templa
 
 | command | what it does |
 |---|---|
-| `make` | the main job: a Python 3.11 venv, Magic devices, every drawn cell's GDS (`build/gds/`) and LEF (`build/lef/`), the extracted netlists (`build/extracted/`), a check that the committed Liberty is current for them, then `signoff run signoff/zutile.toml`, whose last line is the verdict, the figures file `spec/values.csv`, and the pin-access check of every committed LEF (`make access`) |
+| `make` | the main job: a Python 3.11 venv, Magic devices, every drawn cell's GDS (`build/gds/`) and LEF (`build/lef/`), the extracted netlists (`build/extracted/`), a check that the committed Liberty is current for them, the OpenROAD block (`make block`), then `signoff run signoff/zutile.toml`, whose last line is the verdict, the figures file `spec/values.csv`, and the pin-access check of every committed LEF (`make access`) |
 | `make test` | the unit tests (`pytest`), then the main job; fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
 
 `.ci/run` installs what these use (Debian packages, the venv and its pip packages), runs
@@ -23,6 +23,8 @@ Magic generators; cells are placed and wired with `klayout.db` on one row templa
 | `make figures` | writes `spec/values.csv` from the signoff run, with SL from `zt_buf_1`'s schematic (part of `make`) |
 | `make access` | pin access of every committed LEF (R2.5, R7.3): for each signal pin, the Metal2 tracks on which a Via1 lands inside it, one track to one pin; prints `pins_checked` and `pins_short` and fails unless no pin is short (part of `make`; it stands in for signoff's `access` bench, which signoff does not run: `signoff/pending`) |
 | `make sizing` | logical-effort sizes of `zt_tgff_1`'s Clk-Q path from `spec/values.csv` and the typical Liberty, written to `spec/tgff_sizes.toml` (commit it); *zt_tgff_1 sizing* (`docs/sizing.md`) shows the method and numbers |
+| `make platform` | assembles the ORFS platform `zt_hv` into `build/platform/` from `flow/platform/`, the committed LEF and Liberty, the built GDS, and run-time copies of the kit's technology LEF and KLayout files (never committed) |
+| `make block` | the first OpenROAD block (*zt_hv block*, `docs/block.md`): checks that `flow/block/zt_block.v` is what `zutile.block` writes, runs ORFS (`$FLOW_HOME`) on it from scratch into `build/block/` (`make block-flow`; log `build/block/flow.txt`), then `make block-check`: the final instances and masters against `zt_block.v` (`zutile.blockcheck`), the tap columns, their pitch measured in the DEF and the utilisation (`zutile.tappitch`), the router's pin access and violations (`zutile.drtreport`), and OpenSTA at both corners with the extracted parasitics (`zutile.blocksta`, `build/block/sta.txt`); each fails the build on a difference, a tap gap past `tap.pitch_um`, utilisation under 60%, a routing violation or a missing arc. Part of `make`; it prints its wall and CPU time |
 | `make pending` | prints the list of open items |
 | `make lef-commit` | copies the built LEF into the committed `lef/` (signoff's `rebuilt` check holds the two equal) |
 | `make clean` | removes `build/` |
@@ -32,10 +34,12 @@ After a change to a cell: `make lef-commit`, `make lib`, then commit `lef/` and 
 
 ## Tools it needs
 
-Magic 8.3, KLayout 0.30 (its Python module comes from PyPI into the venv), ngspice, and
-`signoff`, the project's sign-off tool, all on PATH, with the kit under
-`$PDK_ROOT/ihp-sg13g2`. `signoff` judges what the build made (DRC and LVS in the kit's decks,
-abutment, extraction, LEF, logic, Liberty, the specification's rows) and prints its verdict
+Magic 8.3, KLayout 0.30 (its Python module comes from PyPI into the venv), ngspice,
+OpenROAD and OpenSTA (`openroad`, `sta`), Yosys, and `signoff`, the project's sign-off tool,
+all on PATH, with the kit under `$PDK_ROOT/ihp-sg13g2` and OpenROAD-flow-scripts under
+`$FLOW_HOME`. `signoff` judges what the build made (DRC and LVS in the kit's decks,
+abutment, extraction, LEF, logic, Liberty, the specification's rows, the routed block
+and the planted faults) and prints its verdict
 on the last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on `signoff/pending`, the list of open items, which CI prints; no release is
 made while it holds a row.
@@ -46,12 +50,14 @@ made while it holds a row.
 |---|---|
 | `spec/row_template.toml` | every number of the row template, read by `zutile.template` |
 | `cells/NAME.spice`, `cells/NAME.v` | schematics (written apart from the layout) and Verilog models |
-| `src/zutile/` | `devices` (Magic batch), `layout` (CellBuilder), `diffusion` (transistor rows on shared diffusion, for `zt_tgff_1`), `cells/` (one module per cell family), `views` (LEF), `lefread` and `access` (the pin-access check), `char/` (characterisation to Liberty), `libread` (figures read back from Liberty), `study/` (the fo4 and sl benches' measurements, the tgff flip-flop bench, the figures file, logical-effort sizing, a cell's FO4 rise and fall from Liberty), `cli` |
+| `src/zutile/` | `devices` (Magic batch), `layout` (CellBuilder), `diffusion` (transistor rows on shared diffusion, for `zt_tgff_1`), `cells/` (one module per cell family), `views` (LEF), `lefread` and `access` (the pin-access check), `platform` (assembles the ORFS platform), `block` (the block's netlist), `defread`, `blockcheck`, `tappitch`, `drtreport` and `blocksta` (the block's checks), `char/` (characterisation to Liberty), `libread` (figures read back from Liberty), `study/` (the fo4 and sl benches' measurements, the tgff flip-flop bench, the figures file, logical-effort sizing, a cell's FO4 rise and fall from Liberty), `cli` |
 | `spec/char.toml`, `spec/values.csv`, `spec/tgff_sizes.toml` | characterisation settings; the figures of the specification's benches (generated by `make figures`); `zt_tgff_1`'s sizes (generated by `make sizing`) |
 | `benches/` | SPICE decks of the specification's benches (`fo4`, `sl`, and `tgff`'s capture and pin decks) |
+| `flow/platform/` | the ORFS platform `zt_hv`: `config.mk`, `make_tracks.tcl` and `tapcell.tcl` (aligned tap columns) reading the template's numbers, `pdn.tcl`, `global_connect.tcl`, `fastroute.tcl` |
+| `flow/block/` | the block: `config.mk`, `constraint.sdc`, `block.toml` (its size), `zt_block.v` (generated by `zutile.block`, says so), `keep_netlist.tcl` (dont_touch; the netlist-changing steps off), `insts.tcl` and `pin_access.py` (dumps of the final ODB), `sta.tcl` |
 | `lef/`, `lib/` | generated LEF and Liberty, committed (headers name the generator) |
-| `signoff/` | `zutile.toml` (paths), `zutile.limits.toml` (the locked specification), `pending` |
-| `docs/review.md`, `docs/characterisation.md`, `docs/cells.md`, `docs/sizing.md` | for each finding of the design review, the test or run that shows its fix; the characterisation method and figures; the drawn cells' sizes and figures; the flip-flop's logical-effort sizing |
+| `signoff/` | `zutile.toml` (paths, benches, planted faults), `zutile.limits.toml` (the locked specification), `pending`, `faults/` (the planted faults' patches) |
+| `docs/review.md`, `docs/characterisation.md`, `docs/cells.md`, `docs/sizing.md`, `docs/block.md` | for each finding of the design review, the test or run that shows its fix; the characterisation method and figures; the drawn cells' sizes and figures; the flip-flop's logical-effort sizing; the block's figures (pin access, violations, tap pitch, utilisation, slack) |
 | `tests/` | pytest |
 
 The locked specification is copied in with `rsync -rl --exclude pending ../shared/lock/ .`
