@@ -103,8 +103,12 @@ block-netlist: venv
 block-flow: platform block-netlist
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
-	$(TIMED) $(ORFS) finish > $(BLOCK)/flow.txt 2>&1 \
-		|| { tail -n 40 $(BLOCK)/flow.txt; echo "make: the block flow failed (build/block/flow.txt)"; exit 1; }
+	/usr/bin/time -o $(BLOCK)/flow.time -f "stage $@: wall %e s, cpu %U+%S s" \
+		$(ORFS) finish > $(BLOCK)/flow.txt 2>&1 \
+		|| { tail -n 40 $(BLOCK)/flow.txt; cat $(BLOCK)/flow.time; \
+		     echo "make: the block flow failed (build/block/flow.txt)"; exit 1; }
+	@tail -n 21 $(BLOCK)/flow.txt
+	@cat $(BLOCK)/flow.time
 	cp $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds def v spef sdc) $(BLOCK)/
 
 # The block's own checks: the netlist is zt_block.v (T2), taps in aligned columns within the
