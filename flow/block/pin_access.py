@@ -3,7 +3,8 @@ routed ODB (run in `openroad -python`; ZT_ODB names the database, ZT_OUT the out
 
 Lines: `AP <instance> <master> <orient> <pin> <n> [<x> <y> <layer>]`, n the number of
 preferred access points (0 when the router found none; then no point follows), x and y in
-the master's own database units. Written to a temporary name and renamed.
+database units from the instance's lower-left corner as placed (an MX instance's points are
+flipped with it). Written to a temporary name and renamed.
 """
 
 import os

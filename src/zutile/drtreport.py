@@ -122,7 +122,8 @@ def report(log: RouteLog, pins: dict[tuple[str, str], PinAccess]) -> tuple[str, 
     lines.append(f"violations by iteration: {' '.join(map(str, log.violations))}")
     lines.append(f"final_violations = {log.final_violations}")
     lines.append("preferred access points per cell and pin (instances, without one, "
-                 "distinct points in the cell's own um by orientation, layer):")
+                 "distinct points by orientation, in um from the placed instance's "
+                 "lower-left corner, layer):")
     for (master, pin), e in sorted(pins.items()):
         pts = ", ".join(f"{o} ({x / 1000:.3f}, {y / 1000:.3f}) {lay}"
                         for o, x, y, lay in sorted(e.points))
