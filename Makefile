@@ -119,7 +119,7 @@ block-check:
 	$(PYSRC) -m zutile.tappitch $(BLOCK)/6_final.def --lef-dir lef --min-util 60
 	ZT_ODB=$(BLOCK)/6_final.odb ZT_OUT=$(BLOCK)/access_points.txt openroad -python -no_splash -exit flow/block/pin_access.py
 	$(PYSRC) -m zutile.drtreport $(BLOCK)/orfs/logs/zt_hv/zt_block/base/5_2_route.log \
-		$(BLOCK)/access_points.txt --out $(BLOCK)/router.txt
+		$(BLOCK)/access_points.txt --lef-dir lef --out $(BLOCK)/router.txt
 	$(PYSRC) -m zutile.blocksta --netlist $(BLOCK)/6_final.v --spef $(BLOCK)/6_final.spef \
 		--sdc flow/block/constraint.sdc --out $(BLOCK)/sta.txt
 

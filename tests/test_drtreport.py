@@ -137,3 +137,37 @@ def test_pin_access_dump_runs_in_openroad(tiny_block, tmp_path):
                    env=env, check=True, capture_output=True, text=True, timeout=300)
     pins = drtreport.read_dump(out)
     assert pins and all(e.without == e.instances for e in pins.values())
+
+
+LEF = Path(__file__).resolve().parents[1] / "lef"
+
+
+def _one(orient: str, x: int, y: int, pin: str = "A", master: str = "zt_inv_1"):
+    return {(master, pin): drtreport.PinAccess(1, 0, {(orient, x, y, "Metal1")})}
+
+
+# zt_inv_1's pin A is RECT 0.09 1.95 0.88 2.25 on Metal1 in lef/zt_inv_1.lef, the cell
+# 4.62 um high: an MX instance's point y' stands for 4.62 - y' in the cell's own frame.
+@pytest.mark.parametrize("orient, x, y, ok", [
+    ("R0", 240, 2100, True),
+    ("R0", 240, 2250, True),     # on the pin's top edge
+    ("R0", 240, 2251, False),    # 1 nm above it
+    ("MX", 240, 2520, True),     # 4.62 - 2.52 = 2.10, inside
+    ("MX", 240, 2100, False),    # an R0 point read as MX: 2.52, off the pin
+    ("MY", 2160, 2100, True),    # 2.40 - 2.16 = 0.24
+    ("R180", 2160, 2520, True),
+    ("MY", 240, 2100, False),    # 2.16, off the pin
+])
+def test_access_points_against_the_lef_pins(orient, x, y, ok):
+    fails = drtreport.off_pin(_one(orient, x, y), LEF)
+    assert (fails == []) == ok, fails
+
+
+def test_access_point_of_an_unknown_pin_is_an_error():
+    with pytest.raises(drtreport.ReportError, match="no LEF pin zt_inv_1 Z"):
+        drtreport.off_pin(_one("R0", 240, 2100, pin="Z"), LEF)
+
+
+def test_access_point_in_an_odd_orientation_is_an_error():
+    with pytest.raises(drtreport.ReportError, match="R90"):
+        drtreport.off_pin(_one("R90", 240, 2100), LEF)

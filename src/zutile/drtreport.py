@@ -2,8 +2,10 @@
 violation count from the route log, and each cell pin's preferred access point from the
 dump of flow/block/pin_access.py (*zutile — architecture*, section 12).
 
-Fails (exit 1) when the final violation count is not zero, a pin has no access point, or
-the router counted a pin without one; a missing or garbled log or dump is an error (exit 2)
+Fails (exit 1) when the final violation count is not zero, a pin has no access point, the
+router counted a pin without one, or (with --lef-dir) a preferred access point, turned back
+from its instance's orientation into the cell's own frame, lies off its pin's shapes in the
+committed LEF on that layer; a missing or garbled log, dump or LEF is an error (exit 2)
 naming the file and line. Prints the figures and writes them to --out.
 """
 
@@ -15,6 +17,8 @@ import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from . import lefread
 
 # The pin-access summary the router prints once (DRT-0165 to DRT-0166).
 PA_KEYS = ("scanned instances", "unique instances", "stdCellGenAp", "stdCellValidPlanarAp",
@@ -115,6 +119,40 @@ def read_dump(path: Path) -> dict[tuple[str, str], PinAccess]:
     return dict(pins)
 
 
+def _frame(orient: str, x: float, y: float, w: float, h: float) -> tuple[float, float]:
+    """A point given from a placed instance's lower-left corner, in the cell's own frame."""
+    flips = {"R0": (False, False), "MX": (False, True), "MY": (True, False),
+             "R180": (True, True)}
+    if orient not in flips:
+        raise ReportError(f"orientation {orient} is not one a row cell takes")
+    fx, fy = flips[orient]
+    return (w - x if fx else x, h - y if fy else y)
+
+
+def off_pin(pins: dict[tuple[str, str], PinAccess], lef_dir: Path) -> list[str]:
+    """Each preferred access point that lies off its pin's LEF shapes on its layer."""
+    macros: dict[str, lefread.Macro] = {}
+    for path in sorted(lef_dir.glob("zt_*.lef")):
+        try:
+            for m in lefread.read(path):
+                macros[m.name] = m
+        except lefread.LefError as exc:
+            raise ReportError(str(exc)) from exc
+    fails = []
+    for (master, pin), e in sorted(pins.items()):
+        m = macros.get(master)
+        shapes = next((p.ports for p in m.pins if p.name == pin), None) if m else None
+        if m is None or m.size is None or shapes is None:
+            raise ReportError(f"{lef_dir}: no LEF pin {master} {pin}")
+        for orient, x, y, layer in sorted(e.points):
+            cx, cy = _frame(orient, x / 1000, y / 1000, *m.size)
+            if not any(r[0] - 1e-6 <= cx <= r[2] + 1e-6 and r[1] - 1e-6 <= cy <= r[3] + 1e-6
+                       for r in shapes.get(layer, [])):
+                fails.append(f"{master} {pin}: the {orient} access point ({cx:.3f}, {cy:.3f}) "
+                             f"um lies off the pin's {layer} shapes")
+    return fails
+
+
 def report(log: RouteLog, pins: dict[tuple[str, str], PinAccess]) -> tuple[str, list[str]]:
     """The figures as text, and the reasons for failing (none when it passes)."""
     lines = ["router pin access (summary of the detailed router):"]
@@ -143,9 +181,14 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("log", type=Path, help="the detailed route log (5_2_route.log)")
     parser.add_argument("dump", type=Path, help="pin_access.py's dump")
     parser.add_argument("--out", type=Path, help="also write the figures here")
+    parser.add_argument("--lef-dir", type=Path,
+                        help="check each preferred access point against these LEF pins")
     args = parser.parse_args(argv)
     try:
-        text, fails = report(read_log(args.log), read_dump(args.dump))
+        pins = read_dump(args.dump)
+        text, fails = report(read_log(args.log), pins)
+        if args.lef_dir:
+            fails += off_pin(pins, args.lef_dir)
     except ReportError as exc:
         print(f"drtreport ERROR: {exc}", file=sys.stderr)
         return 2

@@ -59,8 +59,9 @@ of 2026-12-20 before the change: 639 nets in the layout against 839 in the schem
 
 ## Figures
 
-Run: `make block` on 2026-12-20 on 8 cores, at commit 7949d97 (flow sources as committed
-since then); the same figures came from `.ci/run` on a clean clone (see the closing rows).
+Run: `make block` inside `.ci/run` on a clean clone with an empty HOME, 2026-12-20, commit
+97492ef, 8 cores (exit 0, SIGNOFF OPEN). `make block` in the work tree at commit 7949d97 gave
+the same figures, bar the times.
 
 | figure | value |
 |---|---|
@@ -70,7 +71,7 @@ since then); the same figures came from `.ci/run` on a clean clone (see the clos
 | tap pitch measured in the DEF | every row, the first and last included: 4 taps, at x = 9.60, 49.44, 89.28 and 129.12 um, gaps 39.84, 39.84, 39.84 um; first tap on the row's first site, last ending on its last; columns aligned in all 14 rows |
 | routing violations | 1 after the first detailed-routing iteration, 0 after the second and last |
 | signoff routed | uses every drawn row cell as now drawn; DRC in the kit's KLayout deck, LU.a and LU.b included: no violation; LVS: 1264 devices match |
-| `make block` time | ORFS 64.7 s wall, 63.2 + 12.6 s CPU; the block's checks 2.6 s wall |
+| `make block` time | ORFS (`make block-flow`) 53.7 s wall, 54.1 + 10.9 s CPU; the block's checks (`make block-check`) 1.9 s wall, 1.6 + 0.3 s CPU |
 
 Router pin access (the detailed router's summary, `build/block/router.txt`): 156
 instances scanned, 8 unique instance patterns, 146 access points generated, 120 valid via
@@ -89,6 +90,11 @@ are N and FS, so only R0 and MX occur):
 | `zt_tgff_1` | CLK | 48 | 0 | (1.200, 1.805) | (1.200, 2.815) |
 | `zt_tgff_1` | D | 48 | 0 | (3.120, 1.805) | (3.120, 2.815) |
 | `zt_tgff_1` | Q | 48 | 0 | (16.560, 2.520) | (16.560, 2.100) |
+
+`zutile.drtreport --lef-dir lef` turns each of these points back into the cell's own frame
+and finds it on the pin's Metal1 shape in the committed LEF (a second reading of the same
+fact: the router's point against our pin geometry; `tests/test_drtreport.py` holds the
+flip of each orientation and a point 1 nm off the pin).
 
 The count of every valid access point per pin is not given: this OpenROAD's database API
 returns a pin's access points as a C++ map that neither its Tcl nor its Python reads, so
@@ -110,12 +116,16 @@ endpoint, no other warning at either corner.
 
 ## Planted faults
 
-- `tap_pitch_doubled` (design review F4): the tap columns twice `tap_pitch_um` apart.
-  signoff's faults check rebuilt the block in a copy and its routed DRC failed on LU.a
-  (110 markers) and LU.b (88 markers) (`signoff run --only faults`, 2026-12-20).
+Both are patches that signoff's faults check applies to a copy of the project, which it
+then rebuilds with `make block-flow`; both were caught in the signoff run of the `.ci/run`
+above.
+
+- `tap_pitch_doubled` (design review F4): the tap columns twice `tap_pitch_um` apart. The
+  routed DRC failed on LU.a (110 markers) and LU.b (88 markers).
 - `master_swapped` (design review T2): after routing, `c0_inv0` becomes a `zt_clkbuf_4`
-  with the same name and nets; `make block-check` must fail naming it. `zt_clkbuf_4` is the
-  only other drawn drive with an input A and one output; `zt_inv_4` comes in step 5.
+  with the same name and nets. `make block-check` failed, printing "master changed:
+  c0_inv0". `zt_clkbuf_4` is the only other drawn drive with an input A and one output;
+  `zt_inv_4` comes in step 5.
 
 ## Not judged here
 

@@ -10,7 +10,7 @@ passed in the run named; everything else is still open and has a row in `signoff
 | F1 | a one-site tap cannot hold a contacted tie; bare row edges break the deck | `spec/row_template.toml` gives `zt_tap_1` four sites with the ties centred (0.81 um from each side); signoff `drc` on `zt_tap_1`, `zt_fill_1`, `zt_fill_2`, `zt_inv_1` between taps, and `abutment` (every pair and flip, rows sharing rails); `tests/test_template.py` refuses a tie under Act.d and a side margin under half of Act.b | cells shown: the signoff run inside `.ci/run` on a clean clone, 2026-12-20, on 8 cores and again under `taskset -c 0,1` (SIGNOFF OPEN, these items passing); the planted fault `tie_at_edge` stands on a 'tool:' row, with `tests/test_fault_tie_at_edge.py` in its place; block drc comes in step 4. With `zt_tgff_1` added (issue 8), abutment's sample of junctions took in a flipped `zt_tap_1` diagonally against a `zt_fill_1` and failed pSD.a (a 0.06 um neck from the first template's 0.03 um pSD overshoot); the template's pSD now reaches 0.16 um over the top edge and `zutile.template` refuses an overshoot between 0 and half of pSD.a, after which the same run passed |
 | F2 | the macro could not be wired as drawn | macro `lvs` and `drc`; a tiler test with two nets forced onto one track, which must fail | step 7 (macro) |
 | F3 | Clk-Q nominal was circular and mixed the output edges | unit tests of the bisection (`tests/test_char_search.py`: a bracket just inside and just outside at either end, a negative hold, a search that never brackets, the step limit exact and just past) and of the tgff bench's bisection and sweep on a made-up push-out curve (`tests/test_study_tgff.py`); nominal Clk-Q per output edge with D changed half a period before CLK, each case against its own edge's nominal (`tests/test_char_constraint.py`, `tests/test_char_flopjob.py`, `tests/test_study_tgff.py`); the `tgff_setup_agree` and `tgff_hold_agree` rows | shown for `zt_tgff_1`: the signoff run inside `make all` before commit e35fe0d, 2026-12-20, passes both rows (setup gap 0.09 and 0.04 ps, hold gap 0.10 and 0.19 ps, typ and slow; *The zt_tgff_1 flip-flop bench*); signoff `arcs` finds the cell working at each Liberty setup and hold and disturbed 30% short of it; the other flip-flops' rows come with them (steps 4 and 6) |
-| F4 | `tapcell -distance` is not the in-row pitch | `tap.pitch_um` and `tap.max_cell_sites` in the template, whose limits `tests/test_template.py` holds (40.32 um pitch refused); the platform's own `flow/platform/tapcell.tcl` places `zt_tap_1` in aligned columns `tap.pitch_um` apart, end caps included (`tests/test_tapcell.py`: 253, 200, 87 and 88-site rows, rows of unequal span and too short refused); `zutile.tappitch` measures the pitch in the block's DEF and fails past the limit (`tests/test_tappitch.py`); signoff `routed` DRC (LU.a, LU.b) on the block; the planted fault `tap_pitch_doubled` | shown: `make block` and the signoff run inside `.ci/run` on a clean clone, 2026-12-20 (*zt_hv block*, Figures): every row's taps 39.84 um apart, routed DRC clean; the planted fault (columns twice the pitch apart) fails the routed DRC on LU.a and LU.b in signoff's faults check |
+| F4 | `tapcell -distance` is not the in-row pitch | `tap.pitch_um` and `tap.max_cell_sites` in the template, whose limits `tests/test_template.py` holds (40.32 um pitch refused); the platform's own `flow/platform/tapcell.tcl` places `zt_tap_1` in aligned columns `tap.pitch_um` apart, end caps included (`tests/test_tapcell.py`: 253, 200, 87 and 88-site rows, rows of unequal span and too short refused); `zutile.tappitch` measures the pitch in the block's DEF and fails past the limit (`tests/test_tappitch.py`); signoff `routed` DRC (LU.a, LU.b) on the block; the planted fault `tap_pitch_doubled` | shown: `make block` and the signoff run inside `.ci/run` on a clean clone, 2026-12-20, commit 97492ef (*zt_hv block*, Figures): every row's taps 39.84 um apart, routed DRC clean; the planted fault (columns twice the pitch apart) fails the routed DRC on LU.a and LU.b in signoff's faults check |
 | F5 | sizing read two constants from one FO4 figure | the `fo4` bench sweeps h = 1 to 6 and prints `tau_ps` and `pinv` (slope and intercept); `tests/test_study_fo4.py` holds the fit to a hand calculation on two made-up points (30 and 80 ps at h = 1 and 6: tau 10 ps, pinv 2), a three-point least-squares case and made-up waveforms; `tests/test_crosscheck.py` holds tau (4 + pinv) to the FO4 delay; `tests/test_study_sizing.py` holds `zutile.study.sizing` (which reads tau and pinv as two rows) to hand calculations of made-up paths and the committed `spec/tgff_sizes.toml` to what it writes | shown: the signoff run inside `make`, 2026-12-20, prints `fo4_tau` and `fo4_pinv` at both corners (*zt_hv characterisation*, Figures); `python -m zutile.study.sizing` reads both (*zt_tgff_1 sizing*, Inputs) |
 | F6 | MBFF4 can outgrow the latch-up reach | `tap.max_cell_sites` = 79 in the template (checked at load); the MBFF4 width in its issue; signoff `drc` on the cell between taps | template shown in step 1; cell in step 4 |
 | F7 | GTGFF stores !D at the first edge after power-up | signoff `logic` (all states); the stale-state bench | step 6 |
@@ -25,7 +25,7 @@ passed in the run named; everything else is still open and has a row in `signoff
 
 | case | shown by | state |
 |---|---|---|
-| T2 ORFS rewrites the block's netlist | every instance and signal net `dont_touch` and the netlist-changing steps off (`flow/block/config.mk`, `flow/block/keep_netlist.tcl`); `make block-check` compares the final ODB's instances and masters with `zt_block.v` (`zutile.blockcheck`; `tests/test_blockcheck.py`: a swapped master, a missing and an added instance, each named; `flow/block/insts.tcl` run once in OpenROAD); the planted fault `master_swapped` | shown: `make block` and `.ci/run` on a clean clone, 2026-12-20 (*zt_hv block*): 100 instances compared, 0 differences; the planted fault (c0_inv0 made a `zt_clkbuf_4` after routing) fails `make block-check` in signoff's faults check |
+| T2 ORFS rewrites the block's netlist | every instance and signal net `dont_touch` and the netlist-changing steps off (`flow/block/config.mk`, `flow/block/keep_netlist.tcl`); `make block-check` compares the final ODB's instances and masters with `zt_block.v` (`zutile.blockcheck`; `tests/test_blockcheck.py`: a swapped master, a missing and an added instance, each named; `flow/block/insts.tcl` run once in OpenROAD); the planted fault `master_swapped` | shown: `make block` and `.ci/run` on a clean clone, 2026-12-20, commit 97492ef (*zt_hv block*): 100 instances compared, 0 differences; the planted fault (c0_inv0 made a `zt_clkbuf_4` after routing) fails `make block-check` in signoff's faults check |
 | T1 the macro's word rows and a double-height MBFF4 | the macro's DRC and LVS; a tiler test with a flipped word that must fail | open: step 7 (macro) |
 | T3 stale Liberty after a kit update | the stamp with the kit's model files and ngspice's version; a test that changes a model file in a copy | open: the repair of the characteriser |
 | T4 MBFF4 and the `make lib` and CI budgets | the projection before drawing, and the measured `make lib` and 2-core CI times | open: step 4 (`zt_mbff4_1`) |
