@@ -180,7 +180,8 @@ def lef_obs(text: str, layer: str = "Metal1") -> list[tuple[float, ...]]:
 
 # -- a tiny placed block, made by OpenROAD --
 # One row of 87 sites: taps at 0 and 83 sites (39.84 um apart, the last ending on the row's
-# last site), a flip-flop, an inverter and a fill; its netlist is TINY_V.
+# last site), a flip-flop, an inverter and a fill; its netlist is TINY_V, connected as its
+# NETS say, with the supply ports VDD and VSS joined to every cell's supply pins.
 TINY_DEF = """\
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
@@ -198,6 +199,23 @@ COMPONENTS 5 ;
 - FILLER_0_46 zt_fill_2 + PLACED ( 22080 0 ) N ;
 - TAP_0_83 zt_tap_1 + PLACED ( 39840 0 ) N ;
 END COMPONENTS
+PINS 5 ;
+- D + NET D + DIRECTION INPUT + USE SIGNAL ;
+- CK + NET CK + DIRECTION INPUT + USE SIGNAL ;
+- Y + NET Y + DIRECTION OUTPUT + USE SIGNAL ;
+- VDD + NET VDD + SPECIAL + DIRECTION INOUT + USE POWER ;
+- VSS + NET VSS + SPECIAL + DIRECTION INOUT + USE GROUND ;
+END PINS
+SPECIALNETS 2 ;
+- VDD ( * VDD ) + USE POWER ;
+- VSS ( * VSS ) + USE GROUND ;
+END SPECIALNETS
+NETS 4 ;
+- D ( PIN D ) ( c0_ff0 D ) + USE SIGNAL ;
+- CK ( PIN CK ) ( c0_ff0 CLK ) + USE CLOCK ;
+- q ( c0_ff0 Q ) ( c0_inv0 A ) + USE SIGNAL ;
+- Y ( c0_inv0 Y ) ( PIN Y ) + USE SIGNAL ;
+END NETS
 END DESIGN
 """
 

@@ -24,7 +24,7 @@ Magic generators; cells are placed and wired with `klayout.db` on one row templa
 | `make access` | pin access of every committed LEF (R2.5, R7.3): for each signal pin, the Metal2 tracks on which a Via1 lands inside it, one track to one pin; prints `pins_checked` and `pins_short` and fails unless no pin is short (part of `make`; it stands in for signoff's `access` bench, which signoff does not run: `signoff/pending`) |
 | `make sizing` | logical-effort sizes of `zt_tgff_1`'s Clk-Q path from `spec/values.csv` and the typical Liberty, written to `spec/tgff_sizes.toml` (commit it); *zt_tgff_1 sizing* (`docs/sizing.md`) shows the method and numbers |
 | `make platform` | assembles the ORFS platform `zt_hv` into `build/platform/` from `flow/platform/`, the committed LEF and Liberty, the built GDS, and run-time copies of the kit's technology LEF and KLayout files (never committed) |
-| `make block` | the first OpenROAD block (*zt_hv block*, `docs/block.md`): checks that `flow/block/zt_block.v` is what `zutile.block` writes, runs ORFS (`$FLOW_HOME`) on it from scratch into `build/block/` (`make block-flow`; log `build/block/flow.txt`), then `make block-check`: the final instances and masters against `zt_block.v` (`zutile.blockcheck`), the tap columns, their pitch measured in the DEF and the utilisation (`zutile.tappitch`), the router's pin access and violations (`zutile.drtreport`), and OpenSTA at both corners with the extracted parasitics (`zutile.blocksta`, `build/block/sta.txt`); each fails the build on a difference, a tap gap past `tap.pitch_um`, utilisation under 60%, a routing violation or a missing arc. Part of `make`; it prints its wall and CPU time |
+| `make block` | the first OpenROAD block (*zt_hv block*, `docs/block.md`): checks that `flow/block/zt_block.v` is what `zutile.block` writes, runs ORFS (`$FLOW_HOME`) on it from scratch into `build/block/` (`make block-flow`; log `build/block/flow.txt`), then `make block-check`: the final instances, masters and connectivity against `zt_block.v` (`zutile.blockcheck`), the tap columns, their pitch measured in the DEF and the utilisation (`zutile.tappitch`), the router's pin access and violations (`zutile.drtreport`), and OpenSTA at both corners with the extracted parasitics (`zutile.blocksta`, `build/block/sta.txt`); each fails the build on a difference, a tap gap past `tap.pitch_um`, utilisation under 60%, a routing violation or a missing arc. Part of `make`; it prints its wall and CPU time |
 | `make pending` | prints the list of open items |
 | `make lef-commit` | copies the built LEF into the committed `lef/` (signoff's `rebuilt` check holds the two equal) |
 | `make clean` | removes `build/` |

@@ -54,8 +54,13 @@ joined before `dont_touch` is set, since `global_connect` skips a `dont_touch` i
 are joined too. Without that, the block's LVS found every cell's supply pins open (a run
 of 2026-12-20 before the change: 639 nets in the layout against 839 in the schematic).
 
-`make block-check` then compares the final ODB's instances and masters with `zt_block.v`
-(`zutile.blockcheck`, taps and fills aside) and fails on any difference, naming it.
+`make block-check` then compares the final ODB with `zt_block.v` (`zutile.blockcheck`, taps
+and fills aside): the instances and their masters, and the connectivity, up to net names,
+of every signal pin of those instances and of every port (`flow/block/insts.tcl` dumps each
+instance's signal pins and each port with its net; supply pins and ports are the flow's).
+Two pins or ports must share a net in the ODB exactly when they share one in the netlist,
+so a pin swap, a pin or port moved to another net, or a net split by a buffer fails, while a
+net the flow only renamed passes. Each difference is named.
 
 ## Figures
 
@@ -72,6 +77,14 @@ the same figures, bar the times.
 | routing violations | 1 after the first detailed-routing iteration, 0 after the second and last |
 | signoff routed | uses every drawn row cell as now drawn; DRC in the kit's KLayout deck, LU.a and LU.b included: no violation; LVS: 1264 devices match |
 | `make block` time | ORFS (`make block-flow`) 53.7 s wall, 54.1 + 10.9 s CPU; the block's checks (`make block-check`) 1.9 s wall, 1.6 + 0.3 s CPU |
+
+Connectivity (not part of the run above): `flow/block/insts.tcl` and `zutile.blockcheck` of
+the change that added it, run on the routed `build/block/6_final.odb` that `make block` left
+in the main work tree (written 2026-12-20 23:51 UTC, before commit 12baf14; read only): 100
+instances, 248 instance pins and 9 ports (CLK, SIN[3:0], SOUT[3:0]) compared, 0
+differences. 248 is also the router's pin count below, and 48 x 3 + 48 x 2 + 4 x 2 by hand.
+On copies of that ODB, c0_ff0's D and CLK exchanged failed naming both pins; c3_ck renamed
+(13 pins) passed.
 
 Router pin access (the detailed router's summary, `build/block/router.txt`): 156
 instances scanned, 8 unique instance patterns, 146 access points generated, 120 valid via
@@ -124,7 +137,11 @@ above.
   routed DRC failed on LU.a (110 markers) and LU.b (88 markers).
 - `master_swapped` (design review T2): after routing, `c0_inv0` becomes a `zt_clkbuf_4`
   with the same name and nets. `make block-check` failed, printing "master changed:
-  c0_inv0". `zt_clkbuf_4` is the only other drawn drive with an input A and one output;
+  c0_inv0". With the connectivity comparison, the same swap applied to a copy of the routed
+  ODB above (read_db, the patch's `swap_master.tcl`, write_db) fails with three
+  differences: the master, the netlist's `c0_inv0.Y` that `zt_clkbuf_4` lacks, and
+  `c0_inv0.X` on `c0_d1` where the netlist connects no such pin; the faults check itself was
+  not rerun. `zt_clkbuf_4` is the only other drawn drive with an input A and one output;
   `zt_inv_4` comes in step 5.
 
 ## Not judged here

@@ -25,7 +25,7 @@ passed in the run named; everything else is still open and has a row in `signoff
 
 | case | shown by | state |
 |---|---|---|
-| T2 ORFS rewrites the block's netlist | every instance and signal net `dont_touch` and the netlist-changing steps off (`flow/block/config.mk`, `flow/block/keep_netlist.tcl`); `make block-check` compares the final ODB's instances and masters with `zt_block.v` (`zutile.blockcheck`; `tests/test_blockcheck.py`: a swapped master, a missing and an added instance, each named; `flow/block/insts.tcl` run once in OpenROAD); the planted fault `master_swapped` | shown: `make block` and `.ci/run` on a clean clone, 2026-12-20, commit 97492ef (*zt_hv block*): 100 instances compared, 0 differences; the planted fault (c0_inv0 made a `zt_clkbuf_4` after routing) fails `make block-check` in signoff's faults check |
+| T2 ORFS rewrites the block's netlist | every instance and signal net `dont_touch` and the netlist-changing steps off (`flow/block/config.mk`, `flow/block/keep_netlist.tcl`); `make block-check` compares the final ODB's instances, masters and connectivity (up to net names: signal pins and ports) with `zt_block.v` (`zutile.blockcheck`; `tests/test_blockcheck.py`: a swapped master, a missing and an added instance, a pin pair swapped, a pin or port moved, a net split by a buffer, each named, and a consistent rename passing; `flow/block/insts.tcl` run in OpenROAD on a tiny ODB, one pin of it disconnected); the planted fault `master_swapped` | shown: `make block` and `.ci/run` on a clean clone, 2026-12-20, commit 97492ef (*zt_hv block*): 100 instances compared, 0 differences; the planted fault (c0_inv0 made a `zt_clkbuf_4` after routing) fails `make block-check` in signoff's faults check. Connectivity, on the routed ODB that `make block` left in the work tree (written 2026-12-20 23:51 UTC): 248 instance pins and 9 ports compared, 0 differences; the fault's swap on a copy of that ODB fails with the master, `c0_inv0.Y` and `c0_inv0.X` named; not yet through `.ci/run` |
 | T1 the macro's word rows and a double-height MBFF4 | the macro's DRC and LVS; a tiler test with a flipped word that must fail | open: step 7 (macro) |
 | T3 stale Liberty after a kit update | the stamp with the kit's model files and ngspice's version; a test that changes a model file in a copy | open: the repair of the characteriser |
 | T4 MBFF4 and the `make lib` and CI budgets | the projection before drawing, and the measured `make lib` and 2-core CI times | open: step 4 (`zt_mbff4_1`) |
