@@ -65,8 +65,9 @@ net the flow only renamed passes. Each difference is named.
 ## Figures
 
 Run: `make block` inside `.ci/run` on a clean clone with an empty HOME, 2026-12-20, commit
-97492ef, 8 cores (exit 0, SIGNOFF OPEN). `make block` in the work tree at commit 7949d97 gave
-the same figures, bar the times.
+97492ef, 8 cores (exit 0, SIGNOFF OPEN). The `.ci/run` at commit 7e3cc9e (the connectivity
+comparison added; 8 cores, exit 0, SIGNOFF OPEN) and `make block` in the work tree at commit
+7949d97 gave the same figures, bar the times.
 
 | figure | value |
 |---|---|
@@ -78,13 +79,11 @@ the same figures, bar the times.
 | signoff routed | uses every drawn row cell as now drawn; DRC in the kit's KLayout deck, LU.a and LU.b included: no violation; LVS: 1264 devices match |
 | `make block` time | ORFS (`make block-flow`) 53.7 s wall, 54.1 + 10.9 s CPU; the block's checks (`make block-check`) 1.9 s wall, 1.6 + 0.3 s CPU |
 
-Connectivity (not part of the run above): `flow/block/insts.tcl` and `zutile.blockcheck` of
-the change that added it, run on the routed `build/block/6_final.odb` that `make block` left
-in the main work tree (written 2026-12-20 23:51 UTC, before commit 12baf14; read only): 100
-instances, 248 instance pins and 9 ports (CLK, SIN[3:0], SOUT[3:0]) compared, 0
-differences. 248 is also the router's pin count below, and 48 x 3 + 48 x 2 + 4 x 2 by hand.
-On copies of that ODB, c0_ff0's D and CLK exchanged failed naming both pins; c3_ck renamed
-(13 pins) passed.
+Connectivity (`make block-check` in the `.ci/run` at commit 7e3cc9e): 100 instances, 248
+instance pins and 9 ports (CLK, SIN[3:0], SOUT[3:0]) compared, 0 differences. 248 is also the
+router's pin count below, and 48 x 3 + 48 x 2 + 4 x 2 as a hand count. On copies of the
+routed ODB of the work tree (2026-12-20), c0_ff0's D and CLK exchanged failed naming both
+pins, and c3_ck renamed (13 pins) passed.
 
 Router pin access (the detailed router's summary, `build/block/router.txt`): 156
 instances scanned, 8 unique instance patterns, 146 access points generated, 120 valid via
@@ -136,13 +135,11 @@ above.
 - `tap_pitch_doubled` (design review F4): the tap columns twice `tap_pitch_um` apart. The
   routed DRC failed on LU.a (110 markers) and LU.b (88 markers).
 - `master_swapped` (design review T2): after routing, `c0_inv0` becomes a `zt_clkbuf_4`
-  with the same name and nets. `make block-check` failed, printing "master changed:
-  c0_inv0". With the connectivity comparison, the same swap applied to a copy of the routed
-  ODB above (read_db, the patch's `swap_master.tcl`, write_db) fails with three
-  differences: the master, the netlist's `c0_inv0.Y` that `zt_clkbuf_4` lacks, and
-  `c0_inv0.X` on `c0_d1` where the netlist connects no such pin; the faults check itself was
-  not rerun. `zt_clkbuf_4` is the only other drawn drive with an input A and one output;
-  `zt_inv_4` comes in step 5.
+  with the same name and nets. In the faults check of the `.ci/run` at commit 7e3cc9e,
+  `make block-check` failed with three differences: the master ("master changed:
+  c0_inv0"), the netlist's `c0_inv0.Y` that `zt_clkbuf_4` lacks, and `c0_inv0.X` on `c0_d1`
+  where the netlist connects no such pin. `zt_clkbuf_4` is the only other drawn drive with
+  an input A and one output; `zt_inv_4` comes in step 5.
 
 ## Not judged here
 
