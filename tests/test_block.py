@@ -125,7 +125,7 @@ def test_each_chain_connected(tmp_path, chains, stages):
 
 
 def test_area_of_1x1_against_hand_sum(tmp_path):
-    cells = block.read_cells(LEF)
+    cells = lefread.read_dir(LEF)
     # The sizes the hand sum uses, as the LEF states them.
     assert cells["zt_tgff_1"].size == (17.76, 4.62)
     assert cells["zt_inv_1"].size == (2.4, 4.62)
@@ -140,7 +140,7 @@ def test_committed_config_fills_its_core(capsys, monkeypatch):
     """The block.toml comment: 2296 of 253 x 14 sites with the taps, 64.8 %."""
     cfg = block.load_config(ROOT / "flow/block/block.toml")
     assert cfg == block.Config(4, 12)
-    cells = block.read_cells(LEF)
+    cells = lefread.read_dir(LEF)
     area = block.area_um2(block.instances(cfg), cells)
     taps = 4 * 14 * 1.92 * 4.62
     fill = (area + taps) / (253 * 0.48 * 14 * 4.62)
@@ -232,11 +232,11 @@ def test_pin_mismatch_refused_naming_cell_and_pin(tmp_path, edit, says):
 
 
 def test_missing_empty_or_garbled_lef_fails(tmp_path):
-    with pytest.raises(block.BlockError, match="nolef: no such directory"):
+    with pytest.raises(lefread.LefError, match="nolef: no such LEF directory"):
         netlist(tmp_path, 1, 1, tmp_path / "nolef")
     (tmp_path / "empty").mkdir()
     shutil.copy(LEF / "zt_hv_site.lef", tmp_path / "empty")
-    with pytest.raises(block.BlockError, match=r"empty: no cell LEF \(zt_\*.lef\)"):
+    with pytest.raises(lefread.LefError, match=r"empty: no cell LEF \(zt_\*.lef\)"):
         netlist(tmp_path, 1, 1, tmp_path / "empty")
     lef_dir = lef_copy(tmp_path)
     path = lef_dir / "zt_tgff_1.lef"
@@ -245,13 +245,13 @@ def test_missing_empty_or_garbled_lef_fails(tmp_path):
                        match=re.escape(str(path)) + r":\d+: MACRO zt_tgff_1 is not closed"):
         netlist(tmp_path, 1, 1, lef_dir)
     path.write_text("VERSION 5.8 ;\nEND LIBRARY\n")
-    with pytest.raises(block.BlockError, match="zt_tgff_1.lef: no MACRO in this LEF"):
+    with pytest.raises(lefread.LefError, match="zt_tgff_1.lef: no MACRO in this LEF"):
         netlist(tmp_path, 1, 1, lef_dir)
 
 
 def test_lefread_class():
     """lefread keeps a macro's CLASS (zutile.block sorts cells by it); a bare CLASS fails."""
-    classes = {m.name: m.cls for m in block.read_cells(LEF).values()}
+    classes = {m.name: m.cls for m in lefread.read_dir(LEF).values()}
     assert classes == {"zt_clkbuf_4": "CORE", "zt_inv_1": "CORE", "zt_tgff_1": "CORE",
                        "zt_tap_1": "CORE WELLTAP", "zt_fill_1": "CORE SPACER",
                        "zt_fill_2": "CORE SPACER"}
@@ -292,3 +292,10 @@ def test_yosys_reads_the_netlist_against_the_library():
     counts = re.findall(r"^\s+(\d+)\s+(zt_\w+)$", out.stdout, re.M)
     assert {name: int(n) for n, name in counts} == \
         {"zt_clkbuf_4": 4, "zt_inv_1": 48, "zt_tgff_1": 48}
+
+
+def test_read_dir_refuses_a_macro_given_twice(tmp_path):
+    lef_dir = lef_copy(tmp_path)
+    shutil.copy(lef_dir / "zt_inv_1.lef", lef_dir / "zt_inv_1_again.lef")
+    with pytest.raises(lefread.LefError, match="MACRO zt_inv_1 again"):
+        lefread.read_dir(lef_dir)

@@ -587,3 +587,13 @@ def test_sta_tcl_refuses_a_missing_variable(tmp_path, name, value, word):
                          env=env, capture_output=True, text=True, timeout=60)
     assert out.returncode == 2
     assert out.stdout.splitlines()[-1] == f"zt: error environment variable {name} {word}"
+
+
+def test_default_corners_are_the_specifications():
+    """The corners come from the locked limits file, each with its committed Liberty."""
+    from zutile.char import corners as spec_corners
+    root = Path(__file__).resolve().parents[1]
+    names = [c.name for c in spec_corners.load(root / "signoff" / "zutile.limits.toml")]
+    got = blocksta.default_corners()
+    assert [c.name for c in got] == names and len(names) >= 2
+    assert all(c.lib == root / "lib" / f"zt_hv_{c.name}.lib" and c.lib.is_file() for c in got)

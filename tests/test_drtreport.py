@@ -171,3 +171,8 @@ def test_access_point_of_an_unknown_pin_is_an_error():
 def test_access_point_in_an_odd_orientation_is_an_error():
     with pytest.raises(drtreport.ReportError, match="R90"):
         drtreport.off_pin(_one("R90", 240, 2100), LEF)
+
+
+def test_access_points_without_a_lef_folder_are_an_error(tmp_path):
+    with pytest.raises(drtreport.ReportError, match="no such LEF directory"):
+        drtreport.off_pin(_one("R0", 240, 2100), tmp_path / "nolef")

@@ -28,12 +28,11 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from .lefread import LefError, Macro, read
+from .lefread import LefError, Macro, read_dir
 
 CONFIG = Path("flow/block/block.toml")
 OUT = Path("flow/block/zt_block.v")
 LEF_DIR = Path("lef")
-SITE_LEF = "zt_hv_site.lef"
 MODULE = "zt_block"
 
 FLOP, INV, CLKBUF = "zt_tgff_1", "zt_inv_1", "zt_clkbuf_4"
@@ -87,26 +86,6 @@ def load_config(path: Path) -> Config:
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise BlockError(f"{path}: {key} = {value!r}: not a positive integer")
     return Config(data["chains"], data["stages"])
-
-
-def read_cells(lef_dir: Path) -> dict[str, Macro]:
-    """Every macro of lef_dir/zt_*.lef but the SITE file, by name."""
-    lef_dir = Path(lef_dir)
-    if not lef_dir.is_dir():
-        raise BlockError(f"{lef_dir}: no such directory")
-    files = sorted(p for p in lef_dir.glob("zt_*.lef") if p.name != SITE_LEF)
-    if not files:
-        raise BlockError(f"{lef_dir}: no cell LEF (zt_*.lef)")
-    cells: dict[str, Macro] = {}
-    for path in files:
-        macros = read(path)
-        if not macros:
-            raise BlockError(f"{path}: no MACRO in this LEF")
-        for m in macros:
-            if m.name in cells:
-                raise BlockError(f"{m.where}: MACRO {m.name} again ({cells[m.name].where})")
-            cells[m.name] = m
-    return cells
 
 
 # -- the logic --
@@ -201,7 +180,7 @@ def _natural(name: str) -> tuple:
 def build(config: Path, lef_dir: Path) -> tuple[str, list[Instance], dict[str, Macro]]:
     """Read, check and write out: the netlist text, its instances and the cells read."""
     cfg = load_config(config)
-    cells = read_cells(lef_dir)
+    cells = read_dir(lef_dir)
     insts = instances(cfg)
     check(insts, cells, lef_dir)
     return verilog(cfg, insts, config, lef_dir), insts, cells

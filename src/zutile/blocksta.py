@@ -32,11 +32,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import staread
+from .char import corners as spec_corners
 from .staread import KINDS, StaRun
 
 ROOT = Path(__file__).resolve().parents[2]
 TCL = ROOT / "flow" / "block" / "sta.tcl"
-CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
 # A small block takes seconds; this marks a hang. Wall time, since an OpenSTA run has no
 # count to limit.
 RUN_SECONDS = 600
@@ -64,7 +64,9 @@ class Inputs:
 
 
 def default_corners() -> list[Corner]:
-    return [Corner(c, ROOT / "lib" / f"zt_hv_{c}.lib") for c in CORNERS]
+    """The specification's corners (the locked limits file), each with its committed Liberty."""
+    names = [c.name for c in spec_corners.load(ROOT / "signoff" / "zutile.limits.toml")]
+    return [Corner(n, ROOT / "lib" / f"zt_hv_{n}.lib") for n in names]
 
 
 def run_corner(corner: Corner, inp: Inputs, log: Path, sta: str = "sta",
@@ -270,12 +272,13 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, required=True)
     ap.add_argument("--top", default="zt_block")
     ap.add_argument("--corner", type=_corner, action="append",
-                    help="NAME=LIBERTY, repeatable (default: the committed typ and slow)")
+                    help="NAME=LIBERTY, repeatable (default: each corner of the locked "
+                         "limits file with its committed Liberty)")
     args = ap.parse_args(argv)
     inp = Inputs(args.netlist, args.sdc, None if args.no_spef else args.spef, args.top)
     try:
         text, why = run(args.corner or default_corners(), inp, args.out)
-    except BlockStaError as exc:
+    except (BlockStaError, spec_corners.CornerError) as exc:
         print(f"blocksta: error: {exc}", file=sys.stderr)
         return 1
     print(text, end="")

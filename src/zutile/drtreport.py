@@ -131,13 +131,10 @@ def _frame(orient: str, x: float, y: float, w: float, h: float) -> tuple[float, 
 
 def off_pin(pins: dict[tuple[str, str], PinAccess], lef_dir: Path) -> list[str]:
     """Each preferred access point that lies off its pin's LEF shapes on its layer."""
-    macros: dict[str, lefread.Macro] = {}
-    for path in sorted(lef_dir.glob("zt_*.lef")):
-        try:
-            for m in lefread.read(path):
-                macros[m.name] = m
-        except lefread.LefError as exc:
-            raise ReportError(str(exc)) from exc
+    try:
+        macros = lefread.read_dir(lef_dir)
+    except lefread.LefError as exc:
+        raise ReportError(str(exc)) from exc
     fails = []
     for (master, pin), e in sorted(pins.items()):
         m = macros.get(master)

@@ -166,3 +166,28 @@ def read(path: str | Path) -> list[Macro]:
     if not text.strip():
         raise LefError(f"{path}: empty LEF")
     return parse(text, str(path))
+
+
+SITE_LEF = "zt_hv_site.lef"  # the SITE file: no MACRO in it
+
+
+def read_dir(lef_dir: str | Path) -> dict[str, Macro]:
+    """Every MACRO of the cell LEF files (zt_*.lef but the SITE file) of one folder, by
+    name. A missing folder, one with no cell LEF, a cell LEF with no MACRO, and a MACRO
+    given twice are errors naming the folder or file."""
+    lef_dir = Path(lef_dir)
+    if not lef_dir.is_dir():
+        raise LefError(f"{lef_dir}: no such LEF directory")
+    files = sorted(p for p in lef_dir.glob("zt_*.lef") if p.name != SITE_LEF)
+    if not files:
+        raise LefError(f"{lef_dir}: no cell LEF (zt_*.lef)")
+    cells: dict[str, Macro] = {}
+    for path in files:
+        macros = read(path)
+        if not macros:
+            raise LefError(f"{path}: no MACRO in this LEF")
+        for m in macros:
+            if m.name in cells:
+                raise LefError(f"{m.where}: MACRO {m.name} again ({cells[m.name].where})")
+            cells[m.name] = m
+    return cells

@@ -57,20 +57,8 @@ def _fmt(v: int | Fraction, units: int) -> str:
 
 
 def macro_sizes(lef_dir: Path) -> dict[str, tuple[float, float]]:
-    """Every MACRO's SIZE (um) in the LEF files of lef_dir."""
-    if not lef_dir.is_dir():
-        raise TapPitchError(f"{lef_dir}: no such LEF directory")
-    sizes: dict[str, tuple[float, float]] = {}
-    where: dict[str, str] = {}
-    for path in sorted(lef_dir.glob("*.lef")):
-        for macro in lefread.read(path):
-            if macro.name in sizes:
-                raise TapPitchError(f"{macro.where}: MACRO {macro.name} again "
-                                    f"({where[macro.name]})")
-            sizes[macro.name], where[macro.name] = macro.size, macro.where
-    if not sizes:
-        raise TapPitchError(f"{lef_dir}: no LEF macro")
-    return sizes
+    """Every cell MACRO's SIZE (um) in the LEF files of lef_dir."""
+    return {name: m.size for name, m in lefread.read_dir(lef_dir).items()}
 
 
 def check(d: defread.Def, sizes: dict[str, tuple[float, float]], tpl: template.RowTemplate,
