@@ -9,7 +9,8 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 # src/ of this tree comes first, so a patched copy (signoff faults) runs its own code.
-ZUTILE := env PYTHONPATH=$(CURDIR)/src $(PY) -m zutile.cli
+PYSRC := env PYTHONPATH=$(CURDIR)/src $(PY)
+ZUTILE := $(PYSRC) -m zutile.cli
 # Cells with a generator today; the rest of the library is on signoff/pending.
 CELLS := zt_inv_1 zt_clkbuf_4 zt_tgff_1 zt_tap_1 zt_fill_1 zt_fill_2
 SIGNOFF_CONFIG := signoff/zutile.toml
@@ -63,7 +64,7 @@ sl-schematic: venv
 
 # spec/values.csv: the signoff run's figures, with the schematic SL where the run has none.
 figures: signoff sl-schematic
-	env PYTHONPATH=$(CURDIR)/src $(PY) -m zutile.study.figures spec/values.csv build/signoff/zutile/spec/values.csv \
+	$(PYSRC) -m zutile.study.figures spec/values.csv build/signoff/zutile/spec/values.csv \
 		build/signoff/zutile.sim.sl/spec/values.csv
 
 # Pin access of every committed LEF (R2.5, R7.3). Stands in for signoff's access bench,
@@ -71,18 +72,17 @@ figures: signoff sl-schematic
 # pin is short and at least one was checked, the two rows of the locked limits file.
 access: venv
 	mkdir -p build
-	env PYTHONPATH=$(CURDIR)/src $(PY) -m zutile.access --gate | tee build/access.txt
+	$(PYSRC) -m zutile.access --gate | tee build/access.txt
 
 # Logical-effort sizes of zt_tgff_1's Clk-Q path from spec/values.csv and the typical
 # Liberty into spec/tgff_sizes.toml (commit it; a test holds the two together). See *zt_tgff_1 sizing*.
 sizing: venv
-	env PYTHONPATH=$(CURDIR)/src $(PY) -m zutile.study.sizing
+	$(PYSRC) -m zutile.study.sizing
 
 # ---- The first OpenROAD block (*zutile — architecture*, section 12) ----
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/orfs/results/zt_hv/zt_block/base
-PYSRC := env PYTHONPATH=$(CURDIR)/src $(PY)
 # ORFS on the zt_hv platform, apart from this make's own variables (MAKEFLAGS would hand it
 # ours); NUM_CORES is the cores this process may use.
 ORFS = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
