@@ -96,10 +96,46 @@ def test_stops_by_count_not_by_more_halvings():
     assert f.steps == 2 and len(f.trace) == 4
 
 
-@pytest.mark.parametrize("width, steps", [(0.25, 0), (0.2500001, 1), (0.5, 1), (0.5000001, 2),
-                                          (4096, 14), (4096.001, 15)])
+STEP = 0.25 / search.GRID  # one grid step of a 0.25 ps bracket
+
+
+@pytest.mark.parametrize("width, steps", [
+    (0.25, 0), (0.25 + STEP, 1), (0.25 + 0.4 * STEP, 0), (0.25 + 0.6 * STEP, 1),
+    (0.5, 1), (0.5 + STEP, 2), (4096, 14), (4096 + STEP, 15), (4096.001, 15),
+    (4096.000000000001, 14),
+])
 def test_steps_needed(width, steps):
+    # On the grid: a width within half a step of a multiple counts as that multiple.
     assert search.steps_needed(width, 0.25) == steps
+
+
+@pytest.mark.parametrize("width", [math.inf, math.nan, 0.25 * 2.0 ** 61])
+def test_steps_needed_of_a_width_past_any_search_fails(width):
+    with pytest.raises(SearchError, match="not within 2\\*\\*60"):
+        search.steps_needed(width, 0.25)
+
+
+def test_bracket_of_exactly_the_limit_after_a_change_of_unit():
+    # The fault of design review issue 16: a nominal Clk-Q of 0.899926 ns puts the ends of a
+    # setup case at -0.899926 and 3.196074 ns; in ps they lie 4096.000000000001 apart, a
+    # hair over 0.25 x 2 ** 14. That bracket is solved in 14 halvings.
+    lo, hi = -0.899926 * 1000, (4.096 - 0.899926) * 1000
+    assert hi - lo > 4096
+    limit = -0.5 * 1000
+    f = search.least_passing(lambda x: x >= limit, lo, hi, 0.25, 14)
+    assert f.steps == 14 and len(f.trace) == 16
+    assert limit <= f.offset <= limit + 0.25 + STEP
+
+
+def test_one_grid_step_over_the_limit_is_refused_with_the_limit_named():
+    width = 0.25 * 2 ** 14 + STEP
+    passes = curve()
+    with pytest.raises(SearchError) as exc:
+        search.least_passing(passes, LIMIT - width / 2, LIMIT + width / 2, 0.25, 14)
+    # The refusal's words are those the characteriser has always given.
+    assert str(exc.value) == (f"a bracket of {width:g} needs 15 halvings to reach 0.25, "
+                              "more than the 14 allowed")
+    assert passes.calls == []
 
 
 @pytest.mark.parametrize("fail_at, pass_at, bracket, words", [

@@ -4,6 +4,10 @@ Cells without devices (tap, fill) keep ngspice out of these tests."""
 
 from __future__ import annotations
 
+import os
+import shutil
+from pathlib import Path
+
 import pytest
 
 from conftest import ROOT
@@ -91,3 +95,89 @@ def test_cell_without_settings_fails(tree):
     cs = corners.load(ROOT / "signoff" / "zutile.limits.toml")
     with pytest.raises(libgen.LibError, match=r"no \[cell.zt_c\]"):
         libgen.make_lib(["zt_c"], cs, st, tree, tree / "lib", tree / "work", 1)
+
+
+# -- the kit's models and ngspice's version in the stamp (design review T3) --
+def copy_kit(dst_root: Path) -> Path:
+    """Copy the kit's ngspice models and OSDI files under dst_root; return their folder."""
+    src = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    dst = dst_root / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    for part in ("models", "osdi"):
+        shutil.copytree(src / part, dst / part)
+    return dst
+
+
+@pytest.fixture
+def kit_copy(tmp_path, monkeypatch):
+    """A copy of the kit's models, PDK_ROOT pointing at it."""
+    dst = copy_kit(tmp_path / "pdk")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return dst
+
+
+def fake_ngspice(tmp_path, monkeypatch, text: str, code: int = 0) -> None:
+    """An `ngspice` first on PATH that prints `text` and exits with `code`."""
+    bin_dir = tmp_path / "fakebin"
+    bin_dir.mkdir(exist_ok=True)
+    tool = bin_dir / "ngspice"
+    tool.write_text(f"#!/bin/sh\nprintf '%s\\n' '{text}'\nexit {code}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+
+
+def redone(report):
+    return sorted(line.split(":")[0] for line in report if "characterised" in line)
+
+
+EVERY = ["zt_a slow_3p00V_125C", "zt_a typ_3p30V_25C", "zt_b slow_3p00V_125C",
+         "zt_b typ_3p30V_25C"]
+
+
+@pytest.mark.parametrize("name", ["sg13g2_moshv_parm.lib", "cornerMOSlv.lib", "psp103.osdi"])
+def test_changed_model_file_redoes_every_cell(tree, kit_copy, name):
+    # sg13g2_moshv_parm.lib is read only through two includes; psp103.osdi through .spiceinit.
+    make(tree)
+    path = next(kit_copy.rglob(name))
+    path.write_bytes(path.read_bytes() + b"\n* a kit update\n")
+    report, _, _ = make(tree)
+    assert redone(report) == EVERY
+    assert not any("kept" in line for line in report)
+
+
+def test_same_kit_elsewhere_keeps_every_cell(tree, tmp_path, monkeypatch):
+    # Where the kit lies does not enter the stamp: the kit's own folder, then a copy.
+    make(tree)
+    copy_kit(tmp_path / "elsewhere")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "elsewhere"))
+    report, _, _ = make(tree)
+    assert redone(report) == [] and sum("kept" in line for line in report) == 4
+
+
+@pytest.mark.parametrize("name", ["sg13g2_moshv_parm.lib", "cornerDIO.lib", "r3_cmc.osdi"])
+def test_missing_model_file_fails_with_its_path(tree, kit_copy, name):
+    path = next(kit_copy.rglob(name))
+    path.unlink()
+    with pytest.raises(libgen.LibError, match=f"kit model file missing: {path}"):
+        make(tree)
+
+
+def test_other_ngspice_version_redoes_every_cell(tree, tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "** ngspice-45 : Circuit level simulation program")
+    make(tree)
+    fake_ngspice(tmp_path, monkeypatch, "** ngspice-46 : Circuit level simulation program")
+    report, _, _ = make(tree)
+    assert redone(report) == EVERY
+
+
+@pytest.mark.parametrize("text, code", [("** Circuit level simulation program", 0),
+                                        ("", 0), ("** ngspice-45", 1)])
+def test_unread_ngspice_version_fails(tree, tmp_path, monkeypatch, text, code):
+    fake_ngspice(tmp_path, monkeypatch, text, code)
+    with pytest.raises(libgen.LibError, match="printed no version"):
+        make(tree)
+
+
+def test_missing_ngspice_fails(tree, monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(libgen.LibError, match="ngspice not found on PATH"):
+        make(tree)

@@ -1,7 +1,8 @@
 """`make lib`: characterise the named cells at every corner into lib/zt_hv_CORNER.lib.
 
 Incremental (design review F12): each cell block carries a stamp, the hash of its extracted
-netlist, its LEF, the corner, spec/char.toml and this package's source. A cell whose stamp
+netlist, its LEF, the corner, spec/char.toml, this package's source, and the kit's model
+files with ngspice's version (design review T3, zutile.char.kit). A cell whose stamp
 is unchanged is copied from the existing file; only the others are simulated. All runs of
 all corners share one pool: the leakage runs, then the table runs (run again with a doubled
 window until they settle), then the flip-flops' setup and hold searches. Output is
@@ -17,7 +18,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import arcs, flop, leakage, liberty, ngspice
+from . import arcs, flop, kit, leakage, liberty, ngspice
 from .corners import Corner
 from .settings import CellSpec, Settings
 
@@ -50,14 +51,26 @@ def inputs(root: Path, cell: str) -> tuple[Path, Path]:
     return netlist, root / "lef" / f"{cell}.lef"
 
 
-def stamp(netlist: Path, lef: Path, corner: Corner, st: Settings, cell: str) -> str:
-    """The hash of everything that shapes the cell's block at this corner."""
+def kit_digest() -> str:
+    """zutile.char.kit's digest; a missing model file or an unread version is LibError."""
+    try:
+        return kit.digest()
+    except ngspice.SimError as exc:
+        raise LibError(f"{exc} (the stamp hashes the kit's models and ngspice's version)") \
+            from exc
+
+
+def stamp(netlist: Path, lef: Path, corner: Corner, st: Settings, cell: str,
+          kit_hash: str) -> str:
+    """The hash of everything that shapes the cell's block at this corner. kit_hash, the
+    models and simulator (kit_digest), goes into every cell's stamp, the device-less ones
+    too: a kit update redoes them all, theirs at no cost."""
     for path in (netlist, lef):
         if not path.is_file():
             raise LibError(f"{path}: missing ({cell} needs its extracted netlist and LEF)")
     h = hashlib.sha256()
     for part in (netlist.read_bytes(), lef.read_bytes(), repr(corner).encode(),
-                 st.text.encode(), cell.encode()):
+                 st.text.encode(), cell.encode(), kit_hash.encode()):
         h.update(hashlib.sha256(part).digest())
     for src in sorted(SOURCES.glob("*.py")):
         h.update(hashlib.sha256(src.read_bytes()).digest())
@@ -193,7 +206,7 @@ def make_lib(names: list[str], corners: list[Corner], st: Settings, root: Path,
              lib_dir: Path, work: Path, workers: int) -> list[str]:
     """Write lib/zt_hv_CORNER.lib for every corner; return one line per cell and corner."""
     t0, c0 = time.time(), _child_cpu()
-    report, plan = [], []
+    report, plan, kit_hash = [], [], kit_digest()
     for corner in corners:
         path = lib_path(lib_dir, corner)
         try:
@@ -205,7 +218,7 @@ def make_lib(names: list[str], corners: list[Corner], st: Settings, root: Path,
             if name not in st.cells:
                 raise LibError(f"{name}: no [cell.{name}] in spec/char.toml")
             netlist, lef = inputs(root, name)
-            s = stamp(netlist, lef, corner, st, name)
+            s = stamp(netlist, lef, corner, st, name, kit_hash)
             keep = old.get(name)
             if keep and keep[0] == s:
                 plan.append((corner, name, s, None, keep[1]))
@@ -238,7 +251,7 @@ def make_lib(names: list[str], corners: list[Corner], st: Settings, root: Path,
 def stale(names: list[str], corners: list[Corner], st: Settings, root: Path,
           lib_dir: Path) -> list[str]:
     """Cells whose committed block is missing or was made from other inputs."""
-    out = []
+    out, kit_hash = [], kit_digest()
     for corner in corners:
         path = lib_path(lib_dir, corner)
         if not path.is_file():
@@ -249,7 +262,7 @@ def stale(names: list[str], corners: list[Corner], st: Settings, root: Path,
             return [f"{path}: {exc}"]
         for name in names:
             have = blocks.get(name, ("", ""))[0]
-            if have != stamp(*inputs(root, name), corner, st, name):
+            if have != stamp(*inputs(root, name), corner, st, name, kit_hash):
                 out.append(f"{name} {corner.name}: stale or missing in {path}")
     return out
 

@@ -16,6 +16,8 @@ from pathlib import Path
 from .corners import Corner
 
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+# The kit's corner files a header may name; a run reads these and the files they include.
+CORNER_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerDIO.lib")
 # Words by which ngspice reports a failed run while still exiting 0.
 FAILURES = ("Error", "error:", "Simulation interrupted", "Timestep too small",
             "doAnalyses:", "aborted", "no simulations run")
@@ -41,10 +43,9 @@ def header(corner: Corner, title: str, netlist: Path | None = None) -> str:
     the low-voltage MOS and diode sections saves about 0.3 s of parsing in every run (of
     about 0.45 s to start), the same models simulating the same devices.
     """
-    models = Path(_pdk()) / "ihp-sg13g2/libs.tech/ngspice/models"
+    models = models_dir()
     mos = f"mos_{corner.process}"
-    names = ["cornerMOShv.lib"] if netlist and hv_only(netlist) else \
-        ["cornerMOSlv.lib", "cornerMOShv.lib", "cornerDIO.lib"]
+    names = ["cornerMOShv.lib"] if netlist and hv_only(netlist) else list(CORNER_FILES)
     lines = [f"* {title}"]
     for name in names:
         if not (models / name).is_file():
@@ -81,13 +82,21 @@ def hv_only(netlist: Path) -> bool:
 
 def spiceinit() -> str:
     """The run folder's .spiceinit: one thread, and the kit's compact models (OSDI)."""
-    osdi = Path(_pdk()) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi = osdi_dir()
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     for name in OSDI:
         if not (osdi / name).is_file():
             raise SimError(f"kit model file missing: {osdi / name}")
         lines.append(f"osdi {osdi / name}")
     return "\n".join(lines) + "\n"
+
+
+def models_dir() -> Path:
+    return Path(_pdk()) / "ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def osdi_dir() -> Path:
+    return Path(_pdk()) / "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 
 def _pdk() -> str:

@@ -2,7 +2,10 @@
 section 9): both bracket ends checked first, then halving stopped by count.
 
 Pure: the test of an offset is a callable (offset -> passed), so the search runs the same
-over ngspice or over a made-up curve. Offsets and the bracket share one unit.
+over ngspice or over a made-up curve. Offsets and the bracket share one unit. Widths are
+compared in whole steps of a grid, GRID steps to one bracket, so a width that a change of
+unit left a few ulps over bracket times 2 ** n (4096.000000000001 ps from ns) counts as that
+width and needs n halvings, not n + 1.
 """
 
 from __future__ import annotations
@@ -10,6 +13,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 from typing import Callable
+
+GRID = 2 ** 20  # grid steps in one bracket: the one tolerance of the search, half a step
 
 
 class SearchError(RuntimeError):
@@ -25,10 +30,13 @@ class Found:
 
 
 def steps_needed(width: float, bracket: float) -> int:
-    """Halvings that bring `width` down to `bracket` or below."""
-    n = 0
-    while width > bracket:
-        width /= 2
+    """Halvings that bring `width` down to `bracket` or below, both counted in whole grid
+    steps (width rounded to the nearest step)."""
+    ratio = width / bracket
+    if not ratio < 2.0 ** 60:  # also NaN; past this the count is no search's
+        raise SearchError(f"a bracket of {width:g} is not within 2**60 times {bracket:g}")
+    steps, n = round(ratio * GRID), 0
+    while steps > GRID << n:
         n += 1
     return n
 
