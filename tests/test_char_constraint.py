@@ -202,3 +202,23 @@ def test_crossings_touch_is_no_crossing():
     # Touching the level and turning back is no crossing; passing through it after a touch is.
     assert measure.crossings(([0, 1, 2], [0, 1, 0]), 1.0) == []
     assert measure.crossings(([0, 1, 2], [0, 1, 2]), 1.0) == [(1.0, "rise")]
+
+
+def ramp_ends(points) -> list[float]:
+    return [t1 for (_, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+
+
+def test_deck_runs_a_full_window_past_the_last_edges(st, tmp_path):
+    # Every case of the tables at both bracket ends and the middle: the run goes on a whole
+    # window after D's last edge and CLK's capturing edge have ended, so Q can settle.
+    nominal = {(i, b): 0.3 for i in range(5) for b in (True, False)}
+    spec = st.cells["zt_tgff_1"]
+    for c in constraint.cases(spec, st, nominal):
+        lo, hi = c.ends_ns
+        for offset in (lo, (lo + hi) / 2, hi):
+            text = constraint.deck(spec, st, CORNER, tmp_path / "n.spice",
+                                   ["CLK", "D", "Q", "VDD", "VSS"], c, offset)
+            stop = float(re.search(r"^tran \S+ (\S+)n 0 ", text, re.M)[1])
+            last = max(ramp_ends(pwl_points(text, "vd"))[-1],
+                       ramp_ends(pwl_points(text, "vclk"))[-1])
+            assert stop >= last + c.window_ns - 2e-4, (c, offset)  # 6 digits: 0.1 ps

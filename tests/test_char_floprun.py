@@ -2,6 +2,7 @@
 and leakage are known by hand; the deck of one sequence run. No ngspice."""
 
 import itertools
+import re
 
 import pytest
 
@@ -216,3 +217,28 @@ def test_leak_short_run_fails(st, tmp_path):
         flopleak.read(write_leak(tmp_path / "l", LEAK_PW, stop=9.5), spec, VDD, 0.01)
     with pytest.raises(MeasureError, match="no such waveform file"):
         flopleak.read(tmp_path / "none", spec, VDD, 0.01)
+
+
+def test_leak_read_zero(st, tmp_path):
+    # No leakage at all in every state: nothing moves, so each state reads 0 pW.
+    spec = st.cells["zt_tgff_1"]
+    got = flopleak.read(write_leak(tmp_path / "l", {s: 0.0 for s in STATES}), spec, VDD, 0.01)
+    assert got == {s: 0.0 for s in STATES}
+
+
+def ramps(body: str, source: str) -> list[tuple[float, float]]:
+    """(start, end) of each ramp of a PWL source of a deck whose times are in s."""
+    nums = [float(x) for x in re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", body, re.M)[1].split()]
+    pts = list(zip(nums[::2], nums[1::2]))
+    return [(t0, t1) for (t0, v0), (t1, v1) in zip(pts, pts[1:]) if v0 != v1]
+
+
+def test_leak_deck_d_never_moves_with_clk(st, tmp_path):
+    # Each step between states moves one input: no edge of D meets an edge of CLK, at
+    # the same instant or along its ramp.
+    body = flopleak.make_run(tmp_path, st.cells["zt_tgff_1"], tmp_path / "n.spice",
+                             ["CLK", "D", "Q", "VDD", "VSS"], VDD).body
+    clk, d = ramps(body, "vclk"), ramps(body, "vd")
+    assert len(clk) >= 4 and len(d) >= 6  # CLK rises and falls twice; D moves six times
+    for a0, a1 in d:
+        assert all(a1 < b0 or b1 < a0 for b0, b1 in clk), f"D's edge {a0:g} s meets CLK's"

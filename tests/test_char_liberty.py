@@ -115,6 +115,16 @@ def test_split_block_without_stamp(st):
         liberty.split_blocks(liberty.library(CORNER, st, blocks))
 
 
+@pytest.mark.parametrize("k, name", [(0, "zt_inv_1"), (1, "zt_tap_1")])
+def test_split_block_cut_to_its_brace(st, k, name):
+    # A block cut to its header and closing brace, before the next block or the library's
+    # end: it is closed, so what it lacks is the stamp line.
+    blocks = two_blocks()
+    blocks[k] = f"  cell ({name}) {{\n  }}\n"
+    with pytest.raises(ValueError, match=f"{name}: no stamp line"):
+        liberty.split_blocks(liberty.library(CORNER, st, blocks))
+
+
 def test_split_last_block_without_brace(st):
     blocks = two_blocks()
     blocks[1] = blocks[1][:-len("  }\n")]
