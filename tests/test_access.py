@@ -3,6 +3,7 @@ LEF reader that fails loudly, on synthetic LEF in tmp_path and on the committed 
 
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -138,6 +139,15 @@ def test_garbled_lef_fails_with_its_name(tmp_path, capsys, monkeypatch, edit, sa
     code, out, err = run_main(capsys, monkeypatch, ROOT, path)
     assert code != 0 and "pins_short" not in out
     assert re.search(re.escape(path) + ".*" + says, err), err
+
+
+def test_pin_end_must_name_its_pin(tmp_path):
+    # END B inside PIN A closes nothing: the error names the file, the line and both names.
+    path = _garbled(tmp_path, lambda t: t.replace("  END A\n", "  END B\n"))
+    line = Path(path).read_text().splitlines().index("  END B") + 1
+    with pytest.raises(lefread.LefError,
+                       match=re.escape(f"{path}:{line}: PIN A is not closed: END B")):
+        lefread.read(path)
 
 
 @pytest.mark.parametrize("text", [None, "", "\n  \n"])

@@ -70,6 +70,14 @@ def test_fo4_point_by_hand(tmp_path):
     assert r["imbalance_pct"] == pytest.approx(100 / 3)
 
 
+def test_fo4_slew_is_the_values_row_by_hand(tmp_path):
+    # fo4_slew 150 ps (20-80%) is returned as 150 ps and read as 0.15 ns, a quarter along
+    # the slew axis at 0.02 pF: rise 0.2 + 0.25 x 0.2 = 0.25 ns, fall 0.15 + 0.25 x 0.1.
+    r = balance.fo4(write_lib(tmp_path), write_values(tmp_path, 150.0), "typ", "zt_x")
+    assert r["slew_ps"] == pytest.approx(150.0)
+    assert (r["rise_ps"], r["fall_ps"]) == (pytest.approx(250.0), pytest.approx(175.0))
+
+
 def test_imbalance_either_edge_slower(tmp_path):
     # Rise now faster than fall (0.1 everywhere against 0.2): the same sense-free share.
     r = balance.fo4(write_lib(tmp_path, rise_row="0.1, 0.1", text=CELL.replace(

@@ -111,6 +111,18 @@ def test_limit_just_past_refused(edits, key, rule):
     refused(edits, key, rule)
 
 
+@pytest.mark.parametrize("key, rule, least", [
+    ("devices.nmos_l_min_um", "Gat.a3", template.GAT_A3_UM),
+    ("devices.pmos_l_min_um", "Gat.a4", template.GAT_A4_UM),
+], ids=["nmos", "pmos"])
+def test_gate_length_5e9_under_the_rule_refused(key, rule, least):
+    # On a grid fine enough to hold it (5e-9 um), so that only the rule can refuse it:
+    # 5e-9 um under is refused, the rule's value itself accepted.
+    fine = {"grid.mfg_um": 5e-9}
+    refused({**fine, key: least - 5e-9}, key, rule)
+    template.from_dict(spec_with({**fine, key: least}))
+
+
 @pytest.mark.parametrize("top", [4.62, 4.775])
 def test_psd_overshoot_at_the_limit_accepted(top):
     # none, or exactly half of pSD.a: the neck across offset rows is 0 or 0.31
