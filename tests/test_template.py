@@ -123,6 +123,13 @@ def test_gate_length_5e9_under_the_rule_refused(key, rule, least):
     template.from_dict(spec_with({**fine, key: least}))
 
 
+@pytest.mark.parametrize("key, least", [("devices.nmos_l_min_um", template.GAT_A3_UM),
+                                        ("devices.pmos_l_min_um", template.GAT_A4_UM)])
+def test_gate_length_5e9_under_the_rule_refused_on_the_committed_grid(key, least):
+    # On the 5 nm grid the value is a millionth of a step off it: refused, for either reason.
+    refused({key: least - 5e-9}, key)
+
+
 @pytest.mark.parametrize("top", [4.62, 4.775])
 def test_psd_overshoot_at_the_limit_accepted(top):
     # none, or exactly half of pSD.a: the neck across offset rows is 0 or 0.31

@@ -18,7 +18,7 @@ Magic generators; cells are placed and wired with `klayout.db` on one row templa
 
 | target | does |
 |---|---|
-| `make lib` | characterises the cells into `lib/zt_hv_typ_3p30V_25C.lib` and `lib/zt_hv_slow_3p00V_125C.lib` (not in CI; commit the result). Incremental: a cell is simulated again only when its stamp changed. `ZUTILE_JOBS` sets the number of one-thread ngspice runs at once (default: the cores the process may use). It prints its wall and CPU time. |
+| `make lib` | characterises the cells into `lib/zt_hv_typ_3p30V_25C.lib` and `lib/zt_hv_slow_3p00V_125C.lib` (not in CI; commit the result). Incremental: a cell is simulated again only when its stamp changed (its netlist, LEF, corner, settings, the characteriser's source, the kit's model files or ngspice's version). `ZUTILE_JOBS` sets the number of one-thread ngspice runs at once (default: the cores the process may use). It prints its wall and CPU time. |
 | `make lib-check` | fails when a committed Liberty cell was made from other inputs than the build's (part of `make`) |
 | `make figures` | writes `spec/values.csv` from the signoff run, with SL from `zt_buf_1`'s schematic (part of `make`) |
 | `make access` | pin access of every committed LEF (R2.5, R7.3): for each signal pin, the Metal2 tracks on which a Via1 lands inside it, one track to one pin; prints `pins_checked` and `pins_short` and fails unless no pin is short (part of `make`; it stands in for signoff's `access` bench, which signoff does not run: `signoff/pending`) |

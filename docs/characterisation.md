@@ -31,7 +31,14 @@ Definitions follow *zutile — architecture*, sections 9 and 10.
   their mean as `cell_leakage_power`. Taps and fillers hold no device in their extracted
   netlists, so their leakage is 0; they carry `dont_use`, `dont_touch` and their power pins.
 - Incremental (design review F12): each cell block starts with a stamp, the hash of its
-  netlist, its LEF, the corner, `spec/char.toml` and the source of `zutile.char`. A cell
+  netlist, its LEF, the corner, `spec/char.toml`, the source of `zutile.char`, and the
+  kit's model files with ngspice's version (design review T3, `zutile.char.kit`): the
+  three corner files a header may name (`cornerMOSlv`, `cornerMOShv`, `cornerDIO`), every
+  file they include, followed through includes whichever section names them (19 `.lib`
+  files today), and the four OSDI models; the files by their names under the kit's
+  `libs.tech`, so a copy of the kit elsewhere keeps every stamp, and the version as
+  `ngspice -v` prints it (`ngspice-45` here). A missing model file, an ngspice that is not
+  found or prints no version, stop `make lib` and `make lib-check` naming it. A cell
   whose stamp is unchanged is copied from the committed file. `make lib-check`, part of
   `make`, fails when a committed stamp differs from the build's inputs.
 - Cells handled today: single-output combinational cells whose every input has one
@@ -100,7 +107,11 @@ holds the method: the 10% push-out, the 0.25 ps bracket, the 14 halvings, the st
   once, towards the stored bit, with Clk-Q at most 1.1 x nominal, and ends within 1% of the
   stored rail. The search checks both ends of a 4.096 ns bracket (setup fails at
   -nominal, where D's 50% meets Q's; hold passes at +nominal), then halves it 14 times to
-  0.25 ps and gives the least offset that was run and passed. An end that does not hold
+  0.25 ps and gives the least offset that was run and passed. Widths are counted in whole
+  steps of 2^-20 of the 0.25 ps bracket, rounded to the nearest: the ends, made in ns and
+  searched in ps, can lie a few ulps over 4096 ps apart (4096.000000000001 ps for a
+  nominal of 0.899926 ns), which must still take
+  14 halvings, not 15 (`tests/test_char_search.py`). An end that does not hold
   stops `make lib` with the case and its last run; each search leaves its record in
   `build/char/CORNER/CELL/KIND_EDGE_dIcJ.txt`.
 - Liberty (`libflop`, `flopview`): `ff (IQ, IQN)` with `clocked_on` and `next_state`, Q's
