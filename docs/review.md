@@ -27,7 +27,7 @@ passed in the run named; everything else is still open and has a row in `signoff
 |---|---|---|
 | T2 ORFS rewrites the block's netlist | every instance and signal net `dont_touch` and the netlist-changing steps off (`flow/block/config.mk`, `flow/block/keep_netlist.tcl`); `make block-check` compares the final ODB's instances, masters and connectivity (up to net names: signal pins and ports) with `zt_block.v` (`zutile.blockcheck`; `tests/test_blockcheck.py`: a swapped master, a missing and an added instance, a pin pair swapped, a pin or port moved, a net split by a buffer, each named, and a consistent rename passing; `flow/block/insts.tcl` run in OpenROAD on a tiny ODB, one pin of it disconnected); the planted fault `master_swapped` | shown: `make block` and `.ci/run` on a clean clone, 2026-12-20, commit 97492ef (*zt_hv block*): 100 instances compared, 0 differences; the planted fault (c0_inv0 made a `zt_clkbuf_4` after routing) fails `make block-check` in signoff's faults check. Connectivity, on the routed ODB that `make block` left in the work tree (written 2026-12-20 23:51 UTC): 248 instance pins and 9 ports compared, 0 differences; the fault's swap on a copy of that ODB fails with the master, `c0_inv0.Y` and `c0_inv0.X` named; not yet through `.ci/run` |
 | T1 the macro's word rows and a double-height MBFF4 | the macro's DRC and LVS; a tiler test with a flipped word that must fail | open: step 7 (macro) |
-| T3 stale Liberty after a kit update | the stamp hashes the kit's model files (the three corner files, every file they include, the four OSDI models) and ngspice's version (`zutile.char.kit`); `tests/test_libgen.py`: a model file changed in a copy of the kit (one reached only through two includes, a corner file, an OSDI model) redoes every cell at both corners, another ngspice version does too, the same kit in another folder keeps every cell, a missing model file fails with its path, an ngspice missing or printing no version fails; `tests/test_char_kit.py`: each include form, a cycle of includes, the kit's thick-oxide parameter file found; the planted fault `stamp_blind_to_kit` | RUN_T3 |
+| T3 stale Liberty after a kit update | the stamp hashes the kit's model files (the three corner files, every file they include, the four OSDI models) and ngspice's version (`zutile.char.kit`); `tests/test_libgen.py`: a model file changed in a copy of the kit (one reached only through two includes, a corner file, an OSDI model) redoes every cell at both corners, another ngspice version does too, the same kit in another folder keeps every cell, a missing model file fails with its path, an ngspice missing or printing no version fails; `tests/test_char_kit.py`: each include form, a cycle of includes, the kit's thick-oxide parameter file found; the planted fault `stamp_blind_to_kit` | shown: the tests pass in `.ci/run`; `signoff run signoff/zutile.toml --only faults` at commit feb8fab, 2026-12-21, in the work tree: the planted fault (the kit's part left out of the stamp) makes `test_changed_model_file_redoes_every_cell` fail in a copy; `make lib` then renewed every stamp, each figure of both Liberty files unchanged |
 | T4 MBFF4 and the `make lib` and CI budgets | the projection before drawing, and the measured `make lib` and 2-core CI times | open: step 4 (`zt_mbff4_1`) |
 | T5 ICG pulse rows inside the hold window | the `icg` bench's cases at and just past the Liberty's setup and hold, and its negative control | open: step 5 (`zt_icg_1`) |
 
@@ -50,7 +50,11 @@ fail there while it passes without it).
 | a gate length 5e-9 um under Gat.a3 accepted (the rule's comparison loosened) | `tests/test_template.py::test_gate_length_5e9_under_the_rule_refused`, on a 5e-9 um grid so that only the rule can refuse it, for Gat.a3 and Gat.a4 | `template_l_min_tolerance` |
 | a Liberty cell block cut to its header and brace refused for the wrong reason | `tests/test_char_liberty.py::test_split_block_cut_to_its_brace`, first and last block | `liberty_cut_block` |
 
-RUN_FAULTS
+Shown: `signoff run signoff/zutile.toml --only faults` at commit feb8fab, 2026-12-21, in the
+work tree, 8 cores: each of the nine patches made its test fail in a copy (`FAILED` and the
+test's name printed), the same command passing on a clean copy; the faults check took
+188 s for all twelve faults, the two block faults included. The one planted fault that
+signoff cannot judge, `tie_at_edge`, stays on its 'tool:' row.
 
 The tap's supply straps (the note after the second review's table in the design review):
 `zt_tap_1`'s straps from its ties to the rails, and the source straps of `zt_inv_1`,
