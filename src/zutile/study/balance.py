@@ -52,7 +52,7 @@ def lookup(tab: libread.Table, slew: float, load: float) -> float:
 
 def fo4(lib: Path, values: Path, corner: str, cell: str, pin: str = "A") -> dict[str, float]:
     """Slew, load, rise and fall delay (ps) at the cell's FO4 point; imbalance in %."""
-    slew_ns = figures.value(values, "fo4_slew", corner) * 1e-3
+    slew_ns = figures.value(values, "fo4_slew", corner, "ps") * 1e-3
     load_pf = 4 * pin_cap_pf(lib, cell, pin)
     rise = lookup(table(lib, cell, "cell_rise"), slew_ns, load_pf) * 1e3
     fall = lookup(table(lib, cell, "cell_fall"), slew_ns, load_pf) * 1e3

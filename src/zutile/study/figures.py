@@ -57,10 +57,14 @@ def write(path: Path, rows: list[dict[str, str]]) -> None:
     os.replace(part, path)
 
 
-def value(path: Path, row: str, where: str) -> float:
-    """One figure of a values.csv, by row and corner."""
+def value(path: Path, row: str, where: str, unit: str) -> float:
+    """One figure of a values.csv, by row and corner, in the unit the caller reads it in;
+    a row in another unit is an error, never a figure off by its factor."""
     for r in read(path):
         if r["row"] == row and r["where"] == where:
+            if r["unit"] != unit:
+                raise FiguresError(f"{path}: row {row} at {where} is in {r['unit']!r}, "
+                                   f"not {unit!r}")
             return float(r["value"])
     raise FiguresError(f"{path}: no row {row} at {where}")
 

@@ -14,6 +14,7 @@ from .flopdeck import Conditions
 
 SL_ROW = "sl"               # SL, fF
 SLEW_ROW = "fo4_slew"       # FO4 slew, 20-80%, ps
+UNITS = {SL_ROW: "fF", SLEW_ROW: "ps"}
 SLEW_SHARE = 0.6            # a straight ramp's 20-80% time is 0.6 of its 0-100% time
 LOAD_SL = 4                 # the load: 4 SL (R5.3)
 PORTS = ["CLK", "D", "Q", "VDD", "VSS"]   # as `xdut clk d q vdd vss` in the fixed decks
@@ -26,9 +27,9 @@ class InputError(ValueError):
 
 
 def corner_figure(values: Path, row: str, corner: str) -> float:
-    """One positive figure of the figures file at the corner."""
+    """One positive figure of the figures file at the corner, in its row's unit (UNITS)."""
     try:
-        v = figures.value(values, row, corner)
+        v = figures.value(values, row, corner, UNITS[row])
     except figures.FiguresError as exc:
         raise InputError(str(exc)) from None
     if not (math.isfinite(v) and v > 0):
