@@ -213,9 +213,9 @@ def test_constraint_figures_are_the_values_rows():
     period = float(re.search(r"^create_clock -name clk -period (\S+) \[get_ports CLK\]$",
                              text, re.M)[1])
     delays = re.findall(r"^set_(?:in|out)put_delay (\S+) -clock clk ", text, re.M)
-    assert slew == pytest.approx(figures.value(VALUES, "fo4_slew", "typ_3p30V_25C") * PS,
+    assert slew == pytest.approx(figures.value(VALUES, "fo4_slew", "typ_3p30V_25C", "ps") * PS,
                                  abs=1e-5)
-    assert load == pytest.approx(4 * figures.value(VALUES, "sl", "typ_3p30V_25C") * 1e-3,
+    assert load == pytest.approx(4 * figures.value(VALUES, "sl", "typ_3p30V_25C", "fF") * 1e-3,
                                  abs=1e-6)
     assert period == 20 and [float(d) for d in delays] == [0.2 * period] * 2
     assert (slew, load) == (FO4_SLEW_NS, LOAD_PF)

@@ -47,7 +47,7 @@ def test_oxide_capacitance_by_hand():
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sl_near_the_gate_oxide(corner):
     # Charge over swing adds overlap and Miller charge to Cox W L: between 0.9 and 1.4 of it.
-    sl = figures.value(ROOT / "spec" / "values.csv", "sl", corner)
+    sl = figures.value(ROOT / "spec" / "values.csv", "sl", corner, "fF")
     assert 0.9 <= sl / oxide_cap_ff() <= 1.4, sl
 
 
@@ -65,8 +65,8 @@ def test_fo4_bench_against_liberty(corner):
     # A second simulation: zt_inv_1's tables at the FO4 slew and a load of 4 Cin(A) give the
     # FO4 delay and slew within 15% (the bench's loads are real gates, its input not a ramp).
     values = ROOT / "spec" / "values.csv"
-    slew = figures.value(values, "fo4_slew", corner) * 1e-3
-    delay = figures.value(values, "fo4_delay", corner) * 1e-3
+    slew = figures.value(values, "fo4_slew", corner, "ps") * 1e-3
+    delay = figures.value(values, "fo4_delay", corner, "ps") * 1e-3
     load = 4 * pin_cap_pf(corner)
     lib_delay = 0.5 * (lookup(corner, "cell_rise", slew, load) + lookup(corner, "cell_fall", slew, load))
     lib_slew = 0.5 * (lookup(corner, "rise_transition", slew, load)
@@ -79,9 +79,10 @@ def test_fo4_bench_against_liberty(corner):
 def test_fo4_tau_and_pinv_against_the_delay(corner):
     # By hand: delay at h = 4 is tau (4 + pinv).
     values = ROOT / "spec" / "values.csv"
-    tau = figures.value(values, "fo4_tau", corner)
-    pinv = figures.value(values, "fo4_pinv", corner)
-    assert tau * (4 + pinv) == pytest.approx(figures.value(values, "fo4_delay", corner), rel=0.01)
+    tau = figures.value(values, "fo4_tau", corner, "ps")
+    pinv = figures.value(values, "fo4_pinv", corner, "1")
+    delay = figures.value(values, "fo4_delay", corner, "ps")
+    assert tau * (4 + pinv) == pytest.approx(delay, rel=0.01)
 
 
 @pytest.mark.parametrize("cell, arc, load", [
@@ -127,10 +128,10 @@ def test_tgff_bench_clkq_against_liberty(corner):
     # bench's Clk-Q (the larger edge) within 5%, from the larger edge of the tables too; a
     # swapped edge (Q rise is some 40 ps faster) or a factor of 2 would stand outside.
     values = ROOT / "spec" / "values.csv"
-    slew = figures.value(values, "fo4_slew", corner) * 1e-3
-    load = 4 * figures.value(values, "sl", corner) * 1e-3
+    slew = figures.value(values, "fo4_slew", corner, "ps") * 1e-3
+    load = 4 * figures.value(values, "sl", corner, "fF") * 1e-3
     rise, fall = (lookup(corner, name, slew, load, "zt_tgff_1")
                   for name in ("cell_rise", "cell_fall"))
     assert fall > rise
     assert max(rise, fall) * 1e3 == pytest.approx(
-        figures.value(values, "tgff_clkq", corner), rel=0.05)
+        figures.value(values, "tgff_clkq", corner, "ps"), rel=0.05)
