@@ -16,7 +16,7 @@ passed in the run named; everything else is still open and has a row in `signoff
 | F7 | GTGFF stores !D at the first edge after power-up | signoff `logic` (all states); the stale-state bench | step 6 |
 | F8 | `make lib` over budget | `make lib` wall and CPU time printed; one flip-flop at both corners within 10 min on 2 cores | shown: `zutile lib` prints runs, workers, wall and CPU time; after a change to `zt_tgff_1`'s netlist it redid that cell alone at both corners in 410.1 s wall and 810.8 s CPU under `taskset -c 0,1`, 2026-12-20, commit e35fe0d (*zt_hv characterisation*, Flip-flop run time); the macro's budget comes in step 7 |
 | F9 | the study benches took 15 to 30 min of CI | bench wall and CPU time printed in CI | shown for `zt_tgff_1`: the `tgff` bench prints its wall and CPU time (two-level sweep, a pool of half the cores per corner; 143 s wall and 514 s CPU at typ on 8 cores, *The zt_tgff_1 flip-flop bench*); the mbff4 and gtgff benches come in steps 4 and 6 |
-| F10 | 40 min on 8 cores does not keep a 2-core CI inside 120 | the timed 2-core run (`taskset -c 0,1`) in the issues that add a flip-flop or the macro; `.ci/run` prints each stage's wall and CPU time from step 1 | shown with `zt_tgff_1`: `.ci/run` on a clean clone with an empty HOME at commit b18b162, 2026-12-20, exit 0 and SIGNOFF OPEN: 174 s on 8 cores, 546 s under `taskset -c 0,1` (its signoff stage 490 s); the macro's measurement comes with it in step 7 (F11); with the first OpenROAD block and its two planted faults: `.ci/run` on a clean clone with an empty HOME at commit 97492ef, 2026-12-20, exit 0 and SIGNOFF OPEN: 320 s on 8 cores, 619 s under `taskset -c 0,1` (its signoff stage 517 s, `make block-flow` 48 s) |
+| F10 | 40 min on 8 cores does not keep a 2-core CI inside 120 | the timed 2-core run (`taskset -c 0,1`) in the issues that add a flip-flop or the macro; `.ci/run` prints each stage's wall and CPU time from step 1 | shown with `zt_tgff_1`: `.ci/run` on a clean clone with an empty HOME at commit b18b162, 2026-12-20, exit 0 and SIGNOFF OPEN: 174 s on 8 cores, 546 s under `taskset -c 0,1` (its signoff stage 490 s); the macro's measurement comes with it in step 7 (F11); with the first OpenROAD block and its two planted faults: `.ci/run` on a clean clone with an empty HOME at commit 97492ef, 2026-12-20, exit 0 and SIGNOFF OPEN: 320 s on 8 cores, 619 s under `taskset -c 0,1` (its signoff stage 517 s, `make block-flow` 48 s); with the nine faults of the characteriser's repair added to signoff's faults check: commit 0d5f3da, 2026-12-21, 419 s on 8 cores; commit 7a86171, 903 s under `taskset -c 0,1` (its signoff stage 755 s, the faults check 146 s of it), each exit 0 and SIGNOFF OPEN |
 | F11 | the macro's logic and arcs checks are the heaviest part of CI | signoff run time with the macro, on 8 and 2 cores | step 7 |
 | F12 | a three-hour issue could not fit a session after a layout change | incremental `make lib` (netlist hash); `make lib` after a one-cell change redoes only that cell | shown: each Liberty cell carries a stamp (netlist, LEF, corner, settings, characteriser source, and the kit's model files and ngspice's version: T3 below); `tests/test_libgen.py` changes one cell's netlist and finds only that cell redone, a second run byte-identical, and a LEF change found stale; a run of 2026-12-20 after a change to `zt_inv_1`'s netlist redid `zt_inv_1` alone; `make lib-check` in `make` fails on a stale committed cell; after a change to `zt_tgff_1`'s netlist, `zutile lib` on all six cells kept five and redid the flip-flop alone (2026-12-20, commit e35fe0d) |
 | F13 | R3.5 and R3.6 pulled against each other | `sl` row and `sl_ff` in each flip-flop bench, from `zt_buf_1`'s schematic until it is drawn | schematic shown: `cells/zt_buf_1.spice` and the `sl` bench, which prints `sl_from_layout` (0 today); signoff run measures the stretch row on layouts only, so `signoff sim ... sl --schematic` in `make` stands in ('tool:' row `plan:figure:sl`) and `spec/values.csv` carries SL with netlist `schematic`; `tests/test_study_sl.py` holds the charge over swing to a hand calculation; the flip-flop benches come in step 3; the drawn cell in step 5 |
@@ -54,7 +54,10 @@ Shown: `signoff run signoff/zutile.toml --only faults` at commit feb8fab, 2026-1
 work tree, 8 cores: each of the nine patches made its test fail in a copy (`FAILED` and the
 test's name printed), the same command passing on a clean copy; the faults check took
 188 s for all twelve faults, the two block faults included. The one planted fault that
-signoff cannot judge, `tie_at_edge`, stays on its 'tool:' row.
+signoff cannot judge, `tie_at_edge`, stays on its 'tool:' row. The same, inside `.ci/run` on a
+clean clone with an empty HOME, 2026-12-21: commit 0d5f3da on 8 cores (faults check 116 s)
+and commit 7a86171 under `taskset -c 0,1` (146 s), 11 of 12 faults caught in each,
+`tie_at_edge` open on its row.
 
 The tap's supply straps (the note after the second review's table in the design review):
 `zt_tap_1`'s straps from its ties to the rails, and the source straps of `zt_inv_1`,
