@@ -34,6 +34,13 @@ def test_write_then_value_round_trip(tmp_path):
         figures.value(out, "sl", "slow", "fF")
 
 
+def test_row_given_twice_fails(tmp_path):
+    # Two rows that disagree: neither is taken.
+    path = csv(tmp_path, "run.csv", "sl,typ,5.4,fF,layout\nsl,typ,5.9,fF,schematic\n")
+    with pytest.raises(figures.FiguresError, match="2 rows sl at typ, need one"):
+        figures.value(path, "sl", "typ", "fF")
+
+
 def test_row_in_another_unit_fails(tmp_path):
     # A slew written in ns where ps is read would be off by 1000: refused, both units named.
     path = csv(tmp_path, "run.csv", "fo4_slew,typ,0.15,ns,layout\n")

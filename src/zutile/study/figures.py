@@ -57,16 +57,23 @@ def write(path: Path, rows: list[dict[str, str]]) -> None:
     os.replace(part, path)
 
 
+def find(path: Path, rows: list[dict[str, str]], row: str, where: str,
+         unit: str) -> dict[str, str]:
+    """The one row of `rows` (read from path) by row and corner, in the unit the caller
+    reads it in. None or two, or another unit, is an error: never a figure off by its
+    factor, nor the first of two that disagree."""
+    found = [r for r in rows if r["row"] == row and r["where"] == where]
+    if len(found) != 1:
+        raise FiguresError(f"{path}: {len(found)} rows {row} at {where}, need one")
+    if found[0]["unit"] != unit:
+        raise FiguresError(f"{path}: row {row} at {where} is in {found[0]['unit']!r}, "
+                           f"not {unit!r}")
+    return found[0]
+
+
 def value(path: Path, row: str, where: str, unit: str) -> float:
-    """One figure of a values.csv, by row and corner, in the unit the caller reads it in;
-    a row in another unit is an error, never a figure off by its factor."""
-    for r in read(path):
-        if r["row"] == row and r["where"] == where:
-            if r["unit"] != unit:
-                raise FiguresError(f"{path}: row {row} at {where} is in {r['unit']!r}, "
-                                   f"not {unit!r}")
-            return float(r["value"])
-    raise FiguresError(f"{path}: no row {row} at {where}")
+    """One figure of a values.csv, by row and corner, in the caller's unit (find)."""
+    return float(find(path, read(path), row, where, unit)["value"])
 
 
 def main(argv: list[str]) -> int:

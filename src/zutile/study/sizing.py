@@ -129,14 +129,15 @@ def pin_cap_pf(path: Path, cell: str = "zt_inv_1", pin: str = "A") -> float:
 def figure(path: Path, rows: list[dict], name: str) -> tuple[float, str]:
     """(value, netlist) of one input row at CORNER, its unit checked."""
     row, unit = ROWS[name]
-    found = [r for r in rows if r["row"] == row and r["where"] == CORNER]
-    if len(found) != 1:
-        raise SizingError(f"{path}: {len(found)} rows {row} at {CORNER}, need one")
-    value = float(found[0]["value"])
-    if found[0]["unit"] != unit or not (math.isfinite(value) and value > 0):
-        raise SizingError(f"{path}: row {row} at {CORNER} = {found[0]['value']} "
-                          f"{found[0]['unit']}, need a positive number in {unit}")
-    return value, found[0]["netlist"]
+    try:
+        found = figures.find(path, rows, row, CORNER, unit)
+    except figures.FiguresError as exc:
+        raise SizingError(str(exc)) from None
+    value = float(found["value"])
+    if not (math.isfinite(value) and value > 0):
+        raise SizingError(f"{path}: row {row} at {CORNER} = {found['value']} {unit}, "
+                          "need a positive number")
+    return value, found["netlist"]
 
 
 def load_inputs(figures_path: Path = FIGURES, lib: Path = LIB, inv: Path = INV,
