@@ -5,6 +5,12 @@ parasitic delay p (in units of tau), a fixed off-path capacitance at its output,
 shares: (later stage, fraction) pairs saying which part of a later stage's input
 capacitance hangs on this stage's output. The next stage is not implied; a plain chain
 lists (i + 1, 1.0) for stage i. The last stage drives the path's load as well.
+
+A stage may stand for several equal copies (the four bits of zt_mbff4_1 behind one clock
+pair): copies is how many. Copies of a later stage spread evenly over the copies of the
+stage that drives them, so stage i carries copies_j / copies_i of stage j's share; the
+count of a later stage must be a whole multiple of the earlier one's. Only one copy lies on
+the path whose delay is solved; the others are its branches.
 """
 
 from __future__ import annotations
@@ -28,6 +34,7 @@ class Stage:
     p: float
     fixed: float = 0.0
     shares: tuple[tuple[int, float], ...] = field(default_factory=tuple)
+    copies: int = 1
 
 
 @dataclass(frozen=True)
@@ -56,10 +63,17 @@ def _check(stages: list[Stage], c_in: float, c_load: float) -> None:
             raise EffortError(f"stage {s.name}: g must be positive and p not negative")
         if not (math.isfinite(s.fixed) and s.fixed >= 0):
             raise EffortError(f"stage {s.name}: off-path capacitance must not be negative")
+        if not (isinstance(s.copies, int) and s.copies >= 1):
+            raise EffortError(f"stage {s.name}: copies must be a whole number >= 1, "
+                              f"got {s.copies!r}")
         for j, share in s.shares:
             if not (i < j < len(stages)) or not (0 < share <= 1):
                 raise EffortError(f"stage {s.name}: share ({j}, {share}) is not a later "
                                   "stage and a fraction in (0, 1]")
+            if stages[j].copies % s.copies:
+                raise EffortError(f"stage {s.name}: {stages[j].copies} copies of "
+                                  f"{stages[j].name} do not spread evenly over its "
+                                  f"{s.copies}")
 
 
 def backward(stages: list[Stage], c_load: float, f: float) -> Sizing:
@@ -69,7 +83,8 @@ def backward(stages: list[Stage], c_load: float, f: float) -> Sizing:
     loads = [0.0] * n
     for i in range(n - 1, -1, -1):
         s = stages[i]
-        load = s.fixed + sum(share * caps[j] for j, share in s.shares)
+        load = s.fixed + sum(share * caps[j] * (stages[j].copies // s.copies)
+                             for j, share in s.shares)
         if i == n - 1:
             load += c_load
         loads[i] = load

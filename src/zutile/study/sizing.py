@@ -1,4 +1,4 @@
-"""Sizes of zt_tgff_1 by logical effort on its Clk-Q path (R5; *zt_tgff_1 sizing*).
+"""Sizes of zt_tgff_1 and zt_mbff4_1 by logical effort on the Clk-Q path (R5; *zt_tgff_1 sizing*).
 
 The path is Figure 6 of "Analysis and Design of Low-Energy Flip-Flops" (section 4): CLK ->
 I1 (ckb) -> I2 (ck) -> slave transmission gate with the master forward inverter -> I3 ->
@@ -7,6 +7,10 @@ appear only as fixed off-path capacitance. Inputs: tau, pinv and SL at typ_3p30V
 spec/values.csv, zt_inv_1's A capacitance from the typical Liberty, the unit inverter's
 widths from cells/zt_inv_1.spice, w_min and the Activ bands from spec/row_template.toml.
 Prints the path's efforts and every width, and writes spec/tgff_sizes.toml.
+
+zt_mbff4_1 has four such bits behind one clock pair (R3.3): I1 and I2 are one stage each,
+the TG stage, I3 and I4 four copies (effort.Stage.copies), so the clock pair drives four
+bits' clock gates and one bit's path is solved. Written to spec/mbff4_sizes.toml.
 """
 
 from __future__ import annotations
@@ -28,6 +32,8 @@ LIB = ROOT / "lib" / "zt_hv_typ_3p30V_25C.lib"
 INV = ROOT / "cells" / "zt_inv_1.spice"
 TEMPLATE = template.DEFAULT_PATH
 OUT = ROOT / "spec" / "tgff_sizes.toml"
+# cell -> (bits behind its one clock pair, sizes file)
+CELLS = {"zt_tgff_1": (1, OUT), "zt_mbff4_1": (4, ROOT / "spec" / "mbff4_sizes.toml")}
 CORNER = "typ_3p30V_25C"
 # (row of spec/values.csv, its unit) for tau, pinv and SL.
 ROWS = {"tau": ("fo4_tau", "ps"), "pinv": ("fo4_pinv", "1"), "sl": ("sl", "fF")}
@@ -88,6 +94,8 @@ class Result:
     c_load: float
     best_n: int
     widths: dict  # group -> (nmos Width, pmos Width)
+    cell: str = "zt_tgff_1"
+    bits: int = 1
 
     @property
     def G(self) -> float:
@@ -167,8 +175,10 @@ def load_inputs(figures_path: Path = FIGURES, lib: Path = LIB, inv: Path = INV,
                  "template": shown(tpl_path)})
 
 
-def tgff_path(i: Inputs) -> tuple[list[effort.Stage], float, float]:
-    """The Clk-Q path's stages (g, p, off-path, branches), C_in and C_L, in fF."""
+def tgff_path(i: Inputs, bits: int = 1) -> tuple[list[effort.Stage], float, float]:
+    """The Clk-Q path's stages (g, p, off-path, branches), C_in and C_L, in fF, for `bits`
+    data paths behind one clock pair: each bit puts its TG and its three min-width clocked
+    gates on ck and on ckb."""
     c = i.c_per_um
     c_min = c * i.w_min
     share_n = i.share_n  # the slave TG's nmos gate, on ck
@@ -176,11 +186,12 @@ def tgff_path(i: Inputs) -> tuple[list[effort.Stage], float, float]:
     # Two devices in series each twice the unit's width; the clock sees both TG gates.
     g_tg = (2 * i.wn_u + 2 * i.wp_u) * c / i.c_u_ff
     stages = [
-        effort.Stage("I1", 1.0, i.pinv, CLOCK_OFF_PATH * c_min, ((1, 1.0), (2, share_p))),
-        effort.Stage("I2", 1.0, i.pinv, CLOCK_OFF_PATH * c_min, ((2, share_n),)),
-        effort.Stage("TG", g_tg, 2 * i.pinv, 0.0, ((3, 1.0),)),
-        effort.Stage("I3", 1.0, i.pinv, LATCH_OFF_PATH * c_min, ((4, 1.0),)),
-        effort.Stage("I4", 1.0, i.pinv, 0.0, ()),
+        effort.Stage("I1", 1.0, i.pinv, bits * CLOCK_OFF_PATH * c_min,
+                     ((1, 1.0), (2, share_p))),
+        effort.Stage("I2", 1.0, i.pinv, bits * CLOCK_OFF_PATH * c_min, ((2, share_n),)),
+        effort.Stage("TG", g_tg, 2 * i.pinv, 0.0, ((3, 1.0),), copies=bits),
+        effort.Stage("I3", 1.0, i.pinv, LATCH_OFF_PATH * c_min, ((4, 1.0),), copies=bits),
+        effort.Stage("I4", 1.0, i.pinv, 0.0, (), copies=bits),
     ]
     return stages, i.c_u_ff, LOAD_SL * i.sl_ff
 
@@ -193,8 +204,11 @@ def fingers(w: float, band: float, mfg: float, w_min: float) -> Width:
     return Width(round(w, 6), n, w_min if clamped else finger, clamped)
 
 
-def size(i: Inputs) -> Result:
-    stages, c_in, c_load = tgff_path(i)
+def size(i: Inputs, cell: str = "zt_tgff_1") -> Result:
+    if cell not in CELLS:
+        raise SizingError(f"no sizing for cell {cell}; known: {', '.join(CELLS)}")
+    bits = CELLS[cell][0]
+    stages, c_in, c_load = tgff_path(i, bits)
     try:
         sz = effort.solve(stages, c_in, c_load)
         best = effort.best_stage_count(sz.path_effort, i.pinv)
@@ -212,14 +226,15 @@ def size(i: Inputs) -> Result:
     widths["master_inv"] = widths["tg"]  # the TG stage's data device: the TG's widths
     widths["keeper"] = widths["master_min"] = group(i.w_min, i.w_min)
     widths = {name: widths[name] for name in GROUPS}
-    return Result(i, tuple(stages), sz, c_in, c_load, best, widths)
+    return Result(i, tuple(stages), sz, c_in, c_load, best, widths, cell, bits)
 
 
 def report(r: Result) -> list[str]:
     """The printed inputs, efforts, stage capacitances and widths."""
     i, src = r.inputs, r.inputs.sources
     c = i.c_per_um
-    out = [f"sizing: Clk-Q path of zt_tgff_1 at {CORNER} (R5)",
+    out = [f"sizing: Clk-Q path of {r.cell} at {CORNER} (R5), {r.bits} bit(s) on one "
+           "clock pair",
            f"  tau  = {i.tau_ps:.6g} ps   ({src['figures']} row fo4_tau, {i.netlists['tau']})",
            f"  pinv = {i.pinv:.6g}      ({src['figures']} row fo4_pinv, {i.netlists['pinv']})",
            f"  SL   = {i.sl_ff:.6g} fF  ({src['figures']} row sl, {i.netlists['sl']})",
@@ -254,11 +269,15 @@ def _num(x: float) -> str:
 
 
 def render(r: Result) -> str:
-    """spec/tgff_sizes.toml: inputs, path efforts, and each group's widths."""
+    """The sizes file: inputs, path efforts, and each group's widths."""
     i, src = r.inputs, r.inputs.sources
-    lines = [f"# Generated by `python -m zutile.study.sizing` from {src['figures']}, {src['lib']},",
+    flag = "" if r.cell == "zt_tgff_1" else f" --cell {r.cell}"
+    bits = "" if r.bits == 1 else f", {r.bits} bits on one clock pair"
+    lines = [f"# Generated by `python -m zutile.study.sizing{flag}` from {src['figures']}, "
+             f"{src['lib']},",
              f"# {src['inv']} and {src['template']}; do not edit. Logical effort on the",
-             "# Clk-Q path of zt_tgff_1 (*zt_tgff_1 sizing*). Widths in um: w*_um the drawn total",
+             f"# Clk-Q path of {r.cell}{bits} (*zt_tgff_1 sizing*). Widths in um: w*_um the "
+             "drawn total",
              "# (fingers x finger width), w*_ideal_um before rounding to the layout grid.",
              "", "[inputs]", f'corner = "{CORNER}"', f"tau_ps = {_num(i.tau_ps)}",
              f"pinv = {_num(i.pinv)}", f"sl_ff = {_num(i.sl_ff)}",
@@ -289,16 +308,19 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m zutile.study.sizing", description=__doc__)
     ap.add_argument("--figures", type=Path, default=FIGURES)
     ap.add_argument("--lib", type=Path, default=LIB)
-    ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--cell", choices=sorted(CELLS), default="zt_tgff_1")
+    ap.add_argument("--out", type=Path, default=None,
+                    help="default: the cell's sizes file under spec/")
     args = ap.parse_args(argv)
+    out = args.out if args.out is not None else CELLS[args.cell][1]
     try:
-        result = size(load_inputs(args.figures, args.lib))
-        write(args.out, render(result))
+        result = size(load_inputs(args.figures, args.lib), args.cell)
+        write(out, render(result))
     except (SizingError, OSError) as exc:
         print(f"sizing: {exc}", file=sys.stderr)
         return 1
     print("\n".join(report(result)))
-    print(f"sizing: wrote {shown(args.out)}")
+    print(f"sizing: wrote {shown(out)}")
     return 0
 
 
