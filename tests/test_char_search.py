@@ -159,3 +159,133 @@ def test_error_of_the_test_stops_the_search():
         raise RuntimeError("ngspice failed on run.sp")
     with pytest.raises(RuntimeError, match="ngspice failed"):
         search.least_passing(broken, 0, 10, 0.25, 14)
+
+
+# -- the seeded first bracket (design review T4) --
+FULL = (LIMIT - 2000, LIMIT + 2096)  # 4096 ps: 14 halvings of 0.25 ps
+
+
+def unseeded():
+    return search.least_passing(curve(), *FULL, 0.25, 14)
+
+
+@pytest.mark.parametrize("seed_steps", [3, 5, 6])
+def test_seed_just_inside_costs_two_ends_and_seed_steps_halvings(seed_steps):
+    # The seed a hair off the limit: the first bracket (2**seed_steps grid steps around the
+    # grid point nearest the seed) holds it, so 2 + seed_steps runs reach the same offset.
+    f = search.least_passing(curve(), *FULL, 0.25, 14, seed=LIMIT + 0.1, seed_steps=seed_steps)
+    assert f.offset == pytest.approx(unseeded().offset, abs=1e-9)
+    assert len(f.trace) == 2 + seed_steps and f.steps == seed_steps
+    assert f.width <= 0.25
+
+
+def test_seeded_bracket_ends_lie_on_the_full_grid():
+    lo, hi = search.seeded_ends(LIMIT + 0.1, *FULL, 14, 5)
+    assert hi - lo == 32
+    assert (lo + 16) * 0.25 + FULL[0] == pytest.approx(LIMIT, abs=0.125)
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_seed_just_outside_its_bracket_moves_once(side):
+    # The limit just past the seeded bracket's upper end (seed below the limit) or below
+    # its lower end (seed above): the bracket moves once by its width, and the answer is
+    # the unseeded one. Up: the upper end fails and becomes the failing end, so the lower
+    # end is never run (2 runs); down: both ends pass, then the new lower end fails (3).
+    half = 2 ** 5 // 2 * 0.25  # 4 ps: the seeded bracket reaches this far from the seed
+    seed = LIMIT - side * (half + 0.3)
+    f = search.least_passing(curve(), *FULL, 0.25, 14, seed=seed, seed_steps=5)
+    assert f.offset == pytest.approx(unseeded().offset, abs=1e-9)
+    assert len(f.trace) == (2 if side > 0 else 3) + 5  # and five halvings of 8 ps
+    (first, ok), = f.trace[:1]
+    assert first == pytest.approx(seed + half, abs=0.25) and ok == (side < 0)
+
+
+@pytest.mark.parametrize("seed", [-1e6, -2500, 0.0, 100.0, 2600, 1e6])
+def test_far_seed_still_reaches_the_unseeded_answer(seed):
+    f = search.least_passing(curve(), *FULL, 0.25, 14, seed=seed, seed_steps=5)
+    assert f.offset == pytest.approx(unseeded().offset, abs=1e-9)
+    assert f.width <= 0.25 and (f.offset, True) in f.trace
+    assert len(f.trace) <= 2 + 14 + 14  # never more than every move and every halving
+
+
+def test_seeded_search_without_a_bracket_fails():
+    with pytest.raises(SearchError, match="passing end .* fails"):
+        search.least_passing(lambda x: False, -1000, 1000, 0.25, 14, seed=0.0, seed_steps=4)
+    with pytest.raises(SearchError, match="failing end .* passes"):
+        search.least_passing(lambda x: True, -1000, 1000, 0.25, 14, seed=0.0, seed_steps=4)
+
+
+@pytest.mark.parametrize("seed, steps, words", [
+    (math.nan, 4, "seed nan"), (math.inf, 4, "seed inf"), (0.0, -1, "seed_steps"),
+    (0.0, 2.5, "seed_steps")])
+def test_garbled_seed_refused(seed, steps, words):
+    with pytest.raises(SearchError, match=words):
+        search.least_passing(curve(), *FULL, 0.25, 14, seed=seed, seed_steps=steps)
+
+
+def test_seed_steps_of_the_whole_bracket_is_the_unseeded_search():
+    f = search.least_passing(curve(), *FULL, 0.25, 14, seed=LIMIT, seed_steps=14)
+    assert f.trace == unseeded().trace
+
+
+# -- bits in lockstep --
+def bits(*shifts):
+    """One run for every bit: bit k passes on the curve moved by shifts[k]."""
+    tests = [curve(s) for s in shifts]
+    runs = []
+
+    def passes_all(offsets):
+        runs.append(offsets)
+        return tuple(t(o) for t, o in zip(tests, offsets))
+
+    passes_all.runs = runs
+    return passes_all
+
+
+@pytest.mark.parametrize("shifts", [(0.0, 30.0), (30.0, 0.0)])
+def test_lockstep_unequal_bits_in_both_orders(shifts):
+    run = bits(*shifts)
+    found = search.lockstep(run, [FULL, FULL], 0.25, 14)
+    for f, s in zip(found, shifts):
+        assert LIMIT + s <= f.offset <= LIMIT + s + 0.25
+    assert len(run.runs) == 16  # one run per step carries both bits
+
+
+@pytest.mark.parametrize("shifts", [(0.0, 20.0), (20.0, 0.0)])
+def test_lockstep_seeded_bits_of_unequal_cost_in_both_orders(shifts):
+    # Bit 0 seeded right, bit 1 20 ps off: bit 1 needs more runs, and bit 0 rides along
+    # at its found offset until bit 1 ends.
+    run = bits(*shifts)
+    found = search.lockstep(run, [FULL, FULL], 0.25, 14, seeds=[LIMIT, LIMIT], seed_steps=5)
+    for f, s in zip(found, shifts):
+        assert LIMIT + s <= f.offset <= LIMIT + s + 0.25
+    longer = max(len(f.trace) for f in found)
+    assert len(run.runs) == longer > min(len(f.trace) for f in found)
+    done = min(range(2), key=lambda k: len(found[k].trace))
+    assert all(r[done] == found[done].offset for r in run.runs[len(found[done].trace):])
+
+
+def test_lockstep_tie_of_equal_bits():
+    run = bits(5.0, 5.0)
+    a, b = search.lockstep(run, [FULL, FULL], 0.25, 14)
+    assert a.offset == b.offset and a.trace == b.trace
+
+
+def test_lockstep_names_the_bit_that_cannot_bracket():
+    def passes_all(offsets):
+        return (True, False)
+    with pytest.raises(SearchError, match="bit 1: no bracket"):
+        search.lockstep(passes_all, [FULL, FULL], 0.25, 14)
+
+
+@pytest.mark.parametrize("verdicts", [(True,), (True, True, True), [True, True], None])
+def test_lockstep_run_without_one_verdict_per_bit_fails(verdicts):
+    with pytest.raises(SearchError, match="not one verdict per bit"):
+        search.lockstep(lambda o: verdicts, [FULL, FULL], 0.25, 14)
+
+
+def test_lockstep_needs_a_seed_per_bit():
+    with pytest.raises(SearchError, match="one of each per bit"):
+        search.lockstep(bits(0, 0), [FULL, FULL], 0.25, 14, seeds=[0.0])
+    with pytest.raises(SearchError, match="one of each per bit"):
+        search.lockstep(bits(), [], 0.25, 14)
