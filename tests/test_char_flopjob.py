@@ -31,7 +31,7 @@ def job(tmp_path):
                               (1000 * k + n + 0.5) * 1e-3 if s.q_moves else None,
                               k + n / 100, 3.3e-3 * (k + n / 100))
                    for n, s in enumerate(seq)]
-    j.slots = lambda k: fake[k]
+    j.slots = lambda k, bit=0: fake[k]
     j._leak = {s: 1.0 + i for i, s in enumerate(sorted(
         [(a, b, c) for a in (False, True) for b in (False, True) for c in (False, True)]))}
     return j

@@ -8,6 +8,10 @@ offset is the easier one. A run stores correctly when Q, which starts at the oth
 crosses 50% once, towards the stored bit, with Clk-Q at most (1 + pushout) times the
 nominal of that output edge, and ends at the stored rail. The nominal is the CLK->Q
 table's figure at the clock slew and constraint load: D changed half a period before CLK.
+
+The bits of a bank (zt_mbff4_1) are searched together (architecture section 9): one case
+per bit, each with its own nominal, and one run holds every bit's D at its own offset from
+the one capturing clock edge, each bit judged on its own Q.
 """
 
 from __future__ import annotations
@@ -35,6 +39,7 @@ class Case:
     window_ns: float
     nominal_ns: float    # Clk-Q of the edge of Q this case stores
     width_ns: float      # the bracket, bracket_ps times 2 ** max_steps
+    bit: int = 0         # which bit of the flip-flop (its D and Q)
 
     @property
     def stores(self) -> bool:
@@ -76,9 +81,11 @@ class Verdict:
     why: str                 # what failed ("" when it passed)
 
 
-def cases(spec: CellSpec, st: Settings, nominal_ns: dict[tuple[int, bool], float]) -> list[Case]:
-    """Every case of the 3 x 3 tables. nominal_ns: (clock slew index, stored bit) to Clk-Q."""
+def cases(spec: CellSpec, st: Settings, nominal_ns: dict[tuple, float]) -> list[Case]:
+    """Every case of the 3 x 3 tables, for every bit. nominal_ns: (clock slew index, stored
+    bit) to Clk-Q for a one-bit flip-flop; (clock slew index, stored bit, bit) for more."""
     ff = spec.flop
+    n = len(ff.bits)
     width = st.flop.bracket_ps * 2 ** st.flop.max_steps / 1000
     out = []
     for i, d_slew in enumerate(ff.constraint_slew_ns):
@@ -88,51 +95,76 @@ def cases(spec: CellSpec, st: Settings, nominal_ns: dict[tuple[int, bool], float
             for kind in KINDS:
                 for edge in EDGES:
                     stores = (edge == "rise") == (kind == "setup")
-                    nominal = nominal_ns[(ff.clk_q_slew_ns.index(c_slew), stores)]
-                    out.append(Case(kind, edge, i, j, rd, rc, window, nominal, width))
+                    ci = ff.clk_q_slew_ns.index(c_slew)
+                    for k in range(n):
+                        nominal = nominal_ns[(ci, stores) if n == 1 else (ci, stores, k)]
+                        out.append(Case(kind, edge, i, j, rd, rc, window, nominal, width, k))
     return out
 
 
 def deck(spec: CellSpec, st: Settings, corner: Corner, netlist: Path, order: list[str],
          c: Case, offset_ns: float) -> str:
-    """The circuit and control block of one run at a signed offset.
+    """The circuit and control block of one run of a one-bit flip-flop at a signed offset."""
+    return deck_bits(spec, st, corner, netlist, order, [c], [offset_ns])
 
-    D starts at the level not stored; a first rising CLK stores it, so Q starts there.
-    Setup: D moves to the stored bit at the offset before the capturing edge. Hold: D moves
-    to the stored bit lead_ns before it and back at the offset after it.
+
+def deck_bits(spec: CellSpec, st: Settings, corner: Corner, netlist: Path, order: list[str],
+              group: list[Case], offsets_ns: list[float]) -> str:
+    """The circuit and control block of one run: every bit's case (group, in bit order: the
+    same kind, edge and slews) at its own signed offset from the one capturing edge.
+
+    Each D starts at the level not stored; a first rising CLK stores it, so each Q starts
+    there. Setup: D moves to the stored bit at its offset before the capturing edge. Hold: D
+    moves to the stored bit lead_ns before it and back at its offset after it.
     """
     ff, vdd = spec.flop, corner.vdd
-    (out_pin, _), = spec.outputs
-    lo, hi = c.ends_ns
-    if not lo - 1e-9 <= offset_ns <= hi + 1e-9:  # the search's offsets come back through ps
-        raise ValueError(f"offset {offset_ns:g} ns lies outside the bracket {lo:g} to {hi:g} ns")
+    bits = floprun.bit_nets(len(ff.bits))
+    c = group[0]
+    if [g.bit for g in group] != list(range(len(bits))) or len(offsets_ns) != len(bits) or \
+            len({(g.kind, g.edge, g.i_data, g.i_clock) for g in group}) != 1:
+        raise ValueError(f"{len(group)} cases and {len(offsets_ns)} offsets for {len(bits)} "
+                         "bits: need one case of the same kind, edge and slews per bit, in order")
+    for g, offset_ns in zip(group, offsets_ns):
+        lo, hi = g.ends_ns
+        if not lo - 1e-9 <= offset_ns <= hi + 1e-9:  # the offsets come back through ps
+            where = "" if len(bits) == 1 else f"bit {g.bit}: "
+            raise ValueError(f"{where}offset {offset_ns:g} ns lies outside the bracket {lo:g} "
+                             f"to {hi:g} ns")
     rc, rd, t50 = c.clock_ramp_ns, c.data_ramp_ns, c.clock50_ns
     fall = floprun.T_START_NS + rc + c.window_ns
     clk = [(0, 0), (floprun.T_START_NS, 0), (floprun.T_START_NS + rc, vdd), (fall, vdd),
            (fall + rc, 0), (t50 - rc / 2, 0), (t50 + rc / 2, vdd)]
     first, stored = (0.0 if c.stores else vdd), (vdd if c.stores else 0.0)
-    d = [(0, first)]
-    moves = [t50 - offset_ns] if c.kind == "setup" else [t50 - c.lead_ns, t50 + offset_ns]
-    for k, m in enumerate(moves):
-        level_from, level_to = (first, stored) if k == 0 else (stored, first)
-        d += [(m - rd / 2, level_from), (m + rd / 2, level_to)]
-    nets = {"VDD": "vdd", "VSS": "vss", ff.clock: "clk", ff.data: "d", out_pin: "q"}
     text = lambda pts: "pwl(" + " ".join(f"{t:.6g}n {v:g}" for t, v in pts) + ")"
-    lines = [f".include {netlist.resolve()}",
-             f"xdut {' '.join(nets.get(port, port.lower()) for port in order)} {spec.name}",
-             "vvdd vdd 0 {vdd}", "vvss vss 0 0",
-             f"vclk clk 0 {text(clk)}", f"vd d 0 {text(d)}",
-             f"cload q 0 {ff.constraint_load_pf * spec.drive:.6g}p"]
+    sources = []
+    for (d_net, _), offset_ns in zip(bits, offsets_ns):
+        d = [(0, first)]
+        moves = [t50 - offset_ns] if c.kind == "setup" else [t50 - c.lead_ns, t50 + offset_ns]
+        for k, m in enumerate(moves):
+            level_from, level_to = (first, stored) if k == 0 else (stored, first)
+            d += [(m - rd / 2, level_from), (m + rd / 2, level_to)]
+        sources.append(f"v{d_net} {d_net} 0 {text(d)}")
+    lines = [f".include {netlist.resolve()}", floprun.xdut(spec, order),
+             "vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vclk clk 0 {text(clk)}", *sources,
+             *floprun.loads(spec, ff.constraint_load_pf * spec.drive)]
     lines += floprun.options(st)
     step = st.flop.step_ps(max(rc, rd))
-    lines += [".control", f"tran {step:.4g}p {c.stop_ns(offset_ns):.6g}n 0 {step:.4g}p",
-              "wrdata out.dat v(clk) v(q)", ".endc", ".end", ""]
+    stop = max(c.stop_ns(o) for o in offsets_ns)
+    lines += [".control", f"tran {step:.4g}p {stop:.6g}n 0 {step:.4g}p",
+              f"wrdata out.dat v(clk) {' '.join(f'v({q})' for _, q in bits)}",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def make_run(folder: Path, spec: CellSpec, st: Settings, corner: Corner, netlist: Path,
              order: list[str], c: Case, offset_ns: float) -> Run:
     return Run(folder, deck(spec, st, corner, netlist, order, c, offset_ns), ("out.dat",))
+
+
+def make_run_bits(folder: Path, spec: CellSpec, st: Settings, corner: Corner, netlist: Path,
+                  order: list[str], group: list[Case], offsets_ns: list[float]) -> Run:
+    return Run(folder, deck_bits(spec, st, corner, netlist, order, group, offsets_ns),
+               ("out.dat",))
 
 
 def capture(clk: measure.Wave, q: measure.Wave, vdd: float, stores: bool, start_s: float,
@@ -165,16 +197,27 @@ def capture(clk: measure.Wave, q: measure.Wave, vdd: float, stores: bool, start_
 
 
 def verdict(folder: Path, c: Case, vdd: float, st: Settings) -> Verdict:
-    """Whether the run stored correctly within the push-out. A run whose first edge did not
-    set Q, or whose file cannot be read, is an error (MeasureError), never a verdict."""
-    w = measure.read_wrdata(folder / "out.dat", ["clk", "q"])
-    start = (c.clock50_ns - c.clock_ramp_ns / 2) * 1e-9
-    try:
-        delay_s, why = capture(w["clk"], w["q"], vdd, c.stores, start, st.settle_share)
-    except measure.MeasureError as exc:
-        raise measure.MeasureError(f"{folder}: {exc}") from None
-    delay = None if delay_s is None else delay_s * 1e9
-    if not why and delay > (1 + st.flop.pushout_share) * c.nominal_ns:
-        why = (f"Clk-Q {delay:.6g} ns is over {1 + st.flop.pushout_share:g} x nominal "
-               f"{c.nominal_ns:.6g} ns")
-    return Verdict(not why, delay, why)
+    """Whether the run of a one-bit flip-flop stored correctly within the push-out."""
+    return verdicts(folder, [c], vdd, st)[0]
+
+
+def verdicts(folder: Path, group: list[Case], vdd: float, st: Settings) -> list[Verdict]:
+    """Whether each bit of the run stored correctly within its own push-out, judged on its
+    own Q. A run whose first edge did not set a Q, or whose file cannot be read, is an error
+    (MeasureError), never a verdict."""
+    bits = floprun.bit_nets(len(group))
+    w = measure.read_wrdata(folder / "out.dat", ["clk"] + [q for _, q in bits])
+    out = []
+    for c, (_, q_net) in zip(group, bits):
+        start = (c.clock50_ns - c.clock_ramp_ns / 2) * 1e-9
+        try:
+            delay_s, why = capture(w["clk"], w[q_net], vdd, c.stores, start, st.settle_share)
+        except measure.MeasureError as exc:
+            where = "" if len(bits) == 1 else f"{q_net.upper()}: "
+            raise measure.MeasureError(f"{folder}: {where}{exc}") from None
+        delay = None if delay_s is None else delay_s * 1e9
+        if not why and delay > (1 + st.flop.pushout_share) * c.nominal_ns:
+            why = (f"Clk-Q {delay:.6g} ns is over {1 + st.flop.pushout_share:g} x nominal "
+                   f"{c.nominal_ns:.6g} ns")
+        out.append(Verdict(not why, delay, why))
+    return out

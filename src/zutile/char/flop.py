@@ -1,10 +1,15 @@
 """One flip-flop at one corner: its runs for `make lib`, its setup and hold searches, and
 its Liberty block (assembled by flopview).
 
-The runs come in two phases of the one pool: first the leakage run and the sequence runs
-(CLK->Q and energy), each run again with a doubled window until Q settles; then the 36
-searches, which need the nominal Clk-Q of the first phase. A search is one task of the
-pool, its runs one after another in one folder.
+The runs come in two phases of the one pool: first the leakage runs and the sequence runs
+(CLK->Q and energy), each run again with a doubled window until every Q settles; then the
+searches, which need the nominal Clk-Q of the first phase. The bits of a bank are searched
+together (search.lockstep), one offset each in one run per step.
+
+Seeded searches (design review T4): for each kind and edge of D, the centre of the 3 x 3
+table is searched over the whole bracket, then the other eight points from a first
+bracket of bracket_ps x 2 ** seed_steps around each bit's centre figure. The nine are one
+task of the pool, one run after another; a corner's four chains go side by side.
 """
 
 from __future__ import annotations
@@ -14,13 +19,14 @@ from pathlib import Path
 from typing import Callable
 
 from . import arcs, constraint, floprun, flopleak, flopview, liberty, ngspice, search, sequence
-from .constraint import Case
+from .constraint import EDGES, KINDS, Case
 from .corners import Corner
 from .settings import CellSpec, Settings
 
 
 class FlopError(RuntimeError):
-    """A search without a bracket, or a run that cannot give a figure; names case and run."""
+    """A search without a bracket, a run that cannot give a figure, or a netlist whose ports
+    are not the flip-flop's pins; names the case, run or netlist."""
 
 
 @dataclass(frozen=True)
@@ -30,8 +36,24 @@ class Constraint:
     found: search.Found
 
 
+def check_ports(netlist: Path, spec: CellSpec, order: list[str]) -> None:
+    """The netlist's ports are the flip-flop's pins and the supplies, each once: a pin the
+    settings name that the netlist lacks, or a port they do not name, is an error."""
+    ff = spec.flop
+    want = [ff.clock, *(b.data for b in ff.bits), *(b.out for b in ff.bits), "VDD", "VSS"]
+    for pin in want:
+        if pin not in order:
+            raise FlopError(f"{netlist}: .subckt {spec.name} has no port {pin} "
+                            "(spec/char.toml names it)")
+    for port in order:
+        if order.count(port) > 1 or port not in want:
+            raise FlopError(f"{netlist}: port {port} of .subckt {spec.name} is "
+                            + ("named twice" if order.count(port) > 1 else
+                               "not a pin of spec/char.toml's flip-flop"))
+
+
 class FlopJob:
-    """The interface of libgen's Job: leak_run, keys, run, settled, widen, searches, block
+    """The interface of libgen's Job: leak_runs, keys, run, settled, widen, searches, block
     and summary."""
 
     def __init__(self, spec: CellSpec, corner: Corner, st: Settings, netlist: Path,
@@ -39,16 +61,23 @@ class FlopJob:
         self.spec, self.corner, self.st = spec, corner, st
         self.netlist, self.lef, self.work, self.area = netlist, lef, work, area_um2
         self.order = arcs.ports(netlist, spec.name)
+        check_ports(netlist, spec, self.order)
+        self.nbits = len(spec.flop.bits)
         self.points = floprun.points(spec, st)
         self.head = ngspice.header(corner, f"zutile.char {spec.name} {corner.name}", netlist)
         self.found: dict[Case, Constraint] = {}
         self._slots: dict[int, list] | None = None
         self._leak: dict | None = None
+        self._leak_more: dict | None = None
 
     # -- first phase --
+    def leak_runs(self) -> list[ngspice.Run]:
+        return [flopleak.make_run(self.work / flopleak.folder_name(p), self.spec, self.netlist,
+                                  self.order, self.corner.vdd, p)
+                for p in flopleak.patterns(self.nbits)]
+
     def leak_run(self) -> ngspice.Run:
-        return flopleak.make_run(self.work / "leak", self.spec, self.netlist, self.order,
-                                 self.corner.vdd)
+        return self.leak_runs()[0]
 
     def keys(self) -> list[int]:
         return list(range(len(self.points)))
@@ -61,30 +90,45 @@ class FlopJob:
                                 self.order, self.points[k])
 
     def settled(self, k: int) -> bool:
-        return floprun.settled(self.folder(k), self.points[k], self.corner.vdd, self.st)
+        return floprun.settled(self.folder(k), self.points[k], self.corner.vdd, self.st,
+                               self.nbits)
 
     def widen(self, k: int) -> None:
         p = self.points[k]
         self.points[k] = replace(p, window_ns=2 * p.window_ns)
 
     def leakage(self) -> dict[sequence.State, float]:
-        """pW in each state (CLK, D, Q)."""
+        """pW in each state (CLK, D, Q), every bit alike."""
         if self._leak is None:
             self._leak = flopleak.read(self.work / "leak", self.spec, self.corner.vdd,
                                        self.st.settle_share)
         return self._leak
 
-    def slots(self, k: int) -> list:
-        """Each slot's figures of sequence run k."""
+    def leakage_states(self) -> list[tuple[str, float]]:
+        """(when, pW) of every state read: the uniform run's, then a bank's alternating."""
+        out = [(flopview.when(self.spec.flop, s), v) for s, v in sorted(self.leakage().items())]
+        for p in flopleak.patterns(self.nbits)[1:]:
+            if self._leak_more is None:
+                self._leak_more = {}
+            if p not in self._leak_more:
+                self._leak_more[p] = flopleak.read(self.work / flopleak.folder_name(p),
+                                                   self.spec, self.corner.vdd,
+                                                   self.st.settle_share, p)
+            out += [(flopview.when(self.spec.flop, s, pattern=p), v)
+                    for s, v in sorted(self._leak_more[p].items())]
+        return out
+
+    def slots(self, k: int, bit: int = 0) -> list:
+        """Each slot's figures of sequence run k, for one bit."""
         if self._slots is None:
             self._slots = {}
         if k not in self._slots:
             p = self.points[k]
             leak_w = {s: v * 1e-12 for s, v in self.leakage().items()}
             load = self.spec.flop.clk_q_load_pf[p.i_load] * self.spec.drive
-            self._slots[k] = floprun.results(self.folder(k), p, self.corner.vdd, load,
-                                             self.st, leak_w)
-        return self._slots[k]
+            self._slots[k] = floprun.results_bits(self.folder(k), p, self.corner.vdd, load,
+                                                  self.st, leak_w, self.nbits)
+        return [None if r is None else r[bit] for r in self._slots[k]]
 
     # -- second phase --
     def cases(self) -> list[Case]:
@@ -93,40 +137,70 @@ class FlopJob:
         nominal = {}
         for c_slew in ff.constraint_slew_ns:
             i = ff.clk_q_slew_ns.index(c_slew)
-            for stores, r in flopview.clk_q(self.points, self.slots, i, j).items():
-                nominal[(i, stores)] = r.delay_ns
+            for t in range(self.nbits):
+                for stores, r in flopview.clk_q(self.points, self.slots, i, j, t).items():
+                    nominal[(i, stores) if self.nbits == 1 else (i, stores, t)] = r.delay_ns
         return constraint.cases(self.spec, self.st, nominal)
 
-    def searches(self, init: str) -> list[Callable[[], int]]:
-        """One task per case, longest runs first; each returns its number of runs."""
-        cases = sorted(self.cases(), key=lambda c: -(c.data_ramp_ns + c.clock_ramp_ns))
-        return [lambda c=c: self._search(c, init) for c in cases]
+    def chains(self) -> list[list[list[Case]]]:
+        """Per kind and edge of D, the groups (one case per bit) to search in order: the
+        centre of the table first, then the other points, longest runs first."""
+        groups: dict[tuple, list[Case]] = {}
+        for c in self.cases():
+            groups.setdefault((c.kind, c.edge, c.i_data, c.i_clock), []).append(c)
+        centre = len(self.spec.flop.constraint_slew_ns) // 2
+        out = []
+        for kind in KINDS:
+            for edge in EDGES:
+                mine = [g for key, g in groups.items() if key[:2] == (kind, edge)]
+                first = [g for g in mine if (g[0].i_data, g[0].i_clock) == (centre, centre)]
+                rest = sorted((g for g in mine if g not in first),
+                              key=lambda g: (-(g[0].data_ramp_ns + g[0].clock_ramp_ns),
+                                             g[0].i_data, g[0].i_clock))
+                out.append(first + rest)
+        return out
 
-    def _search(self, c: Case, init: str) -> int:
+    def searches(self, init: str) -> list[Callable[[], int]]:
+        """One task per chain; each returns its number of runs."""
+        return [lambda ch=ch: self._chain(ch, init) for ch in self.chains()]
+
+    def _chain(self, chain: list[list[Case]], init: str) -> int:
+        """The centre over the whole bracket, then each other point seeded from it."""
+        runs = self._search(chain[0], init, None)
+        seeds = [self.found[c].offset_ns * 1000 for c in chain[0]]
+        for group in chain[1:]:
+            runs += self._search(group, init, seeds)
+        return runs
+
+    def _search(self, group: list[Case], init: str, seeds: list[float] | None) -> int:
+        c = group[0]
         name = f"{c.kind}_{c.edge}_d{c.i_data}c{c.i_clock}"
         folder, log = self.work / name, []
         vdd, st = self.corner.vdd, self.st
 
-        def passes(offset_ps: float) -> bool:
-            run = constraint.make_run(folder, self.spec, st, self.corner, self.netlist,
-                                      self.order, c, offset_ps / 1000)
+        def passes_all(offsets_ps: tuple[float, ...]) -> tuple[bool, ...]:
+            run = constraint.make_run_bits(folder, self.spec, st, self.corner, self.netlist,
+                                           self.order, group, [o / 1000 for o in offsets_ps])
             ngspice.run_one(run, self.head, init)
-            v = constraint.verdict(folder, c, vdd, st)
-            log.append((offset_ps, v))
-            return v.passed
+            vs = constraint.verdicts(folder, group, vdd, st)
+            log.append((offsets_ps, vs))
+            return tuple(v.passed for v in vs)
 
-        lo, hi = c.ends_ns
         try:
-            found = search.least_passing(passes, lo * 1000, hi * 1000, st.flop.bracket_ps,
-                                         st.flop.max_steps)
+            found = search.lockstep(passes_all, [tuple(o * 1000 for o in g.ends_ns)
+                                                 for g in group],
+                                    st.flop.bracket_ps, st.flop.max_steps, seeds,
+                                    st.flop.seed_steps if seeds else 0)
         except search.SearchError as exc:
             raise FlopError(f"{self.spec.name} {self.corner.name} {c.kind}_rising "
                             f"{c.edge}_constraint, data slew index {c.i_data}, clock slew index "
                             f"{c.i_clock}: {exc} (last run {folder})") from exc
         finally:
-            _write_trace(self.work / f"{name}.txt", c, log)
-        clk_q = next(v.clk_q_ns for o, v in log if o == found.offset and v.passed)
-        self.found[c] = Constraint(found.offset / 1000, clk_q, found)
+            _write_trace(self.work / f"{name}.txt", group, log, seeds)
+        for t, (g, f) in enumerate(zip(group, found)):
+            clk_q = next(vs[t].clk_q_ns for offs, vs in log if offs[t] == f.offset
+                         and vs[t].passed)
+            self.found[g] = Constraint(f.offset / 1000, clk_q, f)
         return len(log)
 
     # -- the Liberty block --
@@ -137,27 +211,42 @@ class FlopJob:
                                  found)
         except ValueError as exc:  # a ViewError, or a table libflop.check refused
             raise FlopError(f"{self.spec.name} {self.corner.name}: {exc}") from exc
-        leak = self.leakage()
         c = liberty.CellView(self.spec.name, self.area(), the_stamp,
-                             leakage=[(sequence.when(s), leak[s]) for s in sorted(leak)],
-                             flop=view)
+                             leakage=self.leakage_states(), flop=view)
         return liberty.cell_block(c)
 
+    def search_runs(self) -> int:
+        """Runs of the searches: per point of the tables, the longest of its bits' traces
+        (a bit whose search ended rides along unjudged)."""
+        per: dict[tuple, int] = {}
+        for c, v in self.found.items():
+            key = (c.kind, c.edge, c.i_data, c.i_clock)
+            per[key] = max(per.get(key, 0), len(v.found.trace))
+        return sum(per.values())
+
     def summary(self) -> str:
-        runs = sum(len(v.found.trace) for v in self.found.values())
+        n = len(self.found) // self.nbits
+        bits = "" if self.nbits == 1 else f" of {self.nbits} bits each"
         return (f"{self.spec.name} {self.corner.name}: characterised ({len(self.points)} "
-                f"sequence runs, {len(self.found)} searches of {runs} runs); "
+                f"sequence runs, {n} searches{bits} of {self.search_runs()} runs); "
                 + flopview.middle(self.spec, self.points, self.slots,
                                   {c: v.offset_ns for c, v in self.found.items()}))
 
 
-def _write_trace(path: Path, c: Case, log: list) -> None:
-    """Every offset a search ran and its verdict: the search's record."""
+def _write_trace(path: Path, group: list[Case], log: list, seeds: list[float] | None) -> None:
+    """Every offset a search ran and its verdict, bit by bit: the search's record."""
+    c = group[0]
+    nominal = " ".join(f"{g.nominal_ns:.6g}" for g in group)
     lines = [f"# {c.kind}_rising {c.edge}_constraint: data ramp {c.data_ramp_ns:.6g} ns, clock "
-             f"ramp {c.clock_ramp_ns:.6g} ns, nominal Clk-Q {c.nominal_ns:.6g} ns",
-             "# offset_ps passed clk_q_ns why"]
-    for offset, v in log:
-        clk_q = "-" if v.clk_q_ns is None else f"{v.clk_q_ns:.6g}"
-        lines.append(f"{offset:.4f} {int(v.passed)} {clk_q} {v.why}")
+             f"ramp {c.clock_ramp_ns:.6g} ns, nominal Clk-Q {nominal} ns",
+             "# seeds (ps): " + ("none, the whole bracket" if not seeds else
+                                 " ".join(f"{s:.4f}" for s in seeds)),
+             "# per bit: offset_ps passed clk_q_ns why"]
+    for offsets, vs in log:
+        cols = []
+        for offset, v in zip(offsets, vs):
+            clk_q = "-" if v.clk_q_ns is None else f"{v.clk_q_ns:.6g}"
+            cols.append(f"{offset:.4f} {int(v.passed)} {clk_q} {v.why or '-'}")
+        lines.append(" | ".join(cols))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

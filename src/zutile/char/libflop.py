@@ -1,6 +1,9 @@
-"""Liberty groups of a positive-edge flip-flop: its pins with capacitance, the Q timing
-(rising_edge on CLK) with its energy, the setup and hold groups on D, the internal energy
-of CLK and D, and the ff group. Laid out as the kit's own sequential cells are.
+"""Liberty groups of positive-edge flip-flops on one clock: their pins with capacitance, each
+Q's timing (rising_edge on CLK) with its energy, the setup and hold groups on each D, the
+internal energy of CLK and each D, and one ff group per bit. Laid out as the kit's own
+sequential cells are. A bank (zt_mbff4_1) is one cell with four ff groups, IQ0 to IQ3, its
+pins named as in the netlist and the Verilog model (*zt_hv characterisation*, "Liberty of a
+bank": OpenSTA read an ff_bank's bits in the reverse order).
 
 Energy (pJ), as for combinational arcs: drawn from VDD over the edge's window, less the
 leakage of the states before and after, less C VDD dV where Q charges its load. A CLK rise
@@ -46,6 +49,41 @@ class FlopView:
     clock_power: list[EdgePower] = field(default_factory=list)   # over `slews`
     data_power: list[EdgePower] = field(default_factory=list)    # over `slews`
 
+    def bank(self) -> BankView:
+        """The same flip-flop as a bank of one bit, state IQ."""
+        bit = BitView(self.data, self.out, "IQ", "IQN", self.data_cap, self.clk_q,
+                      self.clk_q_energy, self.constraints, self.data_power)
+        return BankView(self.clock, self.clock_cap, self.max_tran, self.max_cap, self.slews,
+                        self.loads, self.constraint_slews, self.clock_power, [bit])
+
+
+@dataclass
+class BitView:
+    """One bit of a bank: its pins, state, tables and energies (as FlopView's)."""
+    data: str
+    out: str
+    state: str                            # IQ, IQ0 ...
+    state_n: str                          # IQN, IQN0 ...
+    data_cap: tuple[float, float]
+    clk_q: dict[str, Grid]
+    clk_q_energy: dict[str, Grid]
+    constraints: dict[tuple[str, str], Grid]
+    data_power: list[EdgePower] = field(default_factory=list)
+
+
+@dataclass
+class BankView:
+    """Flip-flops on one clock pin: what they share, and each bit."""
+    clock: str
+    clock_cap: tuple[float, float]
+    max_tran: float
+    max_cap: float
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+    constraint_slews: tuple[float, ...]
+    clock_power: list[EdgePower]
+    bits: list[BitView]
+
 
 def _pin_head(name: str, cap: tuple[float, float], max_tran: float, extra: list[str]) -> list[str]:
     return [f"    pin ({name}) {{", "      direction : input;", *extra,
@@ -68,53 +106,64 @@ def _power(groups: list[EdgePower], slews, ind: str = "      ") -> list[str]:
     return o
 
 
-def groups(f: FlopView) -> list[str]:
-    """The lines after the cell's power pins: Q, CLK, D, then ff."""
+def groups(view: FlopView | BankView) -> list[str]:
+    """The lines after the cell's power pins: each Q, CLK, each D, then the ff groups."""
+    f = view.bank() if isinstance(view, FlopView) else view
     ind = "        "
-    o = [f"    pin ({f.out}) {{", "      direction : output;", '      function : "IQ";',
-         "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-         f"      max_capacitance : {num(f.max_cap)};",
-         "      timing () {", f'        related_pin : "{f.clock}";',
-         "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
-    for t in TABLES:
-        o += _table(t, "delay_template", f.slews, f.loads, f.clk_q[t], ind)
-    o += ["      }", "      internal_power () {", f'        related_pin : "{f.clock}";']
-    for t in ("rise_power", "fall_power"):
-        o += _table(t, "energy_template", f.slews, f.loads, f.clk_q_energy[t], ind)
-    o += ["      }", "    }"]
+    o = []
+    for b in f.bits:
+        o += [f"    pin ({b.out}) {{", "      direction : output;", f'      function : "{b.state}";',
+              "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+              f"      max_capacitance : {num(f.max_cap)};",
+              "      timing () {", f'        related_pin : "{f.clock}";',
+              "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
+        for t in TABLES:
+            o += _table(t, "delay_template", f.slews, f.loads, b.clk_q[t], ind)
+        o += ["      }", "      internal_power () {", f'        related_pin : "{f.clock}";']
+        for t in ("rise_power", "fall_power"):
+            o += _table(t, "energy_template", f.slews, f.loads, b.clk_q_energy[t], ind)
+        o += ["      }", "    }"]
     o += _pin_head(f.clock, f.clock_cap, f.max_tran, ["      clock : true;"])
     o += _power(f.clock_power, f.slews) + ["    }"]
-    o += _pin_head(f.data, f.data_cap, f.max_tran, ['      nextstate_type : "data";'])
-    for kind in ("setup", "hold"):
-        o += ["      timing () {", f'        related_pin : "{f.clock}";',
-              f"        timing_type : {kind}_rising;"]
-        for edge in ("rise", "fall"):
-            o += _table(f"{edge}_constraint", "constraint_template", f.constraint_slews,
-                        f.constraint_slews, f.constraints[(kind, edge)], ind)
-        o.append("      }")
-    o += _power(f.data_power, f.slews) + ["    }"]
-    o += ["    ff (IQ, IQN) {", f'      clocked_on : "{f.clock}";',
-          f'      next_state : "{f.data}";', "    }"]
+    for b in f.bits:
+        o += _pin_head(b.data, b.data_cap, f.max_tran, ['      nextstate_type : "data";'])
+        for kind in ("setup", "hold"):
+            o += ["      timing () {", f'        related_pin : "{f.clock}";',
+                  f"        timing_type : {kind}_rising;"]
+            for edge in ("rise", "fall"):
+                o += _table(f"{edge}_constraint", "constraint_template", f.constraint_slews,
+                            f.constraint_slews, b.constraints[(kind, edge)], ind)
+            o.append("      }")
+        o += _power(b.data_power, f.slews) + ["    }"]
+    for b in f.bits:
+        o += [f"    ff ({b.state}, {b.state_n}) {{", f'      clocked_on : "{f.clock}";',
+              f'      next_state : "{b.data}";', "    }"]
     return o
 
 
-def check(f: FlopView) -> None:
+def check(view: FlopView | BankView) -> None:
     """Every table the right shape and every figure finite; ValueError names the one that
-    is not (a missing search or run must never reach the file as a gap)."""
+    is not (a missing search or run must never reach the file as a gap), and its bit's
+    output in a bank."""
+    f = view.bank() if isinstance(view, FlopView) else view
     n, m, k = len(f.slews), len(f.loads), len(f.constraint_slews)
-    grids = [(f"CLK->Q {t}", f.clk_q.get(t), n, m) for t in TABLES]
-    grids += [(f"Q {t}", f.clk_q_energy.get(t), n, m) for t in ("rise_power", "fall_power")]
-    grids += [(f"{a} {b}_constraint", f.constraints.get((a, b)), k, k)
-              for a in ("setup", "hold") for b in ("rise", "fall")]
-    for name, grid, rows, cols in grids:
-        if grid is None or len(grid) != rows or any(len(r) != cols for r in grid):
-            raise ValueError(f"{name}: not a {rows} x {cols} table")
-        if not all(math.isfinite(v) for r in grid for v in r):
-            raise ValueError(f"{name}: a value is not finite")
-    for g in f.clock_power + f.data_power:
+    if not f.bits:
+        raise ValueError("a flip-flop without bits")
+    for b in f.bits:
+        at = "" if len(f.bits) == 1 else f"{b.out}: "
+        grids = [(f"CLK->Q {t}", b.clk_q.get(t), n, m) for t in TABLES]
+        grids += [(f"Q {t}", b.clk_q_energy.get(t), n, m) for t in ("rise_power", "fall_power")]
+        grids += [(f"{a} {e}_constraint", b.constraints.get((a, e)), k, k)
+                  for a in ("setup", "hold") for e in ("rise", "fall")]
+        for name, grid, rows, cols in grids:
+            if grid is None or len(grid) != rows or any(len(r) != cols for r in grid):
+                raise ValueError(f"{at}{name}: not a {rows} x {cols} table")
+            if not all(math.isfinite(v) for r in grid for v in r):
+                raise ValueError(f"{at}{name}: a value is not finite")
+    for g in f.clock_power + [g for b in f.bits for g in b.data_power]:
         for row in ([g.fall] + ([g.rise] if g.rise is not None else [])):
             if len(row) != n or not all(math.isfinite(v) for v in row):
                 raise ValueError(f'internal_power when "{g.when}": not {n} finite values')
-    caps = f.clock_cap + f.data_cap
+    caps = f.clock_cap + tuple(c for b in f.bits for c in b.data_cap)
     if not all(math.isfinite(c) and c > 0 for c in caps):
         raise ValueError(f"pin capacitance {caps}: each must be positive")

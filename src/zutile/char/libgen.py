@@ -94,6 +94,9 @@ class Job:
         return leakage.make_run(self.work / "leak", self.spec, self.netlist, self.order,
                                 self.corner.vdd)
 
+    def leak_runs(self) -> list[ngspice.Run]:
+        return [self.leak_run()]
+
     def keys(self) -> list[int]:
         return list(range(len(self.points)))
 
@@ -168,13 +171,14 @@ def _arc(pin: str, sense: str, st: Settings, loads: tuple[float, ...], res: dict
 def run_jobs(jobs: list, workers: int) -> int:
     """Every run of the jobs, in one pool of `workers`: leakage, then the table runs in
     rounds (a run whose output did not settle gets a doubled window, at most
-    window_doublings times), then the searches, each a task of its own. Returns the number
-    of runs made."""
+    window_doublings times), then the searches, each chain of a flip-flop a task of its own,
+    the banks' first (their runs are the longest). Returns the number of runs made."""
     logic = [j for j in jobs if not j.spec.physical]
     if not logic:
         return 0
-    ngspice.run_all([(j.leak_run(), j.head) for j in logic], workers)
-    count = len(logic)
+    leaks = [(r, j.head) for j in logic for r in j.leak_runs()]
+    ngspice.run_all(leaks, workers)
+    count = len(leaks)
     todo = [(j, k) for j in logic for k in j.keys()]
     for _ in range(logic[0].st.window_doublings + 1):
         if not todo:
@@ -189,7 +193,8 @@ def run_jobs(jobs: list, workers: int) -> int:
         raise LibError(f"{j.spec.name} {j.corner.name}: output not settled after "
                        f"{j.st.window_doublings} doublings of the window (run {j.run(k).folder})")
     init = ngspice.spiceinit()
-    tasks = [t for j in logic for t in j.searches(init)]
+    by_size = sorted(logic, key=lambda j: -getattr(j, "nbits", 0))
+    tasks = [t for j in by_size for t in j.searches(init)]
     if tasks:
         with ThreadPoolExecutor(max_workers=workers) as pool:
             futures = [pool.submit(t) for t in tasks]

@@ -1,5 +1,6 @@
 """Load spec/char.toml: thresholds, table indices, step rules, the flip-flop method and each
-cell's logic (a flip-flop's with its own table indices)."""
+cell's logic (a flip-flop's with its own table indices, and its bits: one for zt_tgff_1,
+four for zt_mbff4_1)."""
 
 from __future__ import annotations
 
@@ -12,6 +13,7 @@ from pathlib import Path
 from . import logic
 
 PIN = re.compile(r"[A-Z][A-Z0-9_]*")
+STATE = re.compile(r"IQ([0-9]*)")  # a bit's state variable; its complement is IQN and the digits
 FUNCTION = re.compile(r"[A-Z0-9_!&|^() ]+")
 
 
@@ -20,15 +22,35 @@ class SettingsError(ValueError):
 
 
 @dataclass(frozen=True)
+class Bit:
+    """One bit of a flip-flop: Liberty ff (state, IQN...) { next_state : data; }, and the
+    output pin whose function is the state."""
+    data: str     # next_state
+    out: str      # the output pin, function = state
+    state: str    # IQ, or IQ0 to IQ3 for a bank's bits
+
+    @property
+    def state_n(self) -> str:
+        return "IQN" + STATE.fullmatch(self.state)[1]
+
+
+@dataclass(frozen=True)
 class FlopSpec:
-    """A positive-edge flip-flop: Liberty ff (IQ, IQN) { clocked_on; next_state }, its
-    output following IQ, and its own table indices (chosen from [tables])."""
+    """Positive-edge flip-flops on one clock: one Liberty ff group per bit, each output
+    following its bit's state, and the cell's own table indices (chosen from [tables])."""
     clock: str                               # clocked_on: the state is taken as this pin rises
-    data: str                                # next_state
+    bits: tuple[Bit, ...]                    # one per ff group, in the order of the settings
     clk_q_slew_ns: tuple[float, ...]         # CLK->Q tables: clock slew ...
     clk_q_load_pf: tuple[float, ...]         # ... by load (drive 1; times the cell's drive)
     constraint_slew_ns: tuple[float, ...]    # setup and hold: data slew, and clock slew
-    constraint_load_pf: float                # the load on Q while setup and hold are searched
+    constraint_load_pf: float                # the load on each Q while setup and hold are searched
+
+    @property
+    def data(self) -> str:
+        """The data pin of a one-bit flip-flop (zt_tgff_1)."""
+        if len(self.bits) != 1:
+            raise ValueError(f"a flip-flop of {len(self.bits)} bits has no one data pin")
+        return self.bits[0].data
 
 
 @dataclass(frozen=True)
@@ -42,6 +64,7 @@ class FlopMethod:
     step_share: float      # largest step: this share of the run's longest ramp, ...
     step_min_ps: float     # ... between these bounds
     step_max_ps: float
+    seed_steps: int        # a seeded search's first bracket: bracket_ps x 2 ** seed_steps
 
     def step_ps(self, ramp_ns: float) -> float:
         """The largest time step of a run whose longest input ramp is ramp_ns."""
@@ -59,7 +82,7 @@ class CellSpec:
     @property
     def inputs(self) -> tuple[str, ...]:
         if self.flop:
-            return tuple(sorted((self.flop.clock, self.flop.data)))
+            return tuple(sorted((self.flop.clock, *(b.data for b in self.flop.bits))))
         names = {p for _, f in self.outputs for p in PIN.findall(f)}
         return tuple(sorted(names))
 
@@ -119,32 +142,88 @@ def _subset(key: str, values, allowed: tuple[float, ...], size: int) -> tuple[fl
     return got
 
 
-FF_KEYS = {"clocked_on", "next_state", "clk_q_slew_ns", "clk_q_load_pf", "constraint_slew_ns",
+FF_KEYS = {"clocked_on", "clk_q_slew_ns", "clk_q_load_pf", "constraint_slew_ns",
            "constraint_load_pf"}
+BIT_KEYS = {"next_state", "output", "state"}
+
+
+def _pin(where: str, pin) -> str:
+    # A falling-edge clock ("!CLK") or a next state of several pins is not characterised yet.
+    if not isinstance(pin, str) or not PIN.fullmatch(pin) or STATE.fullmatch(pin) \
+            or pin.startswith("IQN"):
+        raise SettingsError(f"{where}: {pin!r} is not one pin name "
+                            "(rising clock, next state of one data pin)")
+    return pin
+
+
+def _bits(where: str, body: dict, clock: str, outputs) -> tuple[Bit, ...]:
+    """The bits of [cell.NAME.ff]: next_state with one output "IQ" (one bit), or bits, a
+    list of {next_state, output, state}, each output's function being its bit's state."""
+    if ("next_state" in body) == ("bits" in body):
+        raise SettingsError(f"{where}: both next_state and bits" if "bits" in body else
+                            f"{where}: missing key next_state (one bit) or bits")
+    if "next_state" in body:
+        data = _pin(f"{where}.next_state", body["next_state"])
+        if len(outputs) != 1 or outputs[0][1] != "IQ":
+            raise SettingsError(f"{where[:-3]}.outputs: a flip-flop has one output whose "
+                                "function is \"IQ\" (other outputs are not characterised yet)")
+        bits = (Bit(data, outputs[0][0], "IQ"),)
+    else:
+        rows = body["bits"]
+        if not isinstance(rows, list) or not rows:
+            raise SettingsError(f"{where}.bits: a list of {{next_state, output, state}} is needed")
+        bits = []
+        for k, row in enumerate(rows):
+            at = f"{where}.bits[{k}]"
+            if not isinstance(row, dict) or set(row) != BIT_KEYS:
+                raise SettingsError(f"{at}: needs exactly the keys {sorted(BIT_KEYS)}")
+            state = row["state"]
+            if not isinstance(state, str) or not STATE.fullmatch(state):
+                raise SettingsError(f"{at}.state: {state!r} is not IQ followed by digits")
+            bits.append(Bit(_pin(f"{at}.next_state", row["next_state"]),
+                            _pin(f"{at}.output", row["output"]), state))
+        for name, values in (("next_state", [b.data for b in bits]),
+                             ("output", [b.out for b in bits]),
+                             ("state", [b.state for b in bits])):
+            twice = sorted({v for v in values if values.count(v) > 1})
+            if twice:
+                raise SettingsError(f"{where}.bits: {name} {twice[0]} is named twice")
+        named = dict(outputs)
+        for k, b in enumerate(bits):
+            if b.out not in named:
+                raise SettingsError(f"{where}.bits[{k}]: output {b.out} is not in "
+                                    f"{where[:-3]}.outputs")
+            if named[b.out] != b.state:
+                raise SettingsError(f"{where[:-3]}.outputs.{b.out}: {named[b.out]!r} must be "
+                                    f"its bit's state {b.state!r}")
+        for pin, _ in outputs:
+            if pin not in [b.out for b in bits]:
+                raise SettingsError(f"{where[:-3]}.outputs.{pin}: no bit of {where}.bits has "
+                                    "it as output (a missing bit)")
+        bits = tuple(bits)
+    pins = [clock] + [b.data for b in bits]
+    for b in bits:
+        if b.data == clock:
+            raise SettingsError(f"{where}: clocked_on and next_state are the same pin {clock}")
+        if b.out in pins:
+            raise SettingsError(f"{where[:-3]}.outputs.{b.out}: not an output pin name")
+    return bits
 
 
 def _ff(cell: str, body, outputs, slews: tuple[float, ...], loads: tuple[float, ...],
         pin_slew: float) -> FlopSpec:
     """The [cell.NAME.ff] table of a flip-flop. Sizes as architecture section 9: CLK->Q
-    5 x 5, setup and hold 3 x 3."""
+    5 x 5, setup and hold 3 x 3, for every bit."""
     where = f"{cell}.ff"
     if not isinstance(body, dict):
         raise SettingsError(f"{where}: not a table")
-    unknown, missing = set(body) - FF_KEYS, FF_KEYS - set(body)
+    unknown = set(body) - FF_KEYS - {"next_state", "bits"}
+    missing = FF_KEYS - set(body)
     if unknown or missing:
         word = "unknown" if unknown else "missing"
         raise SettingsError(f"{where}: {word} key {sorted(unknown or missing)[0]}")
-    clock, data = body["clocked_on"], body["next_state"]
-    for key, pin in (("clocked_on", clock), ("next_state", data)):
-        # A falling-edge clock ("!CLK") or a next state of several pins is not characterised yet.
-        if not isinstance(pin, str) or not PIN.fullmatch(pin) or pin in ("IQ", "IQN"):
-            raise SettingsError(f"{where}.{key}: {pin!r} is not one pin name "
-                                "(rising clock, next state of one data pin)")
-    if clock == data:
-        raise SettingsError(f"{where}: clocked_on and next_state are the same pin {clock}")
-    if len(outputs) != 1 or outputs[0][1] != "IQ":
-        raise SettingsError(f"{cell}.outputs: a flip-flop has one output whose function "
-                            "is \"IQ\" (other outputs are not characterised yet)")
+    clock = _pin(f"{where}.clocked_on", body["clocked_on"])
+    bits = _bits(where, body, clock, outputs)
     cq_slew = _subset(f"{where}.clk_q_slew_ns", body["clk_q_slew_ns"], slews, 5)
     cq_load = _subset(f"{where}.clk_q_load_pf", body["clk_q_load_pf"], loads, 5)
     c_slew = _subset(f"{where}.constraint_slew_ns", body["constraint_slew_ns"], slews, 3)
@@ -160,7 +239,7 @@ def _ff(cell: str, body, outputs, slews: tuple[float, ...], loads: tuple[float, 
     if isinstance(c_load, bool) or not isinstance(c_load, (int, float)) or c_load not in cq_load:
         raise SettingsError(f"key {where}.constraint_load_pf: {c_load!r} must be one of "
                             "clk_q_load_pf")
-    return FlopSpec(clock, data, cq_slew, cq_load, c_slew, float(c_load))
+    return FlopSpec(clock, bits, cq_slew, cq_load, c_slew, float(c_load))
 
 
 def _cell(name: str, body: dict, slews: tuple[float, ...] = (), loads: tuple[float, ...] = (),
@@ -185,7 +264,7 @@ def _cell(name: str, body: dict, slews: tuple[float, ...] = (), loads: tuple[flo
     if "ff" in body:
         flop = _ff(where, body["ff"], sorted(outputs.items()), slews, loads, pin_slew)
         for pin in outputs:
-            if not PIN.fullmatch(pin) or pin in (flop.clock, flop.data):
+            if not PIN.fullmatch(pin) or pin in (flop.clock, *(b.data for b in flop.bits)):
                 raise SettingsError(f"{where}.outputs.{pin}: not an output pin name")
         return CellSpec(name, float(drive), tuple(sorted(outputs.items())), flop=flop)
     for pin, func in outputs.items():
@@ -259,5 +338,8 @@ def _method(data: dict) -> FlopMethod:
         raise SettingsError("key flop.step_share: must lie in (0, 1]")
     if not 0 < smin <= smax <= 1000:
         raise SettingsError("flop: need 0 < step_min_ps <= step_max_ps <= 1000")
+    seed_steps = _get(data, "flop.seed_steps", int)
+    if not 0 <= seed_steps <= 30:  # from max_steps on, a seeded search is the whole one
+        raise SettingsError("key flop.seed_steps: must be 0 to 30")
     return FlopMethod(pushout / 100, float(bracket), steps, float(reltol), float(trtol),
-                      float(share), float(smin), float(smax))
+                      float(share), float(smin), float(smax), seed_steps)
