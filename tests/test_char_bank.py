@@ -513,48 +513,62 @@ def test_summary_names_every_bit(job):
 
 # -- chains and seeds --
 @pytest.mark.parametrize("order", [(1, 2, 3, 4), (4, 3, 2, 1)])
-def test_chain_centre_first_then_each_bit_seeded_from_its_own(job, monkeypatch, order):
-    # The centre's figures differ by bit, in both orders; each other point's search gets
-    # each bit's own as its seed, and the centre none.
+def test_chain_seeds_each_bit_from_its_own_results(job, monkeypatch, order):
+    # Results differ by bit (in both orders) and by point: the centre runs unseeded; the
+    # four points beside it get each bit's centre figure; a corner gets each bit's
+    # f(i, 1) + f(1, j) - f(1, 1).
     calls = []
+    value = lambda g: -100.0 * order[g.bit] + 10.0 * g.i_data + 1.0 * g.i_clock \
+        + 0.5 * g.i_data * g.i_clock
 
     def fake_lockstep(passes_all, brackets, bracket, max_steps, seeds=None, seed_steps=0):
         calls.append((seeds, seed_steps))
-        return [search.Found(-100.0 * order[k] - len(calls), 0.25, 14,
-                             ((-100.0 * order[k] - len(calls), True),)) for k in range(4)]
+        return [search.Found(v, 0.25, 14, ((v, True),)) for v in now["values"]]
+
+    now = {}
+
+    def fake_search(self, group, init, seeds):
+        now["values"] = [value(g) for g in group]
+        found = search.lockstep(None, [g.ends_ns for g in group], 0.25, 14, seeds,
+                                self.st.flop.seed_steps if seeds else 0)
+        for g, f in zip(group, found):
+            self.found[g] = flop.Constraint(f.offset / 1000, 0.5, f)
+        return 1
 
     monkeypatch.setattr(search, "lockstep", fake_lockstep)
-    monkeypatch.setattr(flop.FlopJob, "_search", _search_without_runs)
+    monkeypatch.setattr(flop.FlopJob, "_search", fake_search)
     chains = job.chains()
     assert [len(ch) for ch in chains] == [9, 9, 9, 9]
-    assert {(ch[0][0].kind, ch[0][0].edge) for ch in chains} == {
-        (a, b) for a in ("setup", "hold") for b in ("rise", "fall")}
+    assert [(ch[0][0].kind, ch[0][0].edge) for ch in chains] == [
+        ("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
     for ch in chains:
-        assert (ch[0][0].i_data, ch[0][0].i_clock) == (1, 1)
+        assert [(g[0].i_data, g[0].i_clock) for g in ch] == [
+            (1, 1), (0, 1), (1, 0), (1, 2), (2, 1), (0, 0), (0, 2), (2, 0), (2, 2)]
         assert all(len(g) == 4 and [c.bit for c in g] == [0, 1, 2, 3] for g in ch)
-    job._chain(chains[0], "")
+    assert job._chain(chains[0], "") == 9
+    f = lambda b, i, j: -100.0 * order[b] + 10.0 * i + 1.0 * j + 0.5 * i * j
     assert calls[0] == (None, 0)
-    centre = [-100.0 * order[k] - 1 for k in range(4)]
-    assert all(c == (centre, 5) for c in calls[1:]) and len(calls) == 9
-
-
-def _search_without_runs(self, group, init, seeds):
-    found = search.lockstep(lambda o: (True,) * 4, [g.ends_ns for g in group], 0.25, 14,
-                            seeds, self.st.flop.seed_steps if seeds else 0)
-    for g, f in zip(group, found):
-        self.found[g] = flop.Constraint(f.offset / 1000, 0.5, f)
-    return 1
+    for (seeds, steps), (i, j) in zip(calls[1:], [(0, 1), (1, 0), (1, 2), (2, 1), (0, 0),
+                                                  (0, 2), (2, 0), (2, 2)]):
+        assert steps == 5
+        if i == 1 or j == 1:
+            assert seeds == pytest.approx([f(b, 1, 1) for b in range(4)])
+        else:
+            assert seeds == pytest.approx([f(b, i, 1) + f(b, 1, j) - f(b, 1, 1)
+                                           for b in range(4)])
 
 
 @pytest.mark.parametrize("move", [1.1, 13.0, -40.0])
 def test_chain_search_gives_the_unseeded_answer(st, spec, tmp_path, monkeypatch, move):
     # On made-up monotonic curves, one limit per bit (unequal), moved by `move` ps per
-    # slew index between points: the chain's seeded searches end on the same offsets as
-    # the whole-bracket searches; near seeds (1.1 ps per index, inside the 8 ps first
-    # bracket) take 2 ends and 5 halvings, far ones more.
+    # slew index between points (plus a part no sum of the two shifts gives, 0.3 move at
+    # the corners): the chain's seeded searches end on the same offsets as the whole-
+    # bracket searches; near seeds (1.1 ps per index, inside the 8 ps first bracket) take
+    # 2 ends and 5 halvings, far ones more.
     j = flop.FlopJob(spec, CORNER, st, netlist(tmp_path, PORTS), tmp_path / "x.lef", tmp_path,
                      lambda: 1.0)
     limit = lambda c: 80.0 + 7.0 * c.bit + move * (c.i_data - 1) - 1.1 * move * (c.i_clock - 1) \
+        + 0.3 * move * (c.i_data - 1) * (c.i_clock - 1) \
         + (50.0 if c.edge == "fall" else 0) + (-300 if c.kind == "hold" else 0)
     runs = {"n": 0}
 

@@ -7,9 +7,12 @@ searches, which need the nominal Clk-Q of the first phase. The bits of a bank ar
 together (search.lockstep), one offset each in one run per step.
 
 Seeded searches (design review T4): for each kind and edge of D, the centre of the 3 x 3
-table is searched over the whole bracket, then the other eight points from a first
-bracket of bracket_ps x 2 ** seed_steps around each bit's centre figure. The nine are one
-task of the pool, one run after another; a corner's four chains go side by side.
+table is searched over the whole bracket; the four points beside it (one slew changed)
+start from a bracket of bracket_ps x 2 ** seed_steps around each bit's centre figure, and
+the four corners from the figure that adds both changes, f(i, c) + f(c, j) - f(c, c): the
+shift a data slew gives and the shift a clock slew gives, each measured beside the centre
+(*zt_hv characterisation*, "Seeded searches"). The nine are one task of the pool, one run
+after another; a corner's four chains go side by side.
 """
 
 from __future__ import annotations
@@ -144,32 +147,36 @@ class FlopJob:
 
     def chains(self) -> list[list[list[Case]]]:
         """Per kind and edge of D, the groups (one case per bit) to search in order: the
-        centre of the table first, then the other points, longest runs first."""
+        centre of the table, the four points beside it, then the four corners."""
         groups: dict[tuple, list[Case]] = {}
         for c in self.cases():
             groups.setdefault((c.kind, c.edge, c.i_data, c.i_clock), []).append(c)
         centre = len(self.spec.flop.constraint_slew_ns) // 2
-        out = []
-        for kind in KINDS:
-            for edge in EDGES:
-                mine = [g for key, g in groups.items() if key[:2] == (kind, edge)]
-                first = [g for g in mine if (g[0].i_data, g[0].i_clock) == (centre, centre)]
-                rest = sorted((g for g in mine if g not in first),
-                              key=lambda g: (-(g[0].data_ramp_ns + g[0].clock_ramp_ns),
-                                             g[0].i_data, g[0].i_clock))
-                out.append(first + rest)
-        return out
+        rank = lambda g: ((g[0].i_data != centre) + (g[0].i_clock != centre),
+                          g[0].i_data, g[0].i_clock)
+        return [sorted((g for key, g in groups.items() if key[:2] == (kind, edge)), key=rank)
+                for kind in KINDS for edge in EDGES]
 
     def searches(self, init: str) -> list[Callable[[], int]]:
         """One task per chain; each returns its number of runs."""
         return [lambda ch=ch: self._chain(ch, init) for ch in self.chains()]
 
     def _chain(self, chain: list[list[Case]], init: str) -> int:
-        """The centre over the whole bracket, then each other point seeded from it."""
-        runs = self._search(chain[0], init, None)
-        seeds = [self.found[c].offset_ns * 1000 for c in chain[0]]
-        for group in chain[1:]:
+        """The centre over the whole bracket, then each other point seeded: beside the
+        centre from it, a corner from its two neighbours beside the centre."""
+        c = len(self.spec.flop.constraint_slew_ns) // 2
+        got: dict[tuple[int, int], list[float]] = {}
+        runs = 0
+        for group in chain:
+            i, j = group[0].i_data, group[0].i_clock
+            if (i, j) == (c, c):
+                seeds = None
+            elif i == c or j == c:
+                seeds = got[(c, c)]
+            else:
+                seeds = [a + b - m for a, b, m in zip(got[(i, c)], got[(c, j)], got[(c, c)])]
             runs += self._search(group, init, seeds)
+            got[(i, j)] = [self.found[g].offset_ns * 1000 for g in group]
         return runs
 
     def _search(self, group: list[Case], init: str, seeds: list[float] | None) -> int:
