@@ -74,10 +74,12 @@ access: venv
 	mkdir -p build
 	$(PYSRC) -m zutile.access --gate | tee build/access.txt
 
-# Logical-effort sizes of zt_tgff_1's Clk-Q path from spec/values.csv and the typical
-# Liberty into spec/tgff_sizes.toml (commit it; a test holds the two together). See *zt_tgff_1 sizing*.
+# Logical-effort sizes of the Clk-Q path of zt_tgff_1 and of zt_mbff4_1 (four bits on one
+# clock pair) from spec/values.csv and the typical Liberty into spec/tgff_sizes.toml and
+# spec/mbff4_sizes.toml (commit them; tests hold the netlists to them). See *zt_tgff_1 sizing*.
 sizing: venv
 	$(PYSRC) -m zutile.study.sizing
+	$(PYSRC) -m zutile.study.sizing --cell zt_mbff4_1
 
 # ---- The first OpenROAD block (*zutile — architecture*, section 12) ----
 FLOW_HOME ?= /opt/orfs/flow

@@ -104,6 +104,68 @@ def test_share_of_an_earlier_stage_is_refused():
         effort.solve(stages, 1.0, 4.0)
 
 
+# -- copies of a stage (zt_mbff4_1: four bits behind one clock pair), by hand --
+def test_stage_driving_four_copies_by_hand():
+    # Stage 0 drives four copies of stage 1, each loaded by C_L = 16: C1 = 16/f,
+    # load0 = 4 C1, C0 = 4 x 16/f^2 = 1 at f = 8: C1 = 2, load0 = 8.
+    stages = [effort.Stage("A", 1.0, 1.0, 0.0, ((1, 1.0),)),
+              effort.Stage("B", 1.0, 1.0, 0.0, (), copies=4)]
+    sz = effort.solve(stages, 1.0, 16.0)
+    assert sz.f == pytest.approx(8.0, rel=REL)
+    assert sz.caps == pytest.approx((1.0, 2.0), rel=REL)
+    assert sz.loads == pytest.approx((8.0, 16.0), rel=REL)
+
+
+def test_copies_driving_as_many_copies_are_one_each():
+    # Four copies of A each drive one copy of B: a plain chain, f = 16^(1/2) = 4.
+    stages = [effort.Stage("A", 1.0, 1.0, 0.0, ((1, 1.0),), copies=4),
+              effort.Stage("B", 1.0, 1.0, 0.0, (), copies=4)]
+    assert effort.solve(stages, 1.0, 16.0).f == pytest.approx(4.0, rel=REL)
+
+
+@pytest.mark.parametrize("copies, words", [(0, "whole number >= 1"), (2.0, "whole number"),
+                                           (-4, "whole number")])
+def test_garbled_copies_refused(copies, words):
+    stages = [effort.Stage("A", 1.0, 1.0, 0.0, ((1, 1.0),)),
+              effort.Stage("B", 1.0, 1.0, 0.0, (), copies=copies)]
+    with pytest.raises(effort.EffortError, match=words):
+        effort.solve(stages, 1.0, 16.0)
+
+
+def test_copies_that_do_not_spread_evenly_refused():
+    stages = [effort.Stage("A", 1.0, 1.0, 0.0, ((1, 1.0),), copies=2),
+              effort.Stage("B", 1.0, 1.0, 0.0, (), copies=3)]
+    with pytest.raises(effort.EffortError, match="do not spread evenly"):
+        effort.solve(stages, 1.0, 16.0)
+
+
+def test_clock_pair_load_of_four_bits_by_hand(tmp_path):
+    # Made-up inputs: c = 2 fF/um, min-width gate 0.6 fF, share_n = 1/2.4, share_p = 1.4/2.4.
+    # I2 drives four bits' ck gates: each slave TG's nmos (share_n C_TG) and three min-width
+    # gates (master TG pmos, master keeper nmos, slave keeper pmos) = 1.8 fF;
+    # I1 drives I2 and four bits' ckb gates: share_p C_TG and three min-width gates each.
+    r = sizing.size(sizing.load_inputs(*files(tmp_path)), "zt_mbff4_1")
+    c_tg, c_i2 = r.sizing.caps[2], r.sizing.caps[1]
+    assert r.sizing.loads[1] == pytest.approx(4 * (c_tg / 2.4 + 1.8), rel=REL)
+    assert r.sizing.loads[0] == pytest.approx(c_i2 + 4 * (1.4 * c_tg / 2.4 + 1.8), rel=REL)
+    # One bit's path behind it is a plain chain: TG -> I3 -> I4 -> 20 fF.
+    f = r.sizing.f
+    c5 = 20 / f
+    c4 = (c5 + 1.2) / f
+    assert r.sizing.caps[2:] == pytest.approx((2 * c4 / f, c4, c5), rel=REL)
+    assert r.sizing.caps[0] == pytest.approx(4.8, rel=REL)
+    # Four bits on the pair raise the stage effort over one bit's, with the same C_in.
+    one = sizing.size(sizing.load_inputs(*files(tmp_path)))
+    assert r.sizing.f > one.sizing.f and r.bits == 4 and one.bits == 1
+    # The clock pair's total load against one zt_tgff_1's: more, and less than four times.
+    assert one.sizing.loads[1] < r.sizing.loads[1] < 4 * one.sizing.loads[1]
+
+
+def test_unknown_cell_refused(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no sizing for cell nokit_ff"):
+        sizing.size(sizing.load_inputs(*files(tmp_path)), "nokit_ff")
+
+
 # -- best stage count, by hand --
 @pytest.mark.parametrize("F, pinv, best", [
     # F = 256, pinv = 1: N = 3: 3 x 6.350 + 3 = 22.05; 4: 4 x 4 + 4 = 20; 5: 5 x 3.031 + 5 = 20.16.
@@ -245,9 +307,11 @@ def test_cli_fails_with_the_file_name(tmp_path, capsys):
 
 
 # -- the committed file --
-def test_committed_sizes_are_what_the_module_writes():
-    text = sizing.render(sizing.size(sizing.load_inputs()))
-    assert (ROOT / "spec" / "tgff_sizes.toml").read_text() == text
+@pytest.mark.parametrize("cell, name", [("zt_tgff_1", "tgff_sizes.toml"),
+                                        ("zt_mbff4_1", "mbff4_sizes.toml")])
+def test_committed_sizes_are_what_the_module_writes(cell, name):
+    text = sizing.render(sizing.size(sizing.load_inputs(), cell))
+    assert (ROOT / "spec" / name).read_text() == text
 
 
 def test_written_file_is_toml_with_every_group(tmp_path):

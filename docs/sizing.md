@@ -145,6 +145,52 @@ Tests: `tests/test_study_sizing.py` (hand calculations of
 made-up paths, rounding, bad inputs, and `spec/tgff_sizes.toml` against what the module
 writes).
 
+## zt_mbff4_1: four bits on one clock pair
+
+`zt_mbff4_1` (R3.3) is four `zt_tgff_1` data paths behind one I1/I2 pair, so the path is
+the same five stages with a branch of four at the clock: I1 and I2 are one stage each, and
+the TG stage, I3 and I4 stand for four copies (`effort.Stage.copies`), one of which lies on
+the path solved. `python -m zutile.study.sizing --cell zt_mbff4_1` writes
+`spec/mbff4_sizes.toml`; `cells/zt_mbff4_1.spice` carries its widths.
+
+| node | driven by | load |
+|---|---|---|
+| ckb | I1 | C(I2) + 4 (Wp_u / (Wn_u + Wp_u) of C(TG) + 3 c w_min) |
+| ck | I2 | 4 (Wn_u / (Wn_u + Wp_u) of C(TG) + 3 c w_min) |
+| each bit's slave node, I3 output, Q | as in `zt_tgff_1` | C(I3); C(I4) + 2 c w_min; 4 SL |
+
+C_in stays C_u: the CLK pin is one unit inverter for four bits, which is the cell's point.
+With the same load per bit and four bits' clock gates on the pair, the branching effort is
+about four times `zt_tgff_1`'s, the path effort F = 274.2 and the stage effort 3.07 against
+1.86; the best stage count for that F is the path's own five. Each bit's devices come out
+narrower than `zt_tgff_1`'s (the stage effort is higher with the same input), and the model
+puts its delay at 498 ps against 342 ps: the price of a quarter of the clock load per bit.
+
+| figure | zt_mbff4_1 | zt_tgff_1 |
+|---|---|---|
+| F, B | 274.218, 29.1092 | 22.5375, 2.39243 |
+| stage effort f | 3.0734 | 1.86458 |
+| delay estimate of the model | 498 ps | 342 ps |
+| load on ck (I2 output) | 9.75 fF | 4.76 fF |
+| load on ckb (I1 output) | 14.08 fF | 8.54 fF |
+
+Widths in um, drawn (fingers x finger width):
+
+| group | nmos | pmos |
+|---|---|---|
+| i1 | 1.000 (1 x 1.000) | 1.400 (1 x 1.400) |
+| i2 | 0.695 (1 x 0.695) | 0.970 (1 x 0.970) |
+| tg, master_inv | 0.375 (1 x 0.375) | 0.530 (1 x 0.530) |
+| i3 | 0.580 (1 x 0.580) | 0.810 (1 x 0.810) |
+| i4 | 1.530 (2 x 0.765) | 2.150 (2 x 1.075) |
+| keeper, master_min | 0.300 | 0.300 |
+
+Run: `python -m zutile.study.sizing --cell zt_mbff4_1` on 2026-12-21 at commit 98e6b08 with
+the inputs of the table above (the same `spec/values.csv` and typical Liberty). Tests:
+`tests/test_study_sizing.py` (a stage driving four copies by hand; the clock pair's loads
+for four bits by hand from made-up inputs; garbled copies; `spec/mbff4_sizes.toml` against
+what the module writes).
+
 ## Limits of the model
 
 - f = 1.86 against F^(1/3) = 2.82 at the best count of 3 stages: the path's five stages
