@@ -149,6 +149,53 @@ sequence runs, 36 searches of 16 runs), in 410.1 s wall and 810.8 s CPU. The bud
 minutes. The files it wrote equal the committed ones but for the stamp. The first run on the
 schematic, before the layout existed: 290 s wall and 570 s CPU under the same conditions.
 
+### zt_mbff4_1: the cost before drawing (design review T4)
+
+Timed before the layout was drawn, on the schematics (`cells/zt_tgff_1.spice`,
+`cells/zt_mbff4_1.spice` at commit 98e6b08), slow corner, one ngspice thread a run, on this
+machine (8 cores), 2026-12-21; the probes are `benches/probes/t4_transient.py` and
+`t4_search.py` (run once, not part of the build).
+
+One setup transient (the characteriser's deck; all four D of `zt_mbff4_1` on one stimulus,
+each Q loaded as Q), alone on the machine:
+
+| ramps (data / clock) | zt_tgff_1 | zt_mbff4_1 | ratio |
+|---|---|---|---|
+| 0.033 / 0.033 ns | 0.68 s | 2.05 s | 3.0 |
+| 0.417 / 0.417 ns | 0.70 s | 1.92 s | 2.7 |
+| 3.33 / 3.33 ns | 0.70 s | 1.84 s | 2.6 |
+
+Full searches (16 runs each; eight probes side by side on the eight cores): `zt_tgff_1`
+9.2 to 10.8 s, `zt_mbff4_1` 28.4 to 31.8 s, a ratio of 2.9 to 3.1.
+
+Projection: a search's runs are the same for both cells (the four bits share each run,
+architecture section 9), so `make lib` for `zt_mbff4_1` as the search stood would take about
+2.9 times `zt_tgff_1`'s 410.1 s on 2 cores (Flip-flop run time, above): about 1190 s, twice
+the 10-minute budget (design review F8). The search is changed before drawing, with fewer
+runs and no longer limit (`zutile.char.search`): a seeded first bracket on the full
+search's grid, both ends checked and moved by doubling when wrong, and the bits in lockstep.
+
+Where the seeds come from. The plan's example, `zt_tgff_1`'s figure at the same grid point,
+does not serve: the same probe's full searches (bit 0, slow) found
+
+| case (data slew, clock slew index) | zt_tgff_1 | zt_mbff4_1 |
+|---|---|---|
+| setup, D rise, (0, 0) | 312.50 ps | 111.41 ps |
+| setup, D rise, (1, 1) | 331.64 ps | 120.42 ps |
+| setup, D rise, (1, 2) | 420.34 ps | 105.68 ps |
+| hold, D fall, (2, 2) | -752.99 ps | -371.14 ps |
+| nominal Clk-Q of those cases | 373 to 480 ps | 596 to 809 ps |
+
+`zt_mbff4_1`'s logical-effort sizes (*zt_tgff_1 sizing*, zt_mbff4_1) give each bit a master
+inverter a quarter of `zt_tgff_1`'s, so its setup is 200 to 315 ps shorter: a seed that far
+costs more runs than none. Within one cell the figure moved 9 to 15 ps between neighbouring
+grid points. So each flip-flop seeds from itself: per corner and per kind and edge, the
+centre of the 3 x 3 table is searched in full, and the other eight points are seeded from
+it, each bit from its own. With 5 seed steps (an 8 ps first bracket) and a seed 9 to 15 ps
+off, a search takes 8 runs against 16: per corner 1 + 30 + 4 x 16 + 32 x 8 = 351 runs
+against 607, which projects to about 690 s on 2 cores: still over the budget by about 15%,
+before the extraction's effect. The measured time follows in the next section.
+
 ### zt_tgff_1
 
 The committed Liberty, from `make lib` on the extracted netlist (2026-12-20, before this
