@@ -12,7 +12,7 @@ PY := $(VENV)/bin/python
 PYSRC := env PYTHONPATH=$(CURDIR)/src $(PY)
 ZUTILE := $(PYSRC) -m zutile.cli
 # Cells with a generator today; the rest of the library is on signoff/pending.
-CELLS := zt_inv_1 zt_clkbuf_4 zt_tgff_1 zt_tap_1 zt_fill_1 zt_fill_2
+CELLS := zt_inv_1 zt_clkbuf_4 zt_tgff_1 zt_mbff4_1 zt_tap_1 zt_fill_1 zt_fill_2
 SIGNOFF_CONFIG := signoff/zutile.toml
 TIMED = /usr/bin/time -f "stage $@: wall %e s, cpu %U+%S s"
 

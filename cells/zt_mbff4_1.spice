@@ -10,9 +10,11 @@
 * Local clocks: ckb = !CLK (I1), ck = CLK (I2). Master open while CLK is low (TG nmos on ckb),
 * slave open while CLK is high (TG nmos on ck).
 .subckt zt_mbff4_1 CLK D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VSS
-* the shared local clocks
-XI1N ckb CLK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XI1P ckb CLK VDD VDD sg13_hv_pmos w=1.4u l=0.40u ng=1 m=1
+* the shared local clocks. I1 is drawn in two fingers (spec/mbff4_sizes.toml: one), as in
+* zt_tgff_1: one 1.0 um NMOS or 1.4 um PMOS finger would pass the template's Activ bands
+* once they stand back from the clock buses under the rails; the total width is the sized one.
+XI1N ckb CLK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=2 m=1
+XI1P ckb CLK VDD VDD sg13_hv_pmos w=1.4u l=0.40u ng=2 m=1
 XI2N ck ckb VSS VSS sg13_hv_nmos w=0.695u l=0.45u ng=1 m=1
 XI2P ck ckb VDD VDD sg13_hv_pmos w=0.97u l=0.40u ng=1 m=1
 * bit 0: D0 -> Q0

@@ -10,6 +10,11 @@ A row is a run of gates on one pitch with a contact column between each pair and
 ends. NMOS and PMOS rows use the same pitch (the NMOS one), so a PMOS gate lies straight
 above its NMOS gate. Every column has one contact, in a row that every width shares: at the
 bottom of the NMOS Activ and at the top of the PMOS Activ.
+
+The wiring helpers at the end (gate_line, gate_pad, lane, riser) draw the GatPoly lines,
+gate contacts and Metal1 lanes and risers between such rows; zt_tgff_1 and zt_mbff4_1 use
+them. Each takes anything with CellBuilder's rect and m1 (zt_mbff4_1 passes a flipped view
+for its upper row).
 """
 
 from __future__ import annotations
@@ -88,3 +93,42 @@ def draw_row(b: CellBuilder, x0: float, fingers: list[Finger], edge_um: float,
         b.rect("Cont", round(c - h, 6), round(cy - h, 6), round(c + h, 6), round(cy + h, 6))
         b.m1(round(c - e, 6), round(cy - h, 6), round(c + e, 6), round(cy + h, 6))
     return Row(cols, gates, list(fingers), y0s, y1s, cy)
+
+
+# -- wiring between the rows --
+LINE_UM = 0.16   # GatPoly line in the channel (Gat.a 0.13), Metal1 lane and riser (M1.a)
+PAD_UM = CONT_UM + 2 * 0.07  # GatPoly around a Cont (Cnt.d)
+
+
+def gate_line(b: CellBuilder, x: float, y0: float, y1: float, w: float = LINE_UM) -> None:
+    """A vertical GatPoly line of width w centred at x."""
+    b.rect("GatPoly", round(x - w / 2, 6), round(min(y0, y1), 6), round(x + w / 2, 6),
+           round(max(y0, y1), 6))
+
+
+def gate_pad(b: CellBuilder, x: float, y: float, dx: float = 0.0,
+             reach: float | None = None) -> None:
+    """A GatPoly contact at (x + dx, y) on a line at x. reach: stretch the GatPoly pad to
+    this y, to merge it with an end cap that would otherwise leave a notch (Gat.b)."""
+    cx, h, p = round(x + dx, 6), CONT_UM / 2, PAD_UM / 2
+    y0, y1 = y - p, y + p
+    if reach is not None:
+        y0, y1 = min(y0, reach), max(y1, reach)
+    b.rect("GatPoly", round(cx - p, 6), round(y0, 6), round(cx + p, 6), round(y1, 6))
+    b.rect("Cont", round(cx - h, 6), round(y - h, 6), round(cx + h, 6), round(y + h, 6))
+    e = h + M1_CONT_ENC_UM
+    b.m1(round(cx - e, 6), round(y - h, 6), round(cx + e, 6), round(y + h, 6))
+
+
+def lane(b: CellBuilder, x0: float, x1: float, y: float) -> None:
+    """A horizontal Metal1 lane centred at y from x0 to x1, ends grown by half its width."""
+    h = LINE_UM / 2
+    b.m1(round(min(x0, x1) - h, 6), round(y - h, 6), round(max(x0, x1) + h, 6),
+         round(y + h, 6))
+
+
+def riser(b: CellBuilder, x: float, y0: float, y1: float) -> None:
+    """A vertical Metal1 riser centred at x from y0 to y1, ends grown by half its width."""
+    h = LINE_UM / 2
+    b.m1(round(x - h, 6), round(min(y0, y1) - h, 6), round(x + h, 6),
+         round(max(y0, y1) + h, 6))

@@ -81,13 +81,22 @@ class Placed:
 
 
 class CellBuilder:
-    def __init__(self, tpl: RowTemplate, name: str, sites: int):
+    """A cell one row high, or with rows=2 two rows high (VSS / VDD / VSS): the upper row
+    is the lower one flipped about the middle VDD rail, on SITE site2_name (*zutile —
+    architecture*, section 4), so that it abuts single-height cells in both rows of a row
+    pair whose bottom row has VSS at its bottom."""
+
+    def __init__(self, tpl: RowTemplate, name: str, sites: int, rows: int = 1):
         if sites <= 0 or sites > tpl.max_cell_sites:
             raise LayoutError(f"{name}: {sites} sites; a row cell has 1 to {tpl.max_cell_sites}")
+        if rows not in (1, 2):
+            raise LayoutError(f"{name}: {rows} rows; a cell is one or two rows high")
         self.tpl = tpl
         self.name = name
         self.sites = sites
+        self.rows = rows
         self.width = tpl.width_um(sites)
+        self.height = tpl.height_um if rows == 1 else tpl.height2_um
         self.layout = db.Layout()
         self.layout.dbu = tpl.dbu
         self.cell = self.layout.create_cell(name)
@@ -132,23 +141,33 @@ class CellBuilder:
 
     # -- template bands --
     def rails(self) -> None:
-        """VSS on the bottom edge and VDD on the top edge, edge to edge, labelled (R2.2)."""
+        """VSS on the bottom edge and VDD on the top edge, edge to edge, labelled (R2.2);
+        in a double-height cell VSS again on the top edge, VDD in the middle."""
         t, half = self.tpl, self.tpl.rail_width_um / 2
-        for net, yc in (("VSS", 0.0), ("VDD", t.height_um)):
+        for k, net in enumerate(("VSS", "VDD", "VSS")[:self.rows + 1]):
+            yc = round(k * t.height_um, 6)
             self.rect("Metal1", 0, yc - half, self.width, yc + half)
             self.rect("Metal1.pin", 0, yc - half, self.width, yc + half)
             self.pins.setdefault(net, []).append((0, yc - half, self.width, yc + half))
             self._label(net, self.width / 2, yc)
 
+    def _band(self, layer: str, y0: float, y1: float) -> None:
+        """A full-width band of the lower row and, in a double-height cell, its mirror
+        about the middle rail for the upper row."""
+        self.rect(layer, 0, y0, self.width, y1)
+        if self.rows == 2:
+            h2 = self.tpl.height2_um
+            self.rect(layer, 0, round(h2 - y1, 6), self.width, round(h2 - y0, 6))
+
     def wells(self) -> None:
         """ThickGateOx over the cell box and NWell over the upper band, full width (R2.3)."""
         t = self.tpl
-        self.rect("ThickGateOx", 0, 0, self.width, t.height_um)
-        self.rect("NWell", 0, t.nwell_bottom_um, self.width, t.height_um + t.nwell_over_top_um)
+        self.rect("ThickGateOx", 0, 0, self.width, self.height)
+        self._band("NWell", t.nwell_bottom_um, t.height_um + t.nwell_over_top_um)
 
     def psd_band(self) -> None:
         """pSD over the PMOS band, full width: every logic and fill cell carries it."""
-        self.rect("pSD", 0, self.tpl.psd_bottom_um, self.width, self.tpl.psd_top_um)
+        self._band("pSD", self.tpl.psd_bottom_um, self.tpl.psd_top_um)
 
     def frame(self) -> None:
         """Rails, wells and the pSD band: what every logic and fill cell draws first."""

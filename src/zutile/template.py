@@ -8,6 +8,7 @@ not a whole number of tracks is refused with the key's name.
 from __future__ import annotations
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,6 +23,7 @@ _KEYS: list[tuple[str, str, type]] = [
     ("row", "height_um", float),
     ("row", "site_um", float),
     ("row", "site_name", str),
+    ("row", "site2_name", str),
     ("row", "m1_track_offset_um", float),
     ("row", "m2_track_offset_um", float),
     ("rails", "rail_width_um", float),
@@ -68,6 +70,7 @@ class RowTemplate:
     height_um: float
     site_um: float
     site_name: str
+    site2_name: str
     m1_track_offset_um: float
     m2_track_offset_um: float
     rail_width_um: float
@@ -99,6 +102,11 @@ class RowTemplate:
 
     def to_dbu(self, um: float) -> int:
         return int(round(um / self.dbu))
+
+    @property
+    def height2_um(self) -> float:
+        """Height of a double-height cell and of SITE site2_name: two rows, VSS / VDD / VSS."""
+        return round(2 * self.height_um, 6)
 
     def width_um(self, sites: int) -> float:
         return round(sites * self.site_um, 6)
@@ -195,6 +203,12 @@ def _check(t: RowTemplate, where: str) -> None:
             bad(key, f"must be positive, got {value}")
         if not _on_grid(value, t.mfg_um):
             bad(key, f"= {value} is off the {t.mfg_um} um grid")
+    for key, name in (("row.site_name", t.site_name), ("row.site2_name", t.site2_name)):
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+            bad(key, f"= {name!r} is not a LEF site name (a letter or _, then letters, "
+                "digits or _)")
+    if t.site2_name == t.site_name:
+        bad("row.site2_name", f"= {t.site2_name!r} is the single-height site's name too")
     if t.tracks <= 0:
         bad("row.tracks", "must be positive")
     if abs(t.tracks * t.track_um - t.height_um) > 1e-9:

@@ -125,14 +125,18 @@ def lef_text(gds: Path, verilog: Path, tpl: template.RowTemplate, tap: str) -> s
     for port in dirs:
         if port not in pin_shapes:
             raise ViewError(f"{gds}: port {port} of {verilog} has no pin shape")
-    # ThickGateOx covers exactly the cell box (R2.3), so it gives the size.
+    # ThickGateOx covers exactly the cell box (R2.3), so it gives the size: one row high
+    # on the single site, two rows high (VSS / VDD / VSS) on the double site.
     tgo = layout.find_layer(*LAYERS["ThickGateOx"])
     box = top.bbox_per_layer(tgo) if tgo is not None else db.Box()
     width, height = box.width(), box.height()
     sites = width * dbu / tpl.site_um
-    if box.empty() or abs(sites - round(sites)) > 1e-6 or height != tpl.to_dbu(tpl.height_um) \
+    site = {tpl.to_dbu(tpl.height_um): tpl.site_name,
+            tpl.to_dbu(tpl.height2_um): tpl.site2_name}.get(height)
+    if box.empty() or abs(sites - round(sites)) > 1e-6 or site is None \
             or box.left != 0 or box.bottom != 0:
-        raise ViewError(f"{gds}: ThickGateOx box {box} is not a cell box of whole sites")
+        raise ViewError(f"{gds}: ThickGateOx box {box} is not a cell box of whole sites, "
+                        f"one or two rows high")
     ports = dict(pin_shapes)
     for supply, net in supply_nets(metal, pin_shapes, gds, name, dbu).items():
         ports[supply] = pin_shapes[supply] + net
@@ -144,7 +148,7 @@ def lef_text(gds: Path, verilog: Path, tpl: template.RowTemplate, tap: str) -> s
              "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {name}", f"  CLASS {cell_class(name, tap)} ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;", f"  SIZE {_um(width, dbu)} BY {_um(height, dbu)} ;",
-             "  SYMMETRY X Y ;", f"  SITE {tpl.site_name} ;"]
+             "  SYMMETRY X Y ;", f"  SITE {site} ;"]
     for pin in sorted(pin_shapes, key=lambda p: (p in SUPPLIES, p)):
         lines.append(f"  PIN {pin}")
         if pin in SUPPLIES:
@@ -160,12 +164,13 @@ def lef_text(gds: Path, verilog: Path, tpl: template.RowTemplate, tap: str) -> s
 
 
 def site_lef(tpl: template.RowTemplate) -> str:
-    return "\n".join([
-        HEADER.format(src="spec/row_template.toml").rstrip("\n"),
-        "VERSION 5.8 ;", "",
-        f"SITE {tpl.site_name}", "  CLASS CORE ;", "  SYMMETRY Y ;",
-        f"  SIZE {tpl.site_um:g} BY {tpl.height_um:g} ;", f"END {tpl.site_name}", "",
-        "END LIBRARY", ""])
+    """Both sites: the row site and the double-height site (two rows, VSS / VDD / VSS) of
+    cells such as zt_mbff4_1 (*zutile — architecture*, section 4)."""
+    lines = [HEADER.format(src="spec/row_template.toml").rstrip("\n"), "VERSION 5.8 ;", ""]
+    for name, height in ((tpl.site_name, tpl.height_um), (tpl.site2_name, tpl.height2_um)):
+        lines += [f"SITE {name}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+                  f"  SIZE {tpl.site_um:g} BY {height:g} ;", f"END {name}", ""]
+    return "\n".join(lines + ["END LIBRARY", ""])
 
 
 def _write(path: Path, text: str) -> Path:

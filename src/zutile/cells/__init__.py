@@ -6,14 +6,15 @@ OWN_DEVICES lists the cells that draw their transistors themselves (zutile.diffu
 no Magic device is generated for them.
 """
 
-from . import clkbuf, fill, inv, tap, tgff
+from . import clkbuf, fill, inv, mbff4, tap, tgff
 
 BUILDERS = {
     "zt_inv_1": (inv.build_inv_1, inv.SITES),
     "zt_clkbuf_4": (clkbuf.build, clkbuf.SITES),
     "zt_tgff_1": (tgff.build, tgff.SITES),
+    "zt_mbff4_1": (mbff4.build, mbff4.SITES),
     "zt_tap_1": (tap.build, None),
     "zt_fill_1": (fill.build, 1),
     "zt_fill_2": (fill.build, 2),
 }
-OWN_DEVICES = frozenset({"zt_tgff_1"})
+OWN_DEVICES = frozenset({"zt_tgff_1", "zt_mbff4_1"})

@@ -19,14 +19,13 @@ crosses two or more Metal2 tracks (R2.5).
 
 from __future__ import annotations
 
-from ..diffusion import ENDCAP_UM, Finger, Row, draw_row
+from ..diffusion import (ENDCAP_UM, LINE_UM, PAD_UM, Finger, Row, draw_row, gate_line,
+                         gate_pad, lane, riser)
 from ..layout import CONT_UM, M1_CONT_ENC_UM, M1_EDGE_UM, CellBuilder, LayoutError
 from ..schematic import Schematic
 from ..template import RowTemplate
 
 SITES = 37
-LINE_UM = 0.16   # GatPoly line in the channel (Gat.a 0.13), Metal1 lane and riser (M1.a)
-PAD_UM = CONT_UM + 2 * 0.07  # GatPoly around a Cont (Cnt.d)
 GAT_D_UM = 0.07  # Gat.d: a comb stands this far above the Activ it crosses
 BUS = (0.09, 0.25)  # lower ck bus; 0.09 from the edge, so a flipped row keeps Gat.b
 NMOS_BOTTOM = 0.61  # bus top + Gat.b (0.18) + Gat.c (0.18): other gates' end caps clear it
@@ -93,24 +92,8 @@ def _rows(b: CellBuilder, sch: Schematic) -> Geometry:
     return Geometry(n_rows, p_rows)
 
 
-# -- drawing helpers ------------------------------------------------------------
-def _line(b: CellBuilder, x: float, y0: float, y1: float, w: float = LINE_UM) -> None:
-    b.rect("GatPoly", round(x - w / 2, 6), round(min(y0, y1), 6), round(x + w / 2, 6),
-           round(max(y0, y1), 6))
-
-
-def _pad(b: CellBuilder, x: float, y: float, dx: float = 0.0, reach: float | None = None
-         ) -> None:
-    """A GatPoly contact at (x + dx, y) on a line at x. reach: stretch the GatPoly pad to
-    this y, to merge it with an end cap that would otherwise leave a notch (Gat.b)."""
-    cx, h, p = round(x + dx, 6), CONT_UM / 2, PAD_UM / 2
-    y0, y1 = y - p, y + p
-    if reach is not None:
-        y0, y1 = min(y0, reach), max(y1, reach)
-    b.rect("GatPoly", round(cx - p, 6), round(y0, 6), round(cx + p, 6), round(y1, 6))
-    b.rect("Cont", round(cx - h, 6), round(y - h, 6), round(cx + h, 6), round(y + h, 6))
-    e = h + M1_CONT_ENC_UM
-    b.m1(round(cx - e, 6), round(y - h, 6), round(cx + e, 6), round(y + h, 6))
+# -- drawing helpers (zutile.diffusion's, under the names this module had) ---------
+_line, _pad, _riser, _lane_xy = gate_line, gate_pad, riser, lane
 
 
 def _lane(b: CellBuilder, x0: float, x1: float, lane: str) -> None:
@@ -123,12 +106,6 @@ def _comb(b: CellBuilder, geo: "Geometry", k0: int, k1: int) -> None:
     y = round(max(geo.n_top[k0:k1 + 1]) + GAT_D_UM, 6)
     b.rect("GatPoly", round(geo.g[k0] - geo.n_half[k0], 6), y,
            round(geo.g[k1] + geo.n_half[k1], 6), round(y + LINE_UM, 6))
-
-
-def _riser(b: CellBuilder, x: float, y0: float, y1: float) -> None:
-    h = LINE_UM / 2
-    b.m1(round(x - h, 6), round(min(y0, y1) - h, 6), round(x + h, 6),
-         round(max(y0, y1) + h, 6))
 
 
 def _straight(b: CellBuilder, geo: Geometry, k: int) -> None:
@@ -219,12 +196,6 @@ def _clocks(b: CellBuilder, geo: Geometry, top_bus: tuple[float, float]) -> None
         _straight(b, geo, k)
     _comb(b, geo, I1A, I1B)
     _pad(b, g[I1A], LANE["nA"])
-
-
-def _lane_xy(b: CellBuilder, x0: float, x1: float, y: float) -> None:
-    h = LINE_UM / 2
-    b.m1(round(min(x0, x1) - h, 6), round(y - h, 6), round(max(x0, x1) + h, 6),
-         round(y + h, 6))
 
 
 def _master(b: CellBuilder, geo: Geometry) -> None:
