@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from conftest import write_gds
-from zutile.layout import CellBuilder, Column, LayoutError
+from zutile.layout import LAYERS, CellBuilder, Column, LayoutError
 
 
 @pytest.fixture
@@ -146,3 +146,45 @@ def test_gate_comb_refuses_unequal_finger_counts(b, tmp_path):
     mp = b.place("XMP", _multi(tmp_path, "p", 3, 0.78, 0.40), 0.30, pmos=True)
     with pytest.raises(LayoutError, match="XMN has 2 gates, XMP 3"):
         b.gate_comb(mn, mp, 1.95, 2.25)
+
+
+# -- double height (zt_mbff4_1) --
+@pytest.mark.parametrize("rows", [0, 3])
+def test_rows_other_than_one_or_two_refused(tpl, rows):
+    with pytest.raises(LayoutError, match=f"zt_test: {rows} rows"):
+        CellBuilder(tpl, "zt_test", 5, rows=rows)
+
+
+def _boxes(b, layer):
+    idx = b.layout.find_layer(*LAYERS[layer])
+    region = db.Region(b.cell.begin_shapes_rec(idx)).merged()
+    return sorted((round(x.left * 0.001, 3), round(x.bottom * 0.001, 3),
+                   round(x.right * 0.001, 3), round(x.top * 0.001, 3))
+                  for x in region.each() for x in [x.bbox()])
+
+
+def test_double_height_frame(tpl):
+    """VSS on both edges, VDD in the middle; NWell and pSD of the lower row and their
+    mirror about y = 4.62 (merged); ThickGateOx the whole box. Values by hand from the
+    committed template: NWell 2.18 to 4.92, mirror 4.32 to 7.06; pSD 2.40 to 4.78,
+    mirror 4.46 to 6.84."""
+    b = CellBuilder(tpl, "zt_test", 5, rows=2)
+    b.frame()
+    assert b.height == 9.24
+    assert b.pins == {"VSS": [(0, -0.22, 2.4, 0.22), (0, 9.02, 2.4, 9.46)],
+                      "VDD": [(0, 4.4, 2.4, 4.84)]}
+    assert _boxes(b, "NWell") == [(0, 2.18, 2.4, 7.06)]
+    assert _boxes(b, "pSD") == [(0, 2.4, 2.4, 6.84)]
+    assert _boxes(b, "ThickGateOx") == [(0, 0, 2.4, 9.24)]
+    labels = sorted((s.text.string, round(s.text.trans.disp.y * 0.001, 3)) for s in
+                    b.cell.shapes(b.layout.find_layer(*LAYERS["Metal1.text"])).each()
+                    if s.is_text())
+    assert labels == [("VDD", 4.62), ("VSS", 0.0), ("VSS", 9.24)]
+
+
+def test_single_height_frame_unchanged(tpl):
+    b = CellBuilder(tpl, "zt_test", 5)
+    b.frame()
+    assert b.height == 4.62
+    assert b.pins == {"VSS": [(0, -0.22, 2.4, 0.22)], "VDD": [(0, 4.4, 2.4, 4.84)]}
+    assert _boxes(b, "NWell") == [(0, 2.18, 2.4, 4.92)]

@@ -156,3 +156,30 @@ def test_pitch_not_whole_sites_refused():
 ])
 def test_bands_out_of_order_refused(edits, key):
     refused(edits, key, "order")
+
+
+# -- the double-height site (zt_mbff4_1; architecture section 4) --
+def test_second_site_is_named_and_its_height_derived():
+    t = template.load(SPEC)
+    assert (t.site_name, t.site2_name) == ("zt_hv_site", "zt_hv_site2")
+    assert t.height2_um == 9.24  # two rows of 4.62, by hand
+    t12 = template.from_dict(spec_with({"row.tracks": 12, "row.height_um": 5.04}))
+    assert t12.height2_um == 10.08  # follows the row height; no second number to edit
+
+
+@pytest.mark.parametrize("value", [5, True])
+def test_second_site_name_of_wrong_type_refused(value):
+    refused({"row.site2_name": value}, "row.site2_name")
+
+
+@pytest.mark.parametrize("value", ["", "zt hv site2", "2site", "zt_hv_site2;"])
+def test_second_site_name_not_a_lef_name_refused(value):
+    refused({"row.site2_name": value}, "row.site2_name", "LEF site name")
+
+
+def test_second_site_name_equal_to_the_first_refused():
+    refused({"row.site2_name": "zt_hv_site"}, "row.site2_name", "single-height")
+
+
+def test_first_site_name_not_a_lef_name_refused():
+    refused({"row.site_name": "zt hv"}, "row.site_name", "LEF site name")

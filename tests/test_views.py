@@ -112,3 +112,43 @@ def test_write_lefs_without_gds(tmp_path):
     missing = re.escape(f"{tmp_path / 'zt_inv_1.gds'}: layout not built")
     with pytest.raises(ViewError, match=missing):
         views.write_lefs(["zt_inv_1"], ROOT, tmp_path, tmp_path / "lef")
+
+
+# -- the double-height site and cells (zt_mbff4_1) --
+def test_site_lef_holds_both_sites_from_the_template(tpl):
+    text = views.site_lef(tpl)
+    for name, height in (("zt_hv_site", "4.62"), ("zt_hv_site2", "9.24")):
+        block = re.search(rf"SITE {name}\n(.*?)END {name}\n", text, re.S)
+        assert block, name
+        assert f"  SIZE 0.48 BY {height} ;" in block.group(1)
+        assert "  CLASS CORE ;" in block.group(1) and "  SYMMETRY Y ;" in block.group(1)
+
+
+def test_site_lef_follows_a_taller_row():
+    from conftest import spec_with
+    from zutile import template
+    t = template.from_dict(spec_with({"row.tracks": 12, "row.height_um": 5.04}))
+    assert "SIZE 0.48 BY 10.08 ;\nEND zt_hv_site2" in views.site_lef(t)
+
+
+def _double_gds(path, height):
+    """A two-site cell height um tall: VSS, VDD, VSS rails as a double-height cell has."""
+    from conftest import write_gds
+    w = 0.96
+    rails = [(0, -0.22, w, 0.22), (0, 4.4, w, 4.84), (0, height - 0.22, w, height + 0.22)]
+    return write_gds(path, "zt_t", {"ThickGateOx": [(0, 0, w, height)], "Metal1": rails,
+                                    "Metal1.pin": rails},
+                     [("VSS", w / 2, 0), ("VDD", w / 2, 4.62), ("VSS", w / 2, height)])
+
+
+def test_double_height_cell_gets_the_second_site(tmp_path, tpl):
+    text = _lef(tmp_path, tpl, _double_gds(tmp_path / "zt_t.gds", 9.24), ports={})
+    assert "  SIZE 0.96 BY 9.24 ;" in text and "  SITE zt_hv_site2 ;" in text
+    assert "  SYMMETRY X Y ;" in text
+    assert sorted(lef_pins(text)["VSS"]) == [(0, -0.22, 0.96, 0.22), (0, 9.02, 0.96, 9.46)]
+
+
+@pytest.mark.parametrize("height", [6.93, 9.245, 13.86])  # 1.5 rows, just past 2, 3 rows
+def test_cell_of_no_site_height_refused(tmp_path, tpl, height):
+    with pytest.raises(ViewError, match="one or two rows high"):
+        _lef(tmp_path, tpl, _double_gds(tmp_path / "zt_t.gds", height), ports={})

@@ -17,7 +17,7 @@ the middle of each row's channel, to which its gates reach. The middle VDD rail 
 rows' PMOS on ck beside it, so one GatPoly band (0.50 um tall, under the rail) serves both.
 The clock break right of I2's ck column holds what crosses between the rows, all GatPoly:
 - the ck line, 0.30 um wide, from the lower bus to the upper bus through the band's left
-  piece; I2's NMOS drain contacts it at 0.48 um, its PMOS drain at 4.14 um, so it also joins
+  piece; I2's NMOS drain contacts it at 0.48 um, its PMOS drain at 4.10 um, so it also joins
   the two drains, which the lower ckb lane keeps apart in Metal1;
 - the ckb line, 0.16 um wide, from the lower ckb lane up to the upper ckb lane (4.88 um of
   GatPoly, through the gap it cuts in the band);
@@ -194,15 +194,15 @@ def build(tpl: RowTemplate, sch: Schematic, devices: dict, sites: int = SITES
           ) -> CellBuilder:
     _check_fingers(sch)
     b = CellBuilder(tpl, sch.name, sites, rows=2)
-    b.frame()
-    up = Flipped(b)
     starts = _starts()
-    lower = _draw_row(b, _chains(0, 1, True), starts, sch, (0, 1))
-    upper = _draw_row(up, _chains(2, 3, False), starts, sch, (2, 3))
     last = round(starts[3] + len(OUT) * PITCH_UM + END_UM, 6)
     if last > b.width - SIDE_ACTIV_UM + 1e-9:
         raise LayoutError(f"{b.name}: {sites} sites leave no side margin right of the Activ "
                           f"ending at {last} um")
+    b.frame()
+    up = Flipped(b)
+    lower = _draw_row(b, _chains(0, 1, True), starts, sch, (0, 1))
+    upper = _draw_row(up, _chains(2, 3, False), starts, sch, (2, 3))
     for cv, parts, (left, right) in ((b, lower, (0, 1)), (up, upper, (2, 3))):
         for bit, sign in ((left, -1), (right, 1)):
             _bit(cv, parts[bit], sign)

@@ -134,3 +134,80 @@ now 4.78 (0.16 um over the edge, an overlap of 0.32 um against pSD.a's 0.31), an
 `zutile.template` refuses an overshoot between 0 and 0.155 um (`tests/test_template.py`,
 4.77 and the old 4.65 refused, 4.62 and 4.775 taken). The N+ tie of a flipped tap then lies
 0.20 um from that pSD (pSD.d1: 0.03).
+
+## zt_mbff4_1
+
+Qi = Di at CLK rising for four bits on one local clock pair (R3.3): `zt_tgff_1`'s data
+path four times (device and net names with the bit's number appended), I1 and I2 once.
+Double height, on SITE `zt_hv_site2`: 51 sites by two rows, 24.48 by 9.24 um, 226.2 um2
+(signoff's `lvs` figure `zt_mbff4_1.area_um2`), **56.55 um2 a bit** (24.48 x 9.24 / 4)
+against `zt_tgff_1`'s 82.05 um2, 31% less.
+
+**Why two rows** (design review F6). In one row the four bits' 44 gate columns and the
+clock pair's three come to 47 x 0.83 = 39.0 um at the gate pitch alone, past the 79 sites
+(37.92 um) between two tap columns. So two bits a row: VSS / VDD / VSS, the upper row the
+lower one flipped about the middle rail (`CellBuilder(rows=2)`: the rails on the three
+lines, NWell and pSD of the lower row and their mirror, ThickGateOx over the whole box), so
+that it abuts single-height cells in both rows of a row pair whose bottom row has VSS at
+its bottom. The LEF says `SYMMETRY X Y` and `SITE zt_hv_site2`; the site LEF
+(`lef/zt_hv_site.lef`) holds both sites, the second's height derived from the template's
+row height.
+
+**Circuit** (`cells/zt_mbff4_1.spice`). Widths are `spec/mbff4_sizes.toml`'s (logical
+effort for four bits on one clock pair); `tests/test_mbff4.py` holds every device to its
+group there. Every per-bit device is one finger but I4 (two). I1 is drawn in two fingers
+where the sizing gave one (1.0 / 1.4 um in all), as in `zt_tgff_1`: with the Activ standing
+back from the clock buses, the NMOS band holds at most 0.95 um (0.61 to 1.56) and the PMOS
+band 1.21 um (2.80 to 4.01).
+
+**Rows** (`zutile.diffusion`, as `zt_tgff_1`'s). One bit is one chain and the output
+inverter, left to right in the right-hand bits (the left-hand bits are the mirror):
+
+    V IS db MT ma MK1 mk MK2 V MI mb STG sa SK1 sk SK2 V I3 sb  |  V I4 Q I4 V
+
+    lower row:  bit 0 (mirrored) + I1 ckb I1 V I2 ck | clock break | bit 1
+    upper row:  bit 2 (mirrored)      (empty)        | clock break | bit 3
+
+With one-finger devices the whole data path but I4 shares one diffusion: each device's
+other side is the next one's (db between IS and MT, ma between MT and the master keeper, mb
+between the master inverter and the slave TG, sa between the slave TG and the slave keeper).
+I1's first source is bit 0's IS source.
+
+**Clocks.** ck reaches the NMOS gates on ck (MK1, STG) through a GatPoly bus under each VSS
+rail and the PMOS gates on ck (MT, SK1) through one band under the middle VDD rail, 0.50 um
+tall, which serves both rows; ckb is a Metal1 lane across each row's channel from SK1 to
+SK1, to which its gates reach. The clock break right of I2's ck column holds what crosses
+between the rows, all in GatPoly:
+
+| run | from, to | size |
+|---|---|---|
+| ck line | lower bus to upper bus, through the band's left piece; I2's NMOS drain contacts it at y 0.48, its PMOS drain at 4.10 (so it also joins the two drains, which the lower ckb lane keeps apart in Metal1) | 9.06 by 0.30 um, x 12.86 |
+| ckb line | lower ckb lane (y 2.18) to upper ckb lane (7.06), through the gap it cuts in the band | 4.88 by 0.16 um, x 13.34 |
+| band, left piece | bit 0's and 2's SK1 to the ck line | 8.64 by 0.50 um |
+| band, right piece | a tab fed from I2's PMOS drain in Metal1 (y 4.10, over the ckb line; 0.22 from the VDD rail, M1.e) to bit 1's and 3's SK1 | 6.19 by 0.50 um |
+| buses | STG to STG under each VSS rail | 13.80 by 0.16 um each |
+
+The gates reach the buses as in `zt_tgff_1`. Neither the extracted netlist nor the
+characterisation sees these runs' resistance: signoff's `pex` extracts capacitance only
+(`parasitics = "c"`), and the kit's Magic extraction rules give GatPoly no sheet
+resistance.
+
+**Data** as in `zt_tgff_1`: a net's NMOS side on lanes nB and nA below the ckb lane, its PMOS
+side on pA and pB above; it crosses the lane through a gate it drives (ma through MI, mb
+through MK2, sa through I3) or a GatPoly bridge at its column (db). Outside the ckb lane sb
+is a strap and reaches SK2 and I4 on the lane's level.
+
+**Pins.** D on lane nA over IS, CLK on lane nB from I1 over I2 and the clock break, Q the
+output strap with a bar on pA over I4 out to the side; the upper row's D2 and D3 share the
+empty place of the clock pair. `make access` (committed LEF, 2026-12-21; 0.8 s): D0 on the
+tracks at 8.88 to 10.32 um, D2 8.88 to 11.76, CLK 11.28 to 14.16, D1 and D3 12.72 to 15.12,
+Q0 and Q2 0.24 to 1.68, Q1 and Q3 22.32 to 24.24; each pin has two assigned, none short
+(pins_checked 16, pins_short 0 over the library). Mirrored in x (MY, R180) the same holds
+(`tests/test_mbff4.py`); MX keeps every x.
+
+**Checks** (`signoff run signoff/zutile.toml --only drc,lvs,abutment,pex,lef,original -v`,
+2026-12-21, 3 cores: 47 s wall, 98 s CPU): `drc` no violation; `abutment` rows_9.24um no
+violation on 27 side-by-side junctions in 10 rows (and rows_4.62um on 78 in 11); `lvs` 84
+devices and 11 ports match; `pex` 49.6 fF of wiring (`zt_tgff_1`: 19.8 fF); `lef` size,
+pins and cover; `original` differs from all 168 kit cells. `--only logic` (2 min 29 s
+wall): Q0 to Q3 agree with the Verilog model over 225 steps at both corners.
