@@ -195,3 +195,10 @@ def test_no_magic_device_is_made_for_it(tmp_path):
 def test_too_few_sites_refused(tpl):
     with pytest.raises(LayoutError, match="50 sites leave no side margin"):
         mbff4.build(tpl, _sch(), {}, sites=50)
+
+
+def test_device_missing_from_the_schematic_refused(tmp_path):
+    line = "XI2P ck ckb VDD VDD sg13_hv_pmos w=0.97u l=0.40u ng=1 m=1\n"
+    root = _root(tmp_path, (line, ""))
+    with pytest.raises(ValueError, match="no device XI2P"):
+        cellgen.build_cells(["zt_mbff4_1"], root, tmp_path / "gds", tmp_path / "dev")
