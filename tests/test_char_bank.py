@@ -638,3 +638,34 @@ def test_yosys_reads_the_bank(job, tmp_path):
     assert "Imported 1 cell types" in log
     for pin in PORTS[:-2]:
         assert f"zt_mbff4_1/{pin}\n" in log
+
+
+# -- reading a bank's Liberty back, pin by pin (zutile.libread) --
+def test_libread_reads_each_pins_own_tables(job, tmp_path):
+    from zutile import libread
+    path = library_file(job, tmp_path)
+    with pytest.raises(libread.LibertyReadError, match="has 4 cell_rise tables, not one"):
+        libread.table(path, "zt_mbff4_1", "cell_rise")
+    r = run_index(job, "clk_q", 1, 2)
+    for k in range(4):
+        xs, ys, rows = libread.table(path, "zt_mbff4_1", "cell_fall", f"Q{k}")
+        assert rows[1][2] == pytest.approx((1000 * r + 80 + k) * 1e-3)
+        for kind, sign in (("setup_rising", 1), ("hold_rising", -1)):
+            xs, ys, rows = libread.constraint(path, "zt_mbff4_1", f"D{k}", kind, "fall")
+            assert xs == ys == [0.02, 0.25, 2.0]
+            assert rows[2][0] == pytest.approx(sign * 0.11 + 0.002 + 0.00001 * k)
+
+
+def test_libread_missing_pin_or_group_or_garbled_value_fails(job, tmp_path):
+    from zutile import libread
+    path = library_file(job, tmp_path)
+    with pytest.raises(libread.LibertyReadError, match=f"{re.escape(str(path))}: .* no pin D4"):
+        libread.constraint(path, "zt_mbff4_1", "D4", "setup_rising", "rise")
+    with pytest.raises(libread.LibertyReadError, match="pin Q1 has 0 setup_rising groups"):
+        libread.constraint(path, "zt_mbff4_1", "Q1", "setup_rising", "rise")
+    text = path.read_text()
+    d2 = text.index("pin (D2)")
+    bad = text[:d2] + text[d2:].replace("0.02, 0.25, 2", "0.02, 0.25, 2x", 1)
+    path.write_text(bad)
+    with pytest.raises(libread.LibertyReadError, match="D2 setup_rising rise_constraint"):
+        libread.constraint(path, "zt_mbff4_1", "D2", "setup_rising", "rise")

@@ -85,40 +85,42 @@ def test_fo4_tau_and_pinv_against_the_delay(corner):
     assert tau * (4 + pinv) == pytest.approx(delay, rel=0.01)
 
 
-@pytest.mark.parametrize("cell, arc, load", [
-    ("zt_inv_1", "A => Y", 0.01), ("zt_clkbuf_4", "A => X", 0.04),
-    ("zt_tgff_1", "posedge CLK => \\(Q \\+: D\\)", 0.02)])
-def test_verilog_delays_are_the_typical_table(cell, arc, load):
-    # cells/CELL.v: (arc) = (rise, fall) at input slew 0.25 ns and 0.01 pF per unit of drive.
+MBFF4 = [f"Q{k}" for k in range(4)]
+
+
+@pytest.mark.parametrize("cell, arc, load, pin", [
+    ("zt_inv_1", "A => Y", 0.01, None), ("zt_clkbuf_4", "A => X", 0.04, None),
+    ("zt_tgff_1", "posedge CLK => \\(Q \\+: D\\)", 0.02, None),
+    *[("zt_mbff4_1", f"posedge CLK => \\({q} \\+: D{q[1:]}\\)", 0.02, q) for q in MBFF4]])
+def test_verilog_delays_are_the_typical_table(cell, arc, load, pin):
+    # cells/CELL.v: (arc) = (rise, fall) at input slew 0.25 ns and 0.01 pF per unit of drive;
+    # for a cell of several outputs, the table of that output's pin.
     text = (ROOT / "cells" / f"{cell}.v").read_text()
     rise, fall = map(float, re.search(r"\(" + arc + r"\) = \(([\d.]+), ([\d.]+)\)",
                                       text).groups())
-    typ = CORNERS[0]
-    assert rise == pytest.approx(lookup(typ, "cell_rise", 0.25, load, cell), abs=0.001)
-    assert fall == pytest.approx(lookup(typ, "cell_fall", 0.25, load, cell), abs=0.001)
+    typ = lib(CORNERS[0])
+    at = lambda name: balance.lookup(libread.table(typ, cell, name, pin), 0.25, load)
+    assert rise == pytest.approx(at("cell_rise"), abs=0.001)
+    assert fall == pytest.approx(at("cell_fall"), abs=0.001)
 
 
-def _constraint(cell: str, kind: str, edge: str) -> float:
-    """The typical table's kind (setup_rising, hold_rising) edge_constraint at data and
-    clock slew 0.25 ns (a grid point: no interpolation)."""
-    text = libread.cell_text(ROOT / "lib" / f"zt_hv_{CORNERS[0]}.lib", cell)
-    group = text[text.index(f"timing_type : {kind};"):]
-    m = re.search(edge + r"_constraint \(\w+\) \{\s*index_1 \(\"([^\"]+)\"\);\s*"
-                  r"index_2 \(\"([^\"]+)\"\);\s*values \((.*?)\);", group, re.S)
-    xs = [float(v) for v in m[1].split(",")]
-    ys = [float(v) for v in m[2].split(",")]
-    rows = [[float(v) for v in r.split(",")] for r in re.findall(r"\"([^\"]+)\"", m[3])]
+def _constraint(cell: str, pin: str, kind: str, edge: str) -> float:
+    """The typical table's kind (setup_rising, hold_rising) edge_constraint of the data pin
+    at data and clock slew 0.25 ns (a grid point: no interpolation)."""
+    xs, ys, rows = libread.constraint(lib(CORNERS[0]), cell, pin, kind, edge)
     return rows[xs.index(0.25)][ys.index(0.25)]
 
 
-def test_verilog_setup_and_hold_are_the_typical_table():
-    # cells/zt_tgff_1.v: $setuphold(posedge CLK, D, setup, hold), each the larger of the D
+@pytest.mark.parametrize("cell, pin", [("zt_tgff_1", "D"),
+                                       *[("zt_mbff4_1", f"D{k}") for k in range(4)]])
+def test_verilog_setup_and_hold_are_the_typical_table(cell, pin):
+    # cells/CELL.v: $setuphold(posedge CLK, D, setup, hold), each the larger of the D
     # rise and D fall constraint at 0.25 ns data and clock slew.
-    text = (ROOT / "cells" / "zt_tgff_1.v").read_text()
+    text = (ROOT / "cells" / f"{cell}.v").read_text()
     setup, hold = map(float, re.search(
-        r"\$setuphold\(posedge CLK, D, (-?[\d.]+), (-?[\d.]+)\)", text).groups())
+        rf"\$setuphold\(posedge CLK, {pin}, (-?[\d.]+), (-?[\d.]+)\)", text).groups())
     for kind, value in (("setup_rising", setup), ("hold_rising", hold)):
-        want = max(_constraint("zt_tgff_1", kind, e) for e in ("rise", "fall"))
+        want = max(_constraint(cell, pin, kind, e) for e in ("rise", "fall"))
         assert value == pytest.approx(want, abs=0.001), kind
 
 
