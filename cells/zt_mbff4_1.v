@@ -2,6 +2,10 @@
 // (zt_hv, 3.3 V thick oxide). Supplies are implicit, as in the kit's models. The power-up
 // state of each bit is unknown (x), as in the circuit, whose latches start where the
 // supplies leave them.
+// Specify values (ns): lib/zt_hv_typ_3p30V_25C.lib at clock and data slew 0.25 ns and
+// 0.02 pF on each Q, rounded to 1 ps, each bit from its own pins' tables: Clk-Q rise then
+// fall; setup and hold the larger of the D rise and D fall constraints (hold is negative,
+// so $setuphold carries both). tests/test_crosscheck.py holds them to those tables.
 `timescale 1ns/1ps
 `celldefine
 module zt_mbff4_1 (Q0, Q1, Q2, Q3, CLK, D0, D1, D2, D3);
@@ -18,5 +22,15 @@ module zt_mbff4_1 (Q0, Q1, Q2, Q3, CLK, D0, D1, D2, D3);
   buf (Q1, IQ1);
   buf (Q2, IQ2);
   buf (Q3, IQ3);
+  specify
+    (posedge CLK => (Q0 +: D0)) = (0.522, 0.603);
+    (posedge CLK => (Q1 +: D1)) = (0.522, 0.603);
+    (posedge CLK => (Q2 +: D2)) = (0.522, 0.603);
+    (posedge CLK => (Q3 +: D3)) = (0.522, 0.603);
+    $setuphold(posedge CLK, D0, 0.147, -0.032);
+    $setuphold(posedge CLK, D1, 0.146, -0.034);
+    $setuphold(posedge CLK, D2, 0.146, -0.033);
+    $setuphold(posedge CLK, D3, 0.146, -0.033);
+  endspecify
 endmodule
 `endcelldefine
