@@ -42,8 +42,9 @@ Definitions follow *zutile — architecture*, sections 9 and 10.
   whose stamp is unchanged is copied from the committed file. `make lib-check`, part of
   `make`, fails when a committed stamp differs from the build's inputs.
 - Cells handled today: single-output combinational cells whose every input has one
-  sensitising side state, taps and fillers, and positive-edge flip-flops with one data pin
-  and Q = IQ (*Flip-flops* below).
+  sensitising side state, taps and fillers, positive-edge flip-flops with one data pin
+  and Q = IQ (*Flip-flops* below), and banks of them on one clock pin (`zt_mbff4_1`,
+  *zt_mbff4_1* below).
 - Model sections: a netlist that holds only thick-oxide MOS, R and C loads `cornerMOShv`
   alone (about 0.3 s less per run). `zt_inv_1`'s and `zt_clkbuf_4`'s runs (three table
   points and the leakage run of each, both corners) gave byte-identical output both ways.
@@ -113,14 +114,64 @@ holds the method: the 10% push-out, the 0.25 ps bracket, the 14 halvings, the st
   nominal of 0.899926 ns), which must still take
   14 halvings, not 15 (`tests/test_char_search.py`). An end that does not hold
   stops `make lib` with the case and its last run; each search leaves its record in
-  `build/char/CORNER/CELL/KIND_EDGE_dIcJ.txt`.
+  `build/char/CORNER/CELL/KIND_EDGE_dIcJ.txt` (its seeds, then each run's offset, verdict,
+  Clk-Q and reason, bit by bit). Only the centre of each table is searched so from the
+  whole bracket; the other points are seeded (*Seeded searches* below).
 - Liberty (`libflop`, `flopview`): `ff (IQ, IQN)` with `clocked_on` and `next_state`, Q's
   `function : "IQ"` and its `rising_edge` arc, `setup_rising` and `hold_rising` on D with
   `rise_constraint` and `fall_constraint` (index_1 D's slew, index_2 CLK's), `clock : true`
   on CLK. OpenSTA reads it with no complaint; Yosys reads it, and `dfflibmap` maps
   `$_DFF_P_` to `zt_tgff_1` (`tests/test_char_libflop.py`).
 - Runs: the leakage and sequence runs join the combinational runs in the pool; then each
-  search is one task of the pool, its 16 runs one after another.
+  chain of searches (the nine points of one kind and edge of D at one corner) is one task
+  of the pool, its runs one after another, the banks' chains first.
+
+### Seeded searches (design review T4)
+
+Per corner and per kind and edge of D, the centre of the 3 x 3 table (0.25 ns data and
+clock slew) is searched over the whole 4.096 ns bracket. The four points beside it (one
+slew changed) start from a bracket of `seed_steps` halvings (`[flop]`, 5: 8 ps) around the
+centre's figure; the four corners from the figure that adds both shifts measured beside the
+centre, f(i, c) + f(c, j) - f(c, c). Each bit of a bank seeds from its own figures. The
+first bracket lies on the whole search's grid, both its ends are run, and an end that is
+wrong moves it by doubling (`zutile.char.search`), so on a curve that passes above one
+offset and fails below it the seeded search ends on the same offset as the whole one. The
+seeds come from the same `make lib` and the same netlist, so they add nothing to the stamp.
+
+What the neighbours gave on `zt_mbff4_1`'s extracted netlist (typ_3p30V_25C, bit 0, ps;
+the shift from the centre, and the runs the search took):
+
+| setup, D rise | clock 0.02 ns | 0.25 ns | 2 ns |
+|---|---|---|---|
+| data 0.02 ns | 81.52 (-2.6), 7 | 40.34 (-43.8), 12 | 40.30 (-43.8), 7 |
+| data 0.25 ns | 125.02 (+40.9), 11 | 84.09, 16 | 85.30 (+1.2), 7 |
+| data 2 ns | 119.77 (+35.7), 9 | 64.84 (-19.2), 10 | 88.80 (+4.7), 9 |
+
+| setup, D fall | clock 0.02 ns | 0.25 ns | 2 ns |
+|---|---|---|---|
+| data 0.02 ns | 119.74 (-27.4), 7 | 70.13 (-77.0), 14 | -12.29 (-159.4), 7 |
+| data 0.25 ns | 198.49 (+51.4), 11 | 147.13, 16 | 55.46 (-91.7), 14 |
+| data 2 ns | 701.74 (+554.6), 8 | 655.63 (+508.5), 19 | 547.21 (+400.1), 10 |
+
+The points beside the centre lie 1 to 509 ps from it (a 2 ns falling D shifts setup by half
+a nanosecond), not the 9 to 15 ps the probe before drawing saw; there a seed costs 7 to 19
+runs. The corners' sum of shifts lies within 16 ps of the answer and costs 7 to 10 runs.
+The same sum from the centre alone (each point seeded from the centre, as first tried on
+the schematic) took 8 to 17 runs at the corners. Setup and hold of the same D edge shift
+nearly oppositely (hold, D rise, beside the centre: +45.2, -37.9, -5.1 and +61.0 ps against
+setup's -43.8, +40.9, +1.2 and -19.2), which could seed a hold chain from its setup chain;
+not done.
+
+On `zt_tgff_1` the seeded chains took 380 (typ_3p30V_25C) and 394 (slow_3p00V_125C) runs
+against 576 for whole searches, and gave every figure of its committed Liberty again but
+one: slow_3p00V_125C, setup with D falling, 2 ns data and clock slew, 1080.07 ps against
+1081.07 ps. There the verdict is not monotonic in the offset: run again one by one at
+1079.82, 1080.07, 1080.32, 1080.57, 1080.82, 1081.07 and 1081.32 ps, Clk-Q was 699.17,
+698.65, 698.12, 697.63, 698.90, 698.49 and 698.06 ps against a limit of 1.1 x 635.18 =
+698.69 ps: the run at 1080.82 ps fails between passing ones (its Clk-Q lies about 1.8 ps
+above the line through its neighbours, where Clk-Q falls by 2 ps per ps of offset). The whole search's
+bisection met that failure and stopped above it; the seeded one never ran it. Both answers
+are offsets that were run and passed; the committed file now holds 1.08007 ns.
 
 ### Flip-flop time step
 
@@ -195,6 +246,71 @@ it, each bit from its own. With 5 seed steps (an 8 ps first bracket) and a seed 
 off, a search takes 8 runs against 16: per corner 1 + 30 + 4 x 16 + 32 x 8 = 351 runs
 against 607, which projects to about 690 s on 2 cores: still over the budget by about 15%,
 before the extraction's effect. The measured time follows in the next section.
+
+### zt_mbff4_1
+
+Four flip-flops on one clock pair (architecture section 7, MBFF4). `[cell.zt_mbff4_1.ff]`
+names each bit: `bits = [{ next_state = "D0", output = "Q0", state = "IQ0" }, ...]`; each
+output's function must be its bit's state, and a missing bit, a pin, output or state named
+twice, and (when `make lib` reads the netlist) a pin that is not a port of the
+`.subckt`, or a port that is no pin, are refused with the key or file
+(`tests/test_char_bank.py`). `zt_tgff_1` keeps `next_state = "D"`.
+
+- Runs. The bits run side by side: every D has its own source, all playing the sequence's
+  one waveform, and every Q its own load. So one CLK->Q run gives each bit's Clk-Q and
+  transition (5 x 5 per bit from the same 25 runs), and one energy run each D's charge from
+  its own source. Setup and hold: one run holds each bit's D at its own offset from the one
+  capturing CLK edge, each bit judged on its own Q against its own nominal, the four
+  bisections advanced in lockstep (`search.lockstep`); a bit whose search has ended rides
+  along at its offset, unjudged. Leakage: two runs, the bits alike (all 0, all 1) and
+  alternating (bits 1 and 3 play the complement of D: 0101 and 1010), each in CLK low and
+  high with D equal and unequal to Q: 16 states, `when` naming CLK, every D and every Q.
+- Energy. Every bit moves alike in those runs, and the supply is the cell's. A D edge's
+  energy is shared equally among the four D pins. Each Q's arc holds the energy of a CLK
+  rise that moves that bit alone, taken as the CLK rise that moves none (the mean of the
+  all-0 and all-1 states, same clock slew) plus a quarter of what moving all four adds;
+  CLK's groups hold the whole cell's, `when` over all bits alike, the rise with D unequal to
+  Q written 0 as for `zt_tgff_1`. Summed over bits that move at one edge, the Q arcs count
+  the clock's share once per moving bit. Per-bit differences of the layout's energy are not
+  seen (each bit gets the mean).
+- Liberty of a bank. One cell with four `ff (IQi, IQNi)` groups, `clocked_on : "CLK"`,
+  `next_state : "Di"`, `function : "IQi"` on Qi, each Qi with its `rising_edge` arc from CLK
+  and each Di with `setup_rising` and `hold_rising`. Both forms were tried on a small
+  library made from `zt_tgff_1`'s block: four `ff` groups read with no message in OpenSTA
+  (`report_lib_cell` shows Q0 to Q3 with functions IQ0 to IQ3 and four clock-to-Q arcs) and
+  in Yosys (`read_liberty -lib`). An `ff_bank (IQ, IQN, 4)` with `bus` pins (a `bus4` type, bit 0 to 3)
+  reads as pins D[0] to D[3], not the netlist's, LEF's and Verilog model's D0 to D3, and
+  OpenSTA gave Q[0] the function IQ[3] and Q[3] IQ[0]; with `bundle` pins D and Q over the
+  members D0 to D3 and Q0 to Q3 the names stay, but OpenSTA again mapped Q0 to IQ[3], the
+  bits in reverse. So four `ff` groups: each bit named where it is used, which signoff's
+  `liberty` check reads as the other views' pins.
+- Verilog. `cells/zt_mbff4_1.v` carries a `specify` block as `zt_tgff_1`'s: each
+  `(posedge CLK => (Qi +: Di))` at 0.25 ns and 0.02 pF, each `$setuphold` the larger of the
+  D rise and fall constraints at 0.25 ns both, from the typical Liberty;
+  `tests/test_crosscheck.py` holds each bit to its own pins' tables.
+
+`make lib` on the extracted netlist (build/extracted/zt_mbff4_1.spice, 94 devices and 261
+capacitors, from the layout at commit da2c4da), at the middle of the tables: CLK->Q at
+0.5 ns clock slew and 0.02 pF, setup and hold at 0.25 ns data and clock slew, in ps;
+capacitance in fF.
+
+| figure | typ_3p30V_25C | slow_3p00V_125C |
+|---|---|---|
+| Clk-Q rise, fall, Q0 to Q3 | 565.05 to 565.19, 642.46 to 642.55 | 839.81 to 840.02, 964.41 to 964.55 |
+| Q transition rise, fall | 111.75 to 111.89, 87.06 to 87.13 | 176.86 to 177.06, 131.10 to 131.19 |
+| setup, D rise | 84.09, 85.69, 84.30, 84.19 | 136.25, 138.28, 136.21, 136.04 |
+| setup, D fall | 147.13, 146.06, 145.65, 145.56 | 232.91, 230.56, 230.20, 230.06 |
+| hold, D rise | -32.38, -34.31, -32.65, -32.56 | -53.91, -56.31, -54.19, -54.06 |
+| hold, D fall | -48.34, -47.19, -46.30, -46.44 | -80.25, -78.53, -77.46, -77.54 |
+| CLK capacitance | 5.978 | 5.785 |
+| D0, D1, D2, D3 capacitance | 2.545, 3.277, 2.862, 2.890 | 2.498, 3.231, 2.815, 2.843 |
+| leakage, 16 states (pW) | 8.38 to 12.72, mean 10.25 | 818 to 1403, mean 1091 |
+
+Against `zt_tgff_1` (same corner and points): Clk-Q 1.7 times longer (565 against 332 ps
+rising, typ), setup 150 to 210 ps shorter, hold 100 to 150 ps nearer zero: each bit's master
+inverter is a quarter of `zt_tgff_1`'s and its output inverter narrower (*zt_tgff_1 sizing*,
+zt_mbff4_1). D0's capacitance equals `zt_tgff_1`'s D (2.545 against 2.540 fF, the same
+input inverter); D1 to D3 carry 0.3 to 0.7 fF more of the layout's wiring.
 
 ### zt_tgff_1
 
