@@ -669,3 +669,15 @@ def test_libread_missing_pin_or_group_or_garbled_value_fails(job, tmp_path):
     path.write_text(bad)
     with pytest.raises(libread.LibertyReadError, match="D2 setup_rising rise_constraint"):
         libread.constraint(path, "zt_mbff4_1", "D2", "setup_rising", "rise")
+
+
+@pytest.mark.parametrize("lengths", [(7, 9, 8, 7), (7, 8, 9, 7)[::-1]])
+def test_search_runs_count_the_longest_bit_of_each_point(job, lengths):
+    # A run holds every bit: a point's runs are its longest bit's trace, whichever bit that
+    # is (unequal in both orders), not the sum over bits.
+    for c in job.cases():
+        n = lengths[c.bit] + (3 if (c.kind, c.edge, c.i_data, c.i_clock) ==
+                              ("hold", "fall", 2, 2) and c.bit == 0 else 0)
+        f = search.Found(0.0, 0.25, 5, tuple((float(k), True) for k in range(n)))
+        job.found[c] = flop.Constraint(0.0, 0.5, f)
+    assert job.search_runs() == 35 * 9 + 10  # bit 0 ran 10 times at one point
