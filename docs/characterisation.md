@@ -312,6 +312,18 @@ inverter is a quarter of `zt_tgff_1`'s and its output inverter narrower (*zt_tgf
 zt_mbff4_1). D0's capacitance equals `zt_tgff_1`'s D (2.545 against 2.540 fF, the same
 input inverter); D1 to D3 carry 0.3 to 0.7 fF more of the layout's wiring.
 
+signoff simulates the Liberty again bit by bit (`signoff run signoff/zutile.toml --only
+logic,liberty,arcs -v`, this commit's files, under `taskset -c 2,3`): OpenSTA and Yosys read
+both files with no complaint; `liberty` passed every `zt_mbff4_1` item (pins, area, tables,
+senses, no arc missing, the specify block); `logic` 602 steps agree for each Q against
+Liberty and Verilog at both corners; `arcs` passed all 59 `zt_mbff4_1` items of each corner:
+Clk-Q and transition of each bit at a grid point and between points (the tables read 0.3 to
+1.4% slower than one bit moving alone for Q rising, e.g. 449.3 against 443.3 ps: here all
+four bits move at once), each setup and hold worked at and disturbed 30% short, the pin
+capacitances (D0 2.545 fF against 2.509 fF), three leakage states (the alternating one
+11.33 pW against 11.32 pW) and each pin's energy (Q0 707.3 fJ against 687.2 fJ, CLK
+504.3 against 503.9 fJ, typ_3p30V_25C).
+
 ### zt_tgff_1
 
 The committed Liberty, from `make lib` on the extracted netlist (2026-12-20, before this
