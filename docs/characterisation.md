@@ -316,7 +316,7 @@ signoff simulates the Liberty again bit by bit (`signoff run signoff/zutile.toml
 logic,liberty,arcs -v`, this commit's files, under `taskset -c 2,3`): OpenSTA and Yosys read
 both files with no complaint; `liberty` passed every `zt_mbff4_1` item (pins, area, tables,
 senses, no arc missing, the specify block); `logic` 602 steps agree for each Q against
-Liberty and Verilog at both corners; `arcs` passed all 59 `zt_mbff4_1` items of each corner:
+Liberty and Verilog at both corners; `arcs` passed all 50 `zt_mbff4_1` items of each corner:
 Clk-Q and transition of each bit at a grid point and between points (the tables read 0.3 to
 1.4% slower than one bit moving alone for Q rising, e.g. 449.3 against 443.3 ps: here all
 four bits move at once), each setup and hold worked at and disturbed 30% short, the pin
