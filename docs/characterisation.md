@@ -317,9 +317,9 @@ logic,liberty,arcs -v`, this commit's files, under `taskset -c 2,3`): OpenSTA an
 both files with no complaint; `liberty` passed every `zt_mbff4_1` item (pins, area, tables,
 senses, no arc missing, the specify block); `logic` 602 steps agree for each Q against
 Liberty and Verilog at both corners; `arcs` passed all 50 `zt_mbff4_1` items of each corner:
-Clk-Q and transition of each bit at a grid point and between points (the tables read 0.3 to
-1.4% slower than one bit moving alone for Q rising, e.g. 449.3 against 443.3 ps: here all
-four bits move at once), each setup and hold worked at and disturbed 30% short, the pin
+Clk-Q and transition of each bit at a grid point (against one bit moving alone the tables
+read Q rising 0.4 to 1.4% slower, e.g. 449.3 against 443.3 ps, and Q falling up to 0.7%
+faster: here all four bits move at once), each setup and hold worked at and disturbed 30% short, the pin
 capacitances (D0 2.545 fF against 2.509 fF), three leakage states (the alternating one
 11.33 pW against 11.32 pW) and each pin's energy (Q0 707.3 fJ against 687.2 fJ, CLK
 504.3 against 503.9 fJ, typ_3p30V_25C).
