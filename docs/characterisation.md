@@ -324,6 +324,34 @@ capacitances (D0 2.545 fF against 2.509 fF), three leakage states (the alternati
 11.33 pW against 11.32 pW) and each pin's energy (Q0 707.3 fJ against 687.2 fJ, CLK
 504.3 against 503.9 fJ, typ_3p30V_25C).
 
+### zt_mbff4_1 run time (design review F8, T4)
+
+`zutile lib` on all seven cells of `make lib` in a copy of the project at this issue's
+commit, after a comment line was added to `build/extracted/zt_mbff4_1.spice` so that only
+its stamp changed, under `taskset -c 2,3` (two workers; cores 0 and 1 were busy with another
+job), 2026-12-21: it kept the other six cells and redid `zt_mbff4_1` at both corners, 883
+ngspice runs (per corner 2 leakage runs and 30 sequence runs, 7 of them again with a
+doubled window, and 36 lockstep searches: 395 runs at typ_3p30V_25C, 417 at
+slow_3p00V_125C, against 576 for whole searches), in 858.6 s wall and 1642.5 s CPU: the
+leakage and sequence runs about 92 s, the searches about 767 s (1.9 s a run). The files
+it wrote equal the committed ones but for the stamp. **Over the 10-minute budget by 43%.**
+
+Where the runs go (both corners, 812 search runs): the eight centres 128; the 32 points
+beside a centre 388, 7 to 19 each, as far as a 2 ns edge shifts the figure from the
+centre's; the 32 corners 296, 7 to 10 each. With every seed right, the floor is 8 x 16 +
+64 x 7 = 576 search runs, about 550 s, and with the sequence runs about 640 s: still over
+the budget. Other policies, counted over the same figures with monotonic verdicts
+(`search.lockstep` on each point's step at its answer): seed steps 3, 4, 5, 6 give 865,
+829, 812, 797 runs; seeding the points beside the hold centre from the setup chain of the
+same D edge, mirrored (hold(i, j) = hold(c, c) - (setup(i, j) - setup(c, c))), gives 739 at
+5 seed steps; the slow corner seeded from the typical corner's shape gives 801. None
+brings the searches under the budget; fewer or cheaper runs per point would (for example a
+coarser bracket for the points beside the centre), which changes the method, not the seeds.
+
+The whole `make lib` of this issue (every stamp changed with the characteriser's sources and
+`spec/char.toml`; all seven cells at both corners, same cores): 1956 runs, 2028.7 s wall,
+2898.0 s CPU.
+
 ### zt_tgff_1
 
 The committed Liberty, from `make lib` on the extracted netlist (2026-12-20, before this
