@@ -155,9 +155,9 @@ the shift from the centre, and the runs the search took):
 
 The points beside the centre lie 1 to 509 ps from it (a 2 ns falling D shifts setup by half
 a nanosecond), not the 9 to 15 ps the probe before drawing saw; there a seed costs 7 to 19
-runs. The corners' sum of shifts lies within 16 ps of the answer and costs 7 to 10 runs.
-The same sum from the centre alone (each point seeded from the centre, as first tried on
-the schematic) took 8 to 17 runs at the corners. Setup and hold of the same D edge shift
+runs. The corners' sum of shifts lies within 16 ps of the answer here and costs 7 to 10
+runs (7 to 14 over both corners and all four chains). Seeded from the centre instead (as
+first tried, on the schematic), the corners took 8 to 17 runs. Setup and hold of the same D edge shift
 nearly oppositely (hold, D rise, beside the centre: +45.2, -37.9, -5.1 and +61.0 ps against
 setup's -43.8, +40.9, +1.2 and -19.2), which could seed a hold chain from its setup chain;
 not done.
@@ -337,8 +337,8 @@ leakage and sequence runs about 92 s, the searches about 767 s (1.9 s a run). Th
 it wrote equal the committed ones but for the stamp. **Over the 10-minute budget by 43%.**
 
 Where the runs go (both corners, 812 search runs): the eight centres 128; the 32 points
-beside a centre 388, 7 to 19 each, as far as a 2 ns edge shifts the figure from the
-centre's; the 32 corners 296, 7 to 10 each. With every seed right, the floor is 8 x 16 +
+beside a centre 418, 7 to 19 each, as far as a 2 ns edge shifts the figure from the
+centre's; the 32 corners 266, 7 to 14 each. With every seed right, the floor is 8 x 16 +
 64 x 7 = 576 search runs, about 550 s, and with the sequence runs about 640 s: still over
 the budget. Other policies, counted over the same figures with monotonic verdicts
 (`search.lockstep` on each point's step at its answer): seed steps 3, 4, 5, 6 give 865,
