@@ -200,6 +200,11 @@ sequence runs, 36 searches of 16 runs), in 410.1 s wall and 810.8 s CPU. The bud
 minutes. The files it wrote equal the committed ones but for the stamp. The first run on the
 schematic, before the layout existed: 290 s wall and 570 s CPU under the same conditions.
 
+With the seeded chains (*Seeded searches*), the same measurement at this issue's commit,
+under `taskset -c 2,3`, 2026-12-21: 838 runs (per corner 1 leakage run, 30 sequence runs,
+and 380 search runs at typ_3p30V_25C, 394 at slow_3p00V_125C, against 576), in 266.3 s wall
+and 510.6 s CPU. Its figures are those of the committed file but one (*Seeded searches*).
+
 ### zt_mbff4_1: the cost before drawing (design review T4)
 
 Timed before the layout was drawn, on the schematics (`cells/zt_tgff_1.spice`,
