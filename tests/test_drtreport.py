@@ -160,7 +160,9 @@ def _one(orient: str, x: int, y: int, pin: str = "A", master: str = "zt_inv_1"):
 ])
 def test_access_points_against_the_lef_pins(orient, x, y, ok):
     fails = drtreport.off_pin(_one(orient, x, y), LEF)
-    assert (fails == []) == ok, fails
+    # _one lists pin A alone; Y's missing line is a failure of its own, set aside here.
+    assert fails[:1] == ["zt_inv_1 Y: a signal pin of the LEF that the dump does not list"]
+    assert (fails[1:] == []) == ok, fails
 
 
 def test_access_point_of_an_unknown_pin_is_an_error():
@@ -176,3 +178,42 @@ def test_access_point_in_an_odd_orientation_is_an_error():
 def test_access_points_without_a_lef_folder_are_an_error(tmp_path):
     with pytest.raises(drtreport.ReportError, match="no such LEF directory"):
         drtreport.off_pin(_one("R0", 240, 2100), tmp_path / "nolef")
+
+
+# The test fixture's LEF-only zt_mbff4_1 (tests/fixtures/mbff4), 9.24 um high: D0 is RECT
+# 2.54 1.7 4.51 1.91 in the lower half, D2 its flip in the upper, 2.54 7.33 4.51 7.54. An
+# MX instance's point y' stands for 9.24 - y' (not 4.62 - y') in the cell's own frame.
+FIXTURE = Path(__file__).resolve().parents[1] / "tests" / "fixtures" / "mbff4"
+
+
+@pytest.fixture
+def mbff_lef(tmp_path) -> Path:
+    import shutil
+    out = tmp_path / "lef"
+    shutil.copytree(LEF, out)
+    for p in FIXTURE.glob("*.lef"):
+        shutil.copy(p, out / p.name)
+    return out
+
+
+@pytest.mark.parametrize("orient, x, y, pin, ok", [
+    ("R0", 3000, 1800, "D0", True),
+    ("MX", 3000, 7440, "D0", True),     # 9.24 - 7.44 = 1.80
+    ("MX", 3000, 1800, "D2", True),     # 9.24 - 1.80 = 7.44, in the upper half
+    ("R0", 3000, 1800, "D2", False),    # on D0, not D2
+    ("MX", 3000, 2820, "D0", False),    # 4.62 - 2.82 = 1.80: the single-row flip is wrong
+    ("MY", 30600, 1800, "D0", True),    # 33.6 - 30.6 = 3.0
+    ("R180", 30600, 1800, "D2", True),
+])
+def test_access_points_of_a_double_height_cell(mbff_lef, orient, x, y, pin, ok):
+    fails = drtreport.off_pin(_one(orient, x, y, pin=pin, master="zt_mbff4_1"), mbff_lef)
+    others = [f for f in fails if "does not list" not in f]
+    assert (others == []) == ok, fails
+
+
+def test_a_signal_pin_missing_from_the_dump_fails(mbff_lef):
+    pins = {("zt_mbff4_1", p): drtreport.PinAccess(1, 0, {("R0", 1000, 1800, "Metal1")})
+            for p in ("CLK", "D0", "D1", "D2", "Q0", "Q1", "Q2", "Q3")}
+    fails = drtreport.off_pin(pins, mbff_lef)
+    assert "zt_mbff4_1 D3: a signal pin of the LEF that the dump does not list" in fails
+    assert not any("VDD" in f or "VSS" in f for f in fails)

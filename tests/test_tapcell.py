@@ -1,6 +1,8 @@
 """flow/platform/tapcell.tcl in OpenROAD on bare floorplans: zt_tap_1 in aligned columns
 tap_pitch_um apart from each row's first site, the last column ending on the row's last
-site; rows of unequal span and rows too short for two end caps are refused."""
+site; rows of unequal span and rows too short for two end caps are refused. Double rows
+(zt_hv_site2, from the test fixture tests/fixtures/mbff4 until the site LEF carries it)
+take no taps, and one that starts on an FS row (VDD at its bottom) is refused."""
 
 from __future__ import annotations
 
@@ -17,27 +19,39 @@ TECH = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 
-def floorplan_def(rows: list[int], x0: int = 4800) -> str:
-    """A DEF with only rows: one row of each given site count, alternating N and FS."""
+FIXTURE = ROOT / "tests" / "fixtures" / "mbff4"
+
+
+def floorplan_def(rows: list[int], x0: int = 4800, doubles: list[int] = ()) -> str:
+    """A DEF with only rows: one row of each given site count, alternating N and FS, and
+    a double row (zt_hv_site2) of the first row's sites on each single row index given."""
     lines = ["VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "DESIGN t ;",
              "UNITS DISTANCE MICRONS 1000 ;",
              f"DIEAREA ( 0 0 ) ( {x0 * 2 + max(rows) * 480} {(len(rows) + 2) * 4620} ) ;"]
     for i, sites in enumerate(rows):
         lines.append(f"ROW ROW_{i} zt_hv_site {x0} {(i + 1) * 4620} {'FS' if i % 2 else 'N'} "
                      f"DO {sites} BY 1 STEP 480 0 ;")
+    for k, i in enumerate(doubles):
+        lines.append(f"ROW ROW_D{k} zt_hv_site2 {x0} {(i + 1) * 4620} {'FS' if k % 2 else 'N'} "
+                     f"DO {rows[0]} BY 1 STEP 480 0 ;")
     return "\n".join(lines + ["END DESIGN", ""])
 
 
-def run_tapcell(tmp_path: Path, rows: list[int]) -> tuple[subprocess.CompletedProcess, Path]:
+def run_tapcell(tmp_path: Path, rows: list[int], doubles: list[int] = (),
+                site_edit=None) -> tuple[subprocess.CompletedProcess, Path]:
     if not TECH.is_file():
         pytest.fail(f"{TECH}: the kit's tech LEF is missing")
     plat = tmp_path / "platform"
     plat.mkdir()
     (plat / "zt_hv_template.tcl").write_text(
         platform.template_tcl(template.load(ROOT / "spec" / "row_template.toml")))
-    (tmp_path / "fp.def").write_text(floorplan_def(rows))
+    (tmp_path / "fp.def").write_text(floorplan_def(rows, doubles=doubles))
     out = tmp_path / "taps.def"
-    script = [f"read_lef {TECH}", f"read_lef {ROOT / 'lef' / 'zt_hv_site.lef'}",
+    site_lef = (FIXTURE if doubles else ROOT / "lef") / "zt_hv_site.lef"
+    if site_edit:
+        (tmp_path / "site.lef").write_text(site_edit(site_lef.read_text()))
+        site_lef = tmp_path / "site.lef"
+    script = [f"read_lef {TECH}", f"read_lef {site_lef}",
               f"read_lef {ROOT / 'lef' / 'zt_tap_1.lef'}", f"read_def {tmp_path / 'fp.def'}",
               f"source {ROOT / 'flow' / 'platform' / 'tapcell.tcl'}", f"write_def {out}"]
     (tmp_path / "run.tcl").write_text("\n".join(script) + "\n")
@@ -95,3 +109,33 @@ def test_bad_floorplans_are_refused(tmp_path, rows, words):
     proc, _ = run_tapcell(tmp_path, rows)
     assert proc.returncode != 0
     assert words in proc.stdout + proc.stderr
+
+
+def test_double_rows_take_no_taps(tmp_path):
+    # Four single rows and two double rows on rows 0 and 2 (both N): taps in the four
+    # single rows only, the same columns as without double rows.
+    proc, out = run_tapcell(tmp_path, [253] * 4, doubles=[0, 2])
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    xs = tap_xs(out)
+    assert sorted(xs) == [4620, 9240, 13860, 18480]
+    for row in xs.values():
+        assert row == pytest.approx([4.8, 4.8 + 39.84, 4.8 + 79.68, 4.8 + 119.52])
+    assert "16 taps in 4 rows" in proc.stdout and "2 double rows, each on an R0 row" in proc.stdout
+
+
+@pytest.mark.parametrize("doubles, words", [
+    ([1], "starts on a MX row, VDD at its bottom"),
+    ([3], "does not lie on two zt_hv_site rows"),
+])
+def test_double_row_on_an_fs_row_or_past_the_top_is_refused(tmp_path, doubles, words):
+    proc, _ = run_tapcell(tmp_path, [253] * 4, doubles=doubles)
+    assert proc.returncode != 0
+    assert words in proc.stdout + proc.stderr
+
+
+def test_double_row_three_rows_high_is_refused(tmp_path):
+    proc, _ = run_tapcell(tmp_path, [253] * 4, doubles=[0],
+                          site_edit=lambda t: t.replace("0.48 BY 9.24", "0.48 BY 13.86"))
+    assert proc.returncode != 0
+    assert "row ROW_D0 of site zt_hv_site2 is not two zt_hv_site rows high" in \
+        proc.stdout + proc.stderr

@@ -22,6 +22,13 @@ export TAP_CELL_NAME = zt_tap_1
 export SKIP_REPAIR_TIE_FANOUT = 1
 
 export PLACE_SITE = zt_hv_site
+# Double-height cells (zt_mbff4_1: VSS / VDD / VSS) stand on rows of their own site, two
+# zt_hv_site rows high, that initialize_floorplan lays from the core's origin, every other
+# single row; the core's origin on the 4.62 um grid makes each of them start on an upright
+# single row, VSS at its bottom (architecture section 12), and tapcell.tcl stops otherwise.
+# On zt_hv_site alone the placer puts such a cell on any row, VDD at its bottom on every
+# other one, and neither check_placement nor the router says so.
+export ADDITIONAL_SITES = zt_hv_site2
 export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl
 export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl

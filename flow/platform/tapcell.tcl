@@ -4,6 +4,11 @@
 # columns are the rows' end caps, so no row shows a bare edge. OpenROAD's tapcell is not used:
 # it staggers taps between rows and doubles them in the first and last rows, which leaves no
 # window for a 37-site flip-flop in an edge row, nor for a double-height cell.
+# Taps stand in the rows of the row template's site only. Every row of another site (the
+# double-height zt_hv_site2 rows of `initialize_floorplan -additional_sites`) must be two
+# such rows high and lie on two of them, the lower one upright (R0: VSS at its bottom), so
+# that a VSS / VDD / VSS cell meets VSS, VDD and VSS rails; otherwise the script stops. A
+# double-height cell then stands between two tap columns in both rows of its pair.
 # Numbers from zt_hv_template.tcl (written from spec/row_template.toml by `make platform`).
 source $::env(PLATFORM_DIR)/zt_hv_template.tcl
 
@@ -18,9 +23,18 @@ proc zt_tap_columns {} {
   if { $master == "NULL" } {
     zt_tap_fail "no LEF macro $::env(TAP_CELL_NAME)"
   }
-  set rows [$block getRows]
+  set all [$block getRows]
+  set rows {}
+  set others {}
+  foreach row $all {
+    if { [[$row getSite] getName] eq $::zt(site_name) } {
+      lappend rows $row
+    } else {
+      lappend others $row
+    }
+  }
   if { [llength $rows] == 0 } {
-    zt_tap_fail "the floorplan has no rows"
+    zt_tap_fail "the floorplan has no rows of site $::zt(site_name)"
   }
   set site [expr {round($::zt(site_um) * $dbu)}]
   set pitch [expr {round($::zt(tap_pitch_um) * $dbu)}]
@@ -32,10 +46,34 @@ proc zt_tap_columns {} {
   set first [lindex $rows 0]
   lassign [$first getOrigin] x0 y0
   set width [expr {[$first getSiteCount] * [$first getSpacing]}]
-  foreach row $rows {
+  foreach row $all {
     lassign [$row getOrigin] x y
     if { $x != $x0 || [$row getSiteCount] * [$row getSpacing] != $width } {
       zt_tap_fail "row [$row getName] does not span the sites of [$first getName]"
+    }
+  }
+  # Each row of another site: two single rows high, on an upright single row (VSS at its
+  # bottom) with a single row on top of it.
+  set height [[$first getSite] getHeight]
+  foreach row $rows {
+    lassign [$row getOrigin] x y
+    set single($y) [$row getOrient]
+  }
+  foreach row $others {
+    set name [$row getName]
+    set sname [[$row getSite] getName]
+    lassign [$row getOrigin] x y
+    if { [[$row getSite] getHeight] != 2 * $height } {
+      zt_tap_fail "row $name of site $sname is not two $::zt(site_name) rows high"
+    }
+    if { ![info exists single($y)] || ![info exists single([expr {$y + $height}])] } {
+      zt_tap_fail "row $name of site $sname at y [expr {$y / double($dbu)}] um does not\
+        lie on two $::zt(site_name) rows"
+    }
+    if { $single($y) ne "R0" } {
+      zt_tap_fail "row $name of site $sname at y [expr {$y / double($dbu)}] um starts on\
+        a $single($y) row, VDD at its bottom: a VSS / VDD / VSS cell there would short\
+        VSS to VDD; the core's origin must be on a VSS rail"
     }
   }
   if { $width < 2 * $tapw } {
@@ -71,7 +109,7 @@ proc zt_tap_columns {} {
   for {set i 1} {$i < [llength $columns]} {incr i} {
     lappend gaps [format %.2f [expr {([lindex $columns $i] - [lindex $columns [expr {$i - 1}]]) / double($dbu)}]]
   }
-  puts "zt_hv tapcell: $n taps in [llength $rows] rows, columns at x = $xs um, gaps $gaps um (limit $::zt(tap_pitch_um))"
+  puts "zt_hv tapcell: $n taps in [llength $rows] rows, columns at x = $xs um, gaps $gaps um (limit $::zt(tap_pitch_um)); [llength $others] double rows, each on an R0 row"
 }
 
 zt_tap_columns

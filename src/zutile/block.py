@@ -2,10 +2,13 @@
 
 *zutile — architecture*, section 12: ORFS reads this netlist with SYNTH_NETLIST_FILES and
 synthesises nothing. It is a serial-loaded trim-bank front end: `chains` shift registers of
-`stages` `zt_tgff_1` each. Chain i runs SIN[i] -> D of stage 0, Q -> `zt_inv_1` -> D of the
-next stage, and the last Q -> `zt_inv_1` -> SOUT[i]; its flip-flops take their clock from
-a `zt_clkbuf_4` of its own, whose A is the port CLK. Supplies are left out (the flow
-connects them globally).
+`stages` `zt_tgff_1` each, then `mbff_stages` more stages held in `zt_mbff4_1`. Chain i runs
+SIN[i] -> D of stage 0, Q -> `zt_inv_1` -> D of the next stage, and the last Q -> `zt_inv_1`
+-> SOUT[i]; its `zt_tgff_1` take their clock from a `zt_clkbuf_4` of its own, whose A is the
+port CLK. Stage `stages + k` of chains 4g to 4g + 3 is one `zt_mbff4_1`, `g{g}_mb{k}`, bit j
+(Dj, Qj) serving chain 4g + j; the group's `zt_mbff4_1` take their clock from a
+`zt_clkbuf_4` of the group's own. So `chains` must be a multiple of four when `mbff_stages`
+is not zero. Supplies are left out (the flow connects them globally).
 
 The netlist must hold every drawn logic cell: each macro of `lef/zt_*.lef` whose CLASS is
 plain CORE. Taps (CORE WELLTAP) and fills (CORE SPACER) are placed by the flow; any other
@@ -35,16 +38,19 @@ OUT = Path("flow/block/zt_block.v")
 LEF_DIR = Path("lef")
 MODULE = "zt_block"
 
-FLOP, INV, CLKBUF = "zt_tgff_1", "zt_inv_1", "zt_clkbuf_4"
+FLOP, INV, CLKBUF, MBFF = "zt_tgff_1", "zt_inv_1", "zt_clkbuf_4", "zt_mbff4_1"
+MBFF_BITS = 4
 # The pins the netlist connects on each master, with the LEF direction each must have.
 PINS = {
     FLOP: {"CLK": "INPUT", "D": "INPUT", "Q": "OUTPUT"},
     INV: {"A": "INPUT", "Y": "OUTPUT"},
     CLKBUF: {"A": "INPUT", "X": "OUTPUT"},
+    MBFF: {"CLK": "INPUT", **{f"D{j}": "INPUT" for j in range(MBFF_BITS)},
+           **{f"Q{j}": "OUTPUT" for j in range(MBFF_BITS)}},
 }
 LOGIC_CLASS = "CORE"
 FLOW_CLASSES = ("CORE WELLTAP", "CORE SPACER")  # placed by the flow, not in the netlist
-KEYS = ("chains", "stages")
+KEYS = ("chains", "stages", "mbff_stages")
 
 
 class BlockError(ValueError):
@@ -55,6 +61,7 @@ class BlockError(ValueError):
 class Config:
     chains: int
     stages: int
+    mbff_stages: int = 0
 
 
 @dataclass(frozen=True)
@@ -66,8 +73,9 @@ class Instance:
 
 # -- inputs --
 def load_config(path: Path) -> Config:
-    """chains and stages from the block's TOML; anything else, or a value that is not a
-    positive integer, is refused with its key."""
+    """chains, stages (positive) and mbff_stages (zero or more) from the block's TOML;
+    anything else, a value that is not such an integer, and chains that are not a multiple
+    of four beside a zt_mbff4_1 stage are refused with their key."""
     try:
         with Path(path).open("rb") as f:
             data = tomllib.load(f)
@@ -82,24 +90,54 @@ def load_config(path: Path) -> Config:
         if key not in data:
             raise BlockError(f"{path}: missing key {key!r}")
         value = data[key]
+        least = 0 if key == "mbff_stages" else 1
         # bool is an int in Python; `chains = true` is a slip, not a count.
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise BlockError(f"{path}: {key} = {value!r}: not a positive integer")
-    return Config(data["chains"], data["stages"])
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            what = "a whole number of zero or more" if least == 0 else "a positive integer"
+            raise BlockError(f"{path}: {key} = {value!r}: not {what}")
+    if data["mbff_stages"] and data["chains"] % MBFF_BITS:
+        raise BlockError(f"{path}: chains = {data['chains']} with mbff_stages = "
+                         f"{data['mbff_stages']}: each {MBFF} holds one stage of "
+                         f"{MBFF_BITS} chains, so chains must be a multiple of {MBFF_BITS}")
+    return Config(data["chains"], data["stages"], data["mbff_stages"])
 
 
 # -- the logic --
 def instances(cfg: Config) -> list[Instance]:
-    """The chains in order: clock buffer, then flip-flop and inverter per stage."""
+    """The chains in order (clock buffer, then flip-flop and inverter per stage), then the
+    zt_mbff4_1 groups (clock buffer, then per stage the flip-flop and its four inverters).
+    Stage s of chain c reads net c{c}_d{s} (SIN[c] for s = 0), its flip-flop drives
+    c{c}_q{s}, and its inverter c{c}_d{s + 1}, or SOUT[c] after the last stage."""
+    last = cfg.stages + cfg.mbff_stages - 1
+
+    def d_net(c: int, s: int) -> str:
+        return f"SIN[{c}]" if s == 0 else f"c{c}_d{s}"
+
+    def inverter(c: int, s: int) -> Instance:
+        y = f"SOUT[{c}]" if s == last else d_net(c, s + 1)
+        return Instance(INV, f"c{c}_inv{s}", (("A", f"c{c}_q{s}"), ("Y", y)))
+
     out = []
     for c in range(cfg.chains):
-        p, ck = f"c{c}_", f"c{c}_ck"
-        out.append(Instance(CLKBUF, f"{p}ckbuf", (("A", "CLK"), ("X", ck))))
+        ck = f"c{c}_ck"
+        out.append(Instance(CLKBUF, f"c{c}_ckbuf", (("A", "CLK"), ("X", ck))))
         for s in range(cfg.stages):
-            d = f"SIN[{c}]" if s == 0 else f"{p}d{s}"
-            y = f"SOUT[{c}]" if s == cfg.stages - 1 else f"{p}d{s + 1}"
-            out.append(Instance(FLOP, f"{p}ff{s}", (("CLK", ck), ("D", d), ("Q", f"{p}q{s}"))))
-            out.append(Instance(INV, f"{p}inv{s}", (("A", f"{p}q{s}"), ("Y", y))))
+            out.append(Instance(FLOP, f"c{c}_ff{s}",
+                                (("CLK", ck), ("D", d_net(c, s)), ("Q", f"c{c}_q{s}"))))
+            out.append(inverter(c, s))
+    if not cfg.mbff_stages:
+        return out
+    for g in range(cfg.chains // MBFF_BITS):
+        ck = f"g{g}_ck"
+        chains = range(MBFF_BITS * g, MBFF_BITS * (g + 1))
+        out.append(Instance(CLKBUF, f"g{g}_ckbuf", (("A", "CLK"), ("X", ck))))
+        for k in range(cfg.mbff_stages):
+            s = cfg.stages + k
+            pins = [("CLK", ck)]
+            pins += [(f"D{j}", d_net(c, s)) for j, c in enumerate(chains)]
+            pins += [(f"Q{j}", f"c{c}_q{s}") for j, c in enumerate(chains)]
+            out.append(Instance(MBFF, f"g{g}_mb{k}", tuple(pins)))
+            out += [inverter(c, s) for c in chains]
     return out
 
 
@@ -153,9 +191,18 @@ def verilog(cfg: Config, insts: list[Instance], config: Path, lef_dir: Path) -> 
         f"do not edit.",
         f"// {MODULE}: serial-loaded trim-bank front end: {cfg.chains} chains of {cfg.stages} "
         f"{FLOP} with a {INV}",
-        f"// after each stage and one {CLKBUF} per chain. Structural (ORFS "
-        f"SYNTH_NETLIST_FILES);",
-        "// the flow connects the supplies.",
+        f"// after each stage and one {CLKBUF} per chain.",
+    ]
+    if cfg.mbff_stages:
+        groups = cfg.chains // MBFF_BITS
+        lines += [
+            f"// Then {cfg.mbff_stages} more stages per chain in {MBFF} (bit j of g<g>_mb<k> "
+            f"is stage {cfg.stages} + k",
+            f"// of chain {MBFF_BITS}g + j), each followed by a {INV}; {groups} group(s) of "
+            f"{MBFF_BITS} chains, one {CLKBUF} each.",
+        ]
+    lines += [
+        "// Structural (ORFS SYNTH_NETLIST_FILES); the flow connects the supplies.",
         f"module {MODULE} (CLK, SIN, SOUT);",
         "  input CLK;",
         f"  input [{cfg.chains - 1}:0] SIN;",

@@ -4,9 +4,11 @@ dump of flow/block/pin_access.py (*zutile — architecture*, section 12).
 
 Fails (exit 1) when the final violation count is not zero, a pin has no access point, the
 router counted a pin without one, or (with --lef-dir) a preferred access point, turned back
-from its instance's orientation into the cell's own frame, lies off its pin's shapes in the
-committed LEF on that layer; a missing or garbled log, dump or LEF is an error (exit 2)
-naming the file and line. Prints the figures and writes them to --out.
+from its instance's orientation into the cell's own frame (the cell's LEF height, so a
+double-height cell flips about 9.24 um), lies off its pin's shapes in the committed LEF on
+that layer, or a signal pin of a dumped cell's LEF has no line in the dump; a missing or
+garbled log, dump or LEF is an error (exit 2) naming the file and line. Prints the figures
+and writes them to --out.
 """
 
 from __future__ import annotations
@@ -136,6 +138,10 @@ def off_pin(pins: dict[tuple[str, str], PinAccess], lef_dir: Path) -> list[str]:
     except lefread.LefError as exc:
         raise ReportError(str(exc)) from exc
     fails = []
+    for master in sorted({m for m, _ in pins}):
+        if master in macros:
+            fails += [f"{master} {p.name}: a signal pin of the LEF that the dump does not list"
+                      for p in macros[master].pins if p.signal and (master, p.name) not in pins]
     for (master, pin), e in sorted(pins.items()):
         m = macros.get(master)
         shapes = next((p.ports for p in m.pins if p.name == pin), None) if m else None

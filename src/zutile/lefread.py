@@ -2,7 +2,8 @@
 
 One statement a line, as zutile.views writes LEF. Anything not understood inside a MACRO
 is an error naming the file and line; a missing, empty or unreadable file, an unclosed
-MACRO, PIN, PORT or OBS, or a MACRO without SIZE is an error naming the file.
+MACRO, PIN, PORT or OBS, or a MACRO without SIZE is an error naming the file. The SITE
+definitions of the site LEF (name and size) are read apart, by read_sites.
 """
 
 from __future__ import annotations
@@ -191,3 +192,70 @@ def read_dir(lef_dir: str | Path) -> dict[str, Macro]:
                 raise LefError(f"{m.where}: MACRO {m.name} again ({cells[m.name].where})")
             cells[m.name] = m
     return cells
+
+
+@dataclass(frozen=True)
+class Site:
+    name: str
+    size: tuple[float, float]  # width, height (um)
+    where: str  # file:line of the SITE statement
+
+
+def parse_sites(text: str, where: str) -> dict[str, Site]:
+    """Every SITE definition of LEF text (`SITE name` ... `SIZE w BY h ;` ... `END name`),
+    by name. MACROs are read past; a SITE not closed, without SIZE or given twice, and a
+    statement inside it other than CLASS, SYMMETRY, ROWPATTERN or SIZE are errors naming
+    the file and line."""
+    sites: dict[str, Site] = {}
+    name, size, at, in_macro = None, None, "", None
+    for n, raw in enumerate(text.splitlines(), 1):
+        words = raw.split("#", 1)[0].replace(";", " ; ").split()
+        if not words:
+            continue
+
+        def bad(why: str) -> LefError:
+            return LefError(f"{where}:{n}: {why}: {raw.strip()}")
+
+        key = words[0]
+        if in_macro is not None:
+            if words == ["END", in_macro]:
+                in_macro = None
+            continue
+        if name is None:
+            if key == "MACRO" and len(words) == 2:
+                in_macro = words[1]
+            elif key == "SITE":
+                if len(words) != 2:
+                    raise bad("SITE needs one name")
+                if words[1] in sites:
+                    raise bad(f"SITE {words[1]} again ({sites[words[1]].where})")
+                name, size, at = words[1], None, f"{where}:{n}"
+            continue
+        if key == "END":
+            if words[1:] != [name]:
+                raise bad(f"SITE {name} is not closed")
+            if size is None:
+                raise bad(f"SITE {name} has no SIZE")
+            sites[name] = Site(name, size, at)
+            name = None
+        elif key == "SIZE" and len(words) == 5 and words[2] == "BY" and words[4] == ";":
+            size = (_number(words[1], bad), _number(words[3], bad))
+        elif key not in ("CLASS", "SYMMETRY", "ROWPATTERN") or words[-1] != ";":
+            raise bad(f"not understood inside SITE {name}")
+    if name is not None:
+        raise LefError(f"{where}: SITE {name} ({at}) is not closed")
+    return sites
+
+
+def read_sites(path: str | Path) -> dict[str, Site]:
+    """The SITE definitions of one LEF file (the site LEF); a missing, empty or unreadable
+    file, and one that defines no SITE, are errors naming the file."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise LefError(f"{path}: cannot read: {exc}") from exc
+    sites = parse_sites(text, str(path))
+    if not sites:
+        raise LefError(f"{path}: no SITE in this LEF")
+    return sites
