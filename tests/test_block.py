@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -156,6 +157,65 @@ def test_each_chain_connected(tmp_path, chains, stages):
         [stages] * chains
 
 
+@pytest.mark.parametrize("chains, stages, mbff_stages", [(4, 1, 1), (4, 12, 2), (8, 2, 3)])
+def test_each_chain_connected_through_its_mbff_bits(tmp_path, chains, stages, mbff_stages):
+    text = netlist(tmp_path, chains, stages, mbff_stages=mbff_stages)
+    walked = chains_of(text, chains, mbff_stages)
+    assert [len(c) for c in walked] == [stages + mbff_stages] * chains
+    # Chain 4g + j runs through bit j of g<g>_mb0, g<g>_mb1, ... in order.
+    for c, flops in enumerate(walked):
+        assert flops[stages:] == [f"g{c // 4}_mb{k}.D{c % 4}" for k in range(mbff_stages)]
+    insts = parse(text)
+    assert sum(m == "zt_mbff4_1" for m, _ in insts.values()) == chains // 4 * mbff_stages
+
+
+def test_chains_apart_from_four_without_mbff_accepted(tmp_path):
+    cfg = block.load_config(config(tmp_path, "chains = 3\nstages = 2\nmbff_stages = 0\n"))
+    assert cfg == block.Config(3, 2, 0)
+    assert "zt_mbff4_1" not in netlist(tmp_path, 3, 2)
+
+
+def test_area_with_mbff_against_hand_sum(tmp_path):
+    cells = lefread.read_dir(lef_copy(tmp_path, mbff=True))
+    assert cells["zt_mbff4_1"].size == (33.6, 9.24)  # the fixture's abstract
+    insts = block.instances(block.Config(4, 1, 1))
+    # 5 zt_clkbuf_4 (four chains and one group), 4 zt_tgff_1, 8 zt_inv_1 (4 after the
+    # flip-flops, 4 after the bits), one zt_mbff4_1 two rows high:
+    # 4.62 x (5 x 6.72 + 4 x 17.76 + 8 x 2.40) + 33.6 x 9.24 = 572.1408 + 310.464 = 882.6048
+    assert block.area_um2(insts, cells) == pytest.approx(882.6048, abs=1e-9)
+    assert sorted(i.master for i in insts).count("zt_clkbuf_4") == 5
+
+
+def test_mbff_pins_in_the_netlist(tmp_path):
+    text = netlist(tmp_path, 4, 1, mbff_stages=1)
+    assert "  zt_mbff4_1 g0_mb0 (.CLK(g0_ck), .D0(c0_d1), .D1(c1_d1), .D2(c2_d1), .D3(c3_d1), " \
+           ".Q0(c0_q1), .Q1(c1_q1), .Q2(c2_q1), .Q3(c3_q1));" in text.splitlines()
+    assert "  zt_clkbuf_4 g0_ckbuf (.A(CLK), .X(g0_ck));" in text.splitlines()
+    assert "  zt_inv_1 c3_inv1 (.A(c3_q1), .Y(SOUT[3]));" in text.splitlines()
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda t: t.replace("PIN D3\n", "PIN D4\n").replace("END D3\n", "END D4\n"),
+     "zt_mbff4_1 has no signal pin D3"),
+    (lambda t: t.replace("  PIN Q0\n    DIRECTION OUTPUT", "  PIN Q0\n    DIRECTION INPUT"),
+     "zt_mbff4_1 pin Q0 is INPUT, the netlist needs OUTPUT"),
+])
+def test_mbff_pin_mismatch_refused(tmp_path, edit, says):
+    lef_dir = lef_copy(tmp_path, mbff=True)
+    path = lef_dir / "zt_mbff4_1.lef"
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(block.BlockError, match=says):
+        netlist(tmp_path, 4, 1, lef_dir, mbff_stages=1)
+
+
+def test_mbff_drawn_but_unused_or_used_but_not_drawn_refused(tmp_path):
+    with pytest.raises(block.BlockError, match="zt_mbff4_1 is a drawn logic cell the netlist "
+                                               "does not use"):
+        netlist(tmp_path, 4, 1, lef_copy(tmp_path, mbff=True), mbff_stages=0)
+    with pytest.raises(block.BlockError, match="zt_mbff4_1: used by the netlist but has no LEF"):
+        netlist(tmp_path, 4, 1, lef_copy(tmp_path), mbff_stages=1)
+
+
 def test_area_of_1x1_against_hand_sum(tmp_path):
     cells = lefread.read_dir(LEF)
     # The sizes the hand sum uses, as the LEF states them.
@@ -193,6 +253,17 @@ def test_committed_config_fills_its_core(capsys, monkeypatch):
     ("chains = 4\n", "missing key 'stages'"),
     ("chains = 4\nstages = 12\nstage = 3\n", "unknown key 'stage'"),
     ("chains = 4\nstages = \n", "not TOML"),
+    ("chains = 4\nstages = 12\n", "missing key 'mbff_stages'"),
+    ("chains = 4\nstages = 12\nmbff_stages = -1\n",
+     "mbff_stages = -1: not a whole number of zero or more"),
+    ("chains = 4\nstages = 12\nmbff_stages = true\n",
+     "mbff_stages = True: not a whole number of zero or more"),
+    ("chains = 4\nstages = 12\nmbff_stages = 1.0\n",
+     "mbff_stages = 1.0: not a whole number of zero or more"),
+    ("chains = 3\nstages = 12\nmbff_stages = 1\n",
+     "chains = 3 with mbff_stages = 1: each zt_mbff4_1 holds one stage of 4 chains, so "
+     "chains must be a multiple of 4"),
+    ("chains = 6\nstages = 12\nmbff_stages = 2\n", "chains = 6 with mbff_stages = 2"),
 ])
 def test_bad_config_refused_with_its_key(tmp_path, text, says):
     path = config(tmp_path, text)
@@ -312,19 +383,39 @@ def test_deterministic_and_written_through_a_temporary_name(tmp_path):
     assert (tmp_path / "zt_block_0.v").read_bytes() == outs[0]
 
 
+def _liberty_cells(path: Path) -> set[str]:
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", path.read_text(), re.M))
+
+
 def test_yosys_reads_the_netlist_against_the_library():
-    """yosys elaborates the committed netlist on the typical Liberty's cells: every master
-    and pin exists (hierarchy -check), and no net is undriven or driven twice (check)."""
+    """yosys elaborates the committed netlist on the typical Liberty's cells, and on the
+    Verilog model (cells/NAME.v, as a black box) of a master that has no Liberty cell yet:
+    every master and pin exists (hierarchy -check), and no net is undriven or driven twice
+    (check)."""
+    text = (ROOT / "flow/block/zt_block.v").read_text()
+    masters = {m for m, _ in parse(text).values()}
+    models = sorted(masters - _liberty_cells(ROOT / "lib/zt_hv_typ_3p30V_25C.lib"))
+    reads = "".join(f"read_verilog -lib cells/{m}.v; " for m in models)
     out = subprocess.run(
-        ["yosys", "-p", "read_liberty -lib lib/zt_hv_typ_3p30V_25C.lib; "
+        ["yosys", "-p", f"read_liberty -lib lib/zt_hv_typ_3p30V_25C.lib; {reads}"
          "read_verilog flow/block/zt_block.v; hierarchy -check -top zt_block; "
          "check -assert; stat"],
         cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert out.returncode == 0, out.stdout[-2000:] + out.stderr
     assert "Warning" not in out.stdout
     counts = re.findall(r"^\s+(\d+)\s+(zt_\w+)$", out.stdout, re.M)
-    assert {name: int(n) for n, name in counts} == \
-        {"zt_clkbuf_4": 4, "zt_inv_1": 48, "zt_tgff_1": 48}
+    cfg = block.load_config(ROOT / "flow/block/block.toml")
+    want = Counter(i.master for i in block.instances(cfg))
+    assert {name: int(n) for n, name in counts} == dict(want)
+    assert want["zt_tgff_1"] == 48 and want["zt_inv_1"] == 48 + 4 * cfg.mbff_stages
+
+
+@pytest.mark.parametrize("lib", ["zt_hv_typ_3p30V_25C.lib", "zt_hv_slow_3p00V_125C.lib"])
+def test_every_master_of_the_netlist_has_a_liberty_cell(lib):
+    """The block's STA (zutile.blocksta) times every instance only when each master has a
+    Liberty cell at both corners; a master without one is a missing_cell there."""
+    masters = {m for m, _ in parse((ROOT / "flow/block/zt_block.v").read_text()).values()}
+    assert sorted(masters - _liberty_cells(ROOT / "lib" / lib)) == []
 
 
 def test_read_dir_refuses_a_macro_given_twice(tmp_path):
