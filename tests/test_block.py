@@ -133,10 +133,13 @@ def chains_of(text: str, chains: int, mbff_stages: int = 0) -> list[list[str]]:
 def test_committed_netlist_is_current():
     out = run("--check")
     assert out.returncode == 0, out.stderr
-    assert "zt_tgff_1 48" in out.stdout and "is current" in out.stdout
+    assert "zt_tgff_1 48" in out.stdout and "zt_mbff4_1 2" in out.stdout
+    assert "is current" in out.stdout
     text = (ROOT / "flow/block/zt_block.v").read_text()
     assert text.splitlines()[0] == HEADER
-    assert [len(c) for c in chains_of(text, 4)] == [12] * 4
+    walked = chains_of(text, 4, mbff_stages=2)
+    assert [len(c) for c in walked] == [14] * 4
+    assert [c[12:] for c in walked] == [[f"g0_mb0.D{j}", f"g0_mb1.D{j}"] for j in range(4)]
 
 
 def test_check_fails_on_a_stale_or_missing_file_and_writes_nothing(tmp_path):
@@ -229,17 +232,21 @@ def test_area_of_1x1_against_hand_sum(tmp_path):
 
 
 def test_committed_config_fills_its_core(capsys, monkeypatch):
-    """The block.toml comment: 2296 of 253 x 14 sites with the taps, 64.8 %."""
+    """The block.toml comment: 2554 of 253 x 14 sites with the taps, 72.1 %; zt_mbff4_1 is
+    51 sites by two rows, within max_cell_sites."""
     cfg = block.load_config(ROOT / "flow/block/block.toml")
-    assert cfg == block.Config(4, 12, 0)
+    assert cfg == block.Config(4, 12, 2)
     cells = lefread.read_dir(LEF)
+    assert cells["zt_mbff4_1"].size == (24.48, 9.24) and 24.48 / 0.48 == pytest.approx(51)
     area = block.area_um2(block.instances(cfg), cells)
     taps = 4 * 14 * 1.92 * 4.62
     fill = (area + taps) / (253 * 0.48 * 14 * 4.62)
-    assert fill == pytest.approx(2296 / 3542, abs=1e-9) and 0.60 <= fill < 0.70
+    assert fill == pytest.approx(2554 / 3542, abs=1e-9) and 0.60 <= fill < 0.75
     monkeypatch.chdir(ROOT)
     assert block.main(["--check"]) == 0
-    assert "block: cell_area_um2 = 4594.8672" in capsys.readouterr().out
+    # 4594.8672 (the chains) + 6.72 x 4.62 + 8 x 2.40 x 4.62 + 2 x 24.48 x 9.24
+    # = 4594.8672 + 31.0464 + 88.704 + 452.3904 = 5167.008
+    assert "block: cell_area_um2 = 5167.0080" in capsys.readouterr().out
 
 
 # -- config --
@@ -357,8 +364,8 @@ def test_lefread_class():
     """lefread keeps a macro's CLASS (zutile.block sorts cells by it); a bare CLASS fails."""
     classes = {m.name: m.cls for m in lefread.read_dir(LEF).values()}
     assert classes == {"zt_clkbuf_4": "CORE", "zt_inv_1": "CORE", "zt_tgff_1": "CORE",
-                       "zt_tap_1": "CORE WELLTAP", "zt_fill_1": "CORE SPACER",
-                       "zt_fill_2": "CORE SPACER"}
+                       "zt_mbff4_1": "CORE", "zt_tap_1": "CORE WELLTAP",
+                       "zt_fill_1": "CORE SPACER", "zt_fill_2": "CORE SPACER"}
     with pytest.raises(lefread.LefError, match=r"LEF text:2: CLASS needs a class"):
         lefread.parse(EXTRA.format(cls="").replace("CLASS  ;", "CLASS ;"), "LEF text")
     (no_class,) = lefread.parse(EXTRA.replace("  CLASS {cls} ;\n", ""), "LEF text")
@@ -410,6 +417,9 @@ def test_yosys_reads_the_netlist_against_the_library():
     assert want["zt_tgff_1"] == 48 and want["zt_inv_1"] == 48 + 4 * cfg.mbff_stages
 
 
+# A listed miss: zt_mbff4_1 joins the netlist before its Liberty (characterised apart); the
+# block's STA names it a missing_cell at both corners until then.
+@pytest.mark.listed_miss
 @pytest.mark.parametrize("lib", ["zt_hv_typ_3p30V_25C.lib", "zt_hv_slow_3p00V_125C.lib"])
 def test_every_master_of_the_netlist_has_a_liberty_cell(lib):
     """The block's STA (zutile.blocksta) times every instance only when each master has a

@@ -82,3 +82,16 @@ def test_unset_flow_home_is_refused(tmp_path, monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(platform.PlatformError, match="FLOW_HOME"):
         platform.assemble(root, root / "build" / "platform")
+
+
+def test_additional_site_is_the_templates_double_site():
+    """config.mk lays double rows of the template's site2_name, which the site LEF defines
+    two rows high (architecture sections 4 and 12)."""
+    from zutile import lefread
+    t = template.load(ROOT / "spec" / "row_template.toml")
+    text = (ROOT / "flow" / "platform" / "config.mk").read_text()
+    (line,) = [ln for ln in text.splitlines() if ln.startswith("export ADDITIONAL_SITES")]
+    assert line.split("=", 1)[1].split() == [t.site2_name]
+    sites = lefread.read_sites(ROOT / "lef" / "zt_hv_site.lef")
+    assert sites[t.site2_name].size == (t.site_um, t.height2_um)
+    assert sites[t.site_name].size == (t.site_um, t.height_um)

@@ -185,7 +185,9 @@ def test_single_cell_over_a_tap_fails(tmp_path, capsys, lef_dir):
 
 # -- inputs it cannot judge --
 def test_double_row_without_its_site_is_an_error(tmp_path, capsys, lef_dir):
-    shutil.copy(ROOT / "lef" / "zt_hv_site.lef", lef_dir / "zt_hv_site.lef")
+    path = lef_dir / "zt_hv_site.lef"
+    text = path.read_text()
+    path.write_text(text[:text.index("SITE zt_hv_site2")] + "END LIBRARY\n")
     code, out, err = run(capsys, tmp_path, lef_dir, def_text([THREE, THREE], [0]))
     assert code == 2 and out == ["tappitch ERROR"]
     assert "ROW ROW_D0 on site zt_hv_site2, which the site LEF does not define" in err

@@ -198,8 +198,8 @@ def verilog(cfg: Config, insts: list[Instance], config: Path, lef_dir: Path) -> 
         lines += [
             f"// Then {cfg.mbff_stages} more stages per chain in {MBFF} (bit j of g<g>_mb<k> "
             f"is stage {cfg.stages} + k",
-            f"// of chain {MBFF_BITS}g + j), each followed by a {INV}; {groups} group(s) of "
-            f"{MBFF_BITS} chains, one {CLKBUF} each.",
+            f"// of chain {MBFF_BITS}g + j), each followed by a {INV}; {groups} "
+            f"group{'s' if groups > 1 else ''} of {MBFF_BITS} chains, one {CLKBUF} each.",
         ]
     lines += [
         "// Structural (ORFS SYNTH_NETLIST_FILES); the flow connects the supplies.",
