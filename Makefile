@@ -17,7 +17,7 @@ SIGNOFF_CONFIG := signoff/zutile.toml
 TIMED = /usr/bin/time -f "stage $@: wall %e s, cpu %U+%S s"
 
 .PHONY: all test venv cells lef lef-commit extract lib lib-check signoff sl-schematic figures access sizing pending clean \
-	platform block-netlist block block-flow block-check
+	platform block-netlist block block-flow block-compare block-check
 
 all: signoff figures access
 
@@ -111,11 +111,16 @@ block-flow: platform block-netlist
 	@cat $(BLOCK)/flow.time
 	cp $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds def v spef sdc) $(BLOCK)/
 
-# The block's own checks: the netlist is zt_block.v (T2), taps in aligned columns within the
-# pitch and utilisation (F4), timing at both corners with the extracted parasitics.
-block-check:
+# The final ODB's instances, masters and connectivity against zt_block.v (design review T2);
+# the first of the block's checks, and the one the master_swapped fault plants for.
+block-compare:
 	ZT_ODB=$(BLOCK)/6_final.odb ZT_OUT=$(BLOCK)/insts.txt openroad -exit -no_init -no_splash flow/block/insts.tcl
 	$(PYSRC) -m zutile.blockcheck --dump $(BLOCK)/insts.txt --netlist flow/block/zt_block.v
+
+# The block's own checks: the netlist is zt_block.v (T2), taps in aligned columns within the
+# pitch, double-height cells on rows with VSS at their bottom, and utilisation (F4), the
+# router's pin access and violations, timing at both corners with the extracted parasitics.
+block-check: block-compare
 	$(PYSRC) -m zutile.tappitch $(BLOCK)/6_final.def --lef-dir lef --min-util 60
 	ZT_ODB=$(BLOCK)/6_final.odb ZT_OUT=$(BLOCK)/access_points.txt openroad -python -no_splash -exit flow/block/pin_access.py
 	$(PYSRC) -m zutile.drtreport $(BLOCK)/orfs/logs/zt_hv/zt_block/base/5_2_route.log \

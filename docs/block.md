@@ -3,25 +3,65 @@
 The first OpenROAD block of the library (R7.4; *zutile — architecture*, section 12): the
 drawn row cells placed and routed by OpenROAD-flow-scripts on our own platform, then judged
 by signoff's `routed` check (the kit's DRC deck with LU.a and LU.b, and LVS) and by the
-project's own block checks. Until `zt_mbff4_1` and the macro exist, the block holds the
-cells drawn so far: `zt_tgff_1`, `zt_clkbuf_4`, `zt_inv_1`, `zt_tap_1`, `zt_fill_1`,
-`zt_fill_2`.
+project's own block checks. Until the macro exists, the block holds the cells drawn so
+far: the five cells of R3.6 (`zt_tgff_1`, `zt_mbff4_1` on double-height rows,
+`zt_clkbuf_4`, `zt_inv_1`, `zt_tap_1`) and the fills `zt_fill_1`, `zt_fill_2`.
 
 ## The design
 
 - Netlist `flow/block/zt_block.v`, written by `zutile.block` from `flow/block/block.toml`
   and the committed LEF (`make block` fails when the committed file differs from what it
-  writes): a serial-loaded trim-bank front end of 4 shift registers of 12 `zt_tgff_1`,
-  with a `zt_inv_1` after each stage (Q to the next D, the last one to the port SOUT[i]),
-  each chain clocked by its own `zt_clkbuf_4` from the port CLK. Ports CLK, SIN[3:0],
-  SOUT[3:0]; VDD and VSS come from the power grid.
+  writes): a serial-loaded trim-bank front end of 4 shift registers of 14 stages, each
+  stage followed by a `zt_inv_1` (Q to the next D, the last one to the port SOUT[i]).
+  Stages 0 to 11 of chain i are `zt_tgff_1`, clocked by the chain's own `zt_clkbuf_4`
+  from the port CLK; stages 12 and 13 of all four chains are the two `zt_mbff4_1`
+  `g0_mb0` and `g0_mb1`, bit j (Dj, Qj) serving chain j, clocked by one more
+  `zt_clkbuf_4`, `g0_ckbuf` (`block.toml`: `chains = 4`, `stages = 12`,
+  `mbff_stages = 2`). 111 instances: 48 `zt_tgff_1`, 2 `zt_mbff4_1`, 56 `zt_inv_1`, 5
+  `zt_clkbuf_4`. Ports CLK, SIN[3:0], SOUT[3:0]; VDD and VSS come from the power grid.
 - Constraint `flow/block/constraint.sdc`: a 20 ns clock on CLK, 4 ns input and output
   delays, inputs driven with the FO4 slew and outputs loaded with 4 SL (figures file rows
   `fo4_slew` and `sl`, typ).
 - Floorplan: die 140.64 x 83.16 um, core (9.60, 9.24) to (131.04, 73.92): 253 sites by 14
   rows, its origin on the 0.48 um and 4.62 um grid. The width is three tap pitches and one
   tap (3 x 83 + 4 sites), so the tap columns fall 83 sites apart with the last one on the
-  rows' end.
+  rows' end. Cells and taps take 2554 of the 3542 site-rows, 72.1 % (the sum in
+  `block.toml`).
+
+## Double-height rows
+
+`zt_mbff4_1` is two rows high (24.48 x 9.24 um, 51 sites, SITE `zt_hv_site2`): VSS at
+its bottom and top, VDD in the middle, its lower half upright and its upper half flipped
+(*zutile — architecture*, section 4). The platform sets `ADDITIONAL_SITES = zt_hv_site2`
+(ORFS passes it to `initialize_floorplan -additional_sites`), so the floorplan lays, beside
+the 14 rows of `zt_hv_site` (N, FS, N, ... from the core's origin), 7 rows of
+`zt_hv_site2` from the same origin, 9.24 um apart (themselves N, FS, N, ...). Each starts
+on an N single row, whose bottom rail is VSS, because the core's origin is on the 4.62 um
+grid and the single rows start N there. The placer put the `zt_hv_site2` cells on those
+rows; it placed `g0_mb0` flipped (FS) on an FS double row and `g0_mb1` upright on an N
+one, both VSS at the bottom, as the cell is VSS / VDD / VSS either way.
+
+- `tapcell.tcl` places taps in the single rows only (the same 4 columns in all 14), and
+  stops when a row of another site is not two single rows high or does not start on an
+  upright (R0) single row: a VSS / VDD / VSS cell on an FS row would meet VDD with its
+  VSS rail (`tests/test_tapcell.py`). A double-height cell then stands between the same
+  two tap columns in both rows of its pair, 79 free sites wide.
+- The power grid's Metal1 followpins follow the single rows: VSS at y = 9.24 + 9.24 k um,
+  VDD between, so each double row has VSS at its bottom and top and VDD in its middle.
+- `zutile.tappitch` reads the site LEF's SITEs and judges every double row and every
+  component two rows high: it must lie on two single rows, the lower one N or FN (VSS at
+  its bottom), and no component may overlap a tap in any row it spans; it prints each
+  double-height cell with the taps on either side in both rows. The tap gap rule and the
+  aligned columns are judged in every single row as before.
+  `tests/test_tappitch_double.py` holds a double cell on an N row (passes), on an FS row
+  (VDD at its bottom: fails), 1 nm off a row, in the top row, over a tap, beside a tap
+  column broken in either row of its pair (fails), and a double row on an FS row.
+- Why the check is ours: on a probe floorplan (the block's core, single rows only, the
+  test fixture's LEF-only abstract of `zt_mbff4_1` on `zt_hv_site`, 2026-12-21), one cell
+  moved by `setLocation` to an FS row (y 13.86 um) passed OpenROAD's `check_placement`
+  without a word, and `zutile.tappitch` refused it ("stands on row ROW_1 (FS), VDD at its
+  bottom"). On that probe the placer itself put all eight cells on N rows; the
+  architecture's probe, with other cells about, found five of eight on FS rows.
 
 ## The platform (`flow/platform/`, `make platform`)
 
@@ -54,8 +94,8 @@ joined before `dont_touch` is set, since `global_connect` skips a `dont_touch` i
 are joined too. Without that, the block's LVS found every cell's supply pins open (a run
 of 2026-12-20 before the change: 639 nets in the layout against 839 in the schematic).
 
-`make block-check` then compares the final ODB with `zt_block.v` (`zutile.blockcheck`, taps
-and fills aside): the instances and their masters, and the connectivity, up to net names,
+`make block-check` then compares the final ODB with `zt_block.v` (`make block-compare`:
+`zutile.blockcheck`, taps and fills aside): the instances and their masters, and the connectivity, up to net names,
 of every signal pin of those instances and of every port (`flow/block/insts.tcl` dumps each
 instance's signal pins and each port with its net; supply pins and ports are the flow's).
 Two pins or ports must share a net in the ODB exactly when they share one in the netlist,
@@ -64,49 +104,65 @@ net the flow only renamed passes. Each difference is named.
 
 ## Figures
 
-Run: `make block` inside `.ci/run` on a clean clone with an empty HOME, 2026-12-20, commit
-97492ef, 8 cores (exit 0, SIGNOFF OPEN). The `.ci/run` at commit 7e3cc9e (the connectivity
-comparison added; 8 cores, exit 0, SIGNOFF OPEN) and `make block` in the work tree at commit
-7949d97 gave the same figures, bar the times.
+Run A: `make block` in the work tree at commit 80d8e0b (the netlist with `zt_mbff4_1`),
+2026-12-21, on 2 cores (`taskset -c 2,3`, so ORFS's NUM_CORES = `nproc` = 2). Exit 2:
+every check passed but the block's STA, which has no Liberty cell for `zt_mbff4_1` yet
+(below). Then `signoff run signoff/zutile.toml --only routed -v` on its results (run B;
+repeated after the pending rows changed, same result).
 
 | figure | value |
 |---|---|
-| instances | 802: 48 `zt_tgff_1`, 48 `zt_inv_1`, 4 `zt_clkbuf_4` (the netlist's 100), 56 `zt_tap_1`, 46 `zt_fill_1`, 600 `zt_fill_2` |
-| netlist comparison | 100 instances compared, 0 differences |
-| utilisation | 64.82%: cells and taps 5091.61 um2 over the core, 7854.74 um2 (`zutile.tappitch`; the limit is 60%) |
-| tap pitch measured in the DEF | every row, the first and last included: 4 taps, at x = 9.60, 49.44, 89.28 and 129.12 um, gaps 39.84, 39.84, 39.84 um; first tap on the row's first site, last ending on its last; columns aligned in all 14 rows |
-| routing violations | 1 after the first detailed-routing iteration, 0 after the second and last |
-| signoff routed | uses every drawn row cell as now drawn; DRC in the kit's KLayout deck, LU.a and LU.b included: no violation; LVS: 1264 devices match |
-| `make block` time | ORFS (`make block-flow`) 53.7 s wall, 54.1 + 10.9 s CPU; the block's checks (`make block-check`) 1.9 s wall, 1.6 + 0.3 s CPU |
+| instances | 684: 48 `zt_tgff_1`, 2 `zt_mbff4_1`, 56 `zt_inv_1`, 5 `zt_clkbuf_4` (the netlist's 111), 56 `zt_tap_1`, 46 `zt_fill_1`, 471 `zt_fill_2` (run A) |
+| netlist comparison | 111 instances, 284 instance pins and 9 ports compared, 0 differences (run A) |
+| utilisation | 72.11 %: cells and taps 5663.75 um2 over the core, 7854.74 um2 (`zutile.tappitch`, run A; the limit is 60 %). By hand: the netlist's 5167.008 um2 (`zutile.block`: 4594.8672 of the chains + 6.72 x 4.62 + 8 x 2.40 x 4.62 + 2 x 24.48 x 9.24) and 56 taps of 1.92 x 4.62, 496.7424 um2, over 121.44 x 64.68 um; 2554 / 3542 site-rows |
+| tap pitch measured in the DEF | every single row, the first and last included: 4 taps, at x = 9.60, 49.44, 89.28 and 129.12 um, gaps 39.84, 39.84, 39.84 um; first tap on the row's first site, last ending on its last; columns aligned in all 14 rows; largest gap 39.84 um (run A) |
+| double rows and cells | 7 `zt_hv_site2` rows, each on an N single row (VSS at its bottom) and the FS row above. `g0_mb0` at (97.44, 36.96) um FS on rows 6 and 7, `g0_mb1` at (100.32, 46.20) um N on rows 8 and 9; both between the tap columns at 89.28 and 129.12 um in both rows of their pair (run A) |
+| routing violations | 0 after the first detailed-routing iteration, which was the last (run A) |
+| signoff routed | DRC in the kit's KLayout deck, LU.a and LU.b included: no violation; LVS: 1452 devices match, by hand 48 x 24 (`zt_tgff_1`) + 2 x 84 (`zt_mbff4_1`) + 56 x 2 + 5 x 4, the schematics' device counts; `uses/zt_mbff4_1: as now drawn` passes, as do the other six drawn cells; routed_instances = 684 (run B, 55 s wall on 2 cores) |
+| `make block` time | 122.1 s wall, 138.8 + 12.8 s CPU on 2 cores (run A): ORFS (`make block-flow`) 117.4 s wall, 135.7 + 12.3 s CPU; the block's checks (`make block-check`) 3.7 s wall, 2.3 + 0.4 s CPU. The run before `zt_mbff4_1` (commit 97492ef, 8 cores) took 53.7 s for ORFS |
 
-Connectivity (`make block-check` in the `.ci/run` at commit 7e3cc9e): 100 instances, 248
-instance pins and 9 ports (CLK, SIN[3:0], SOUT[3:0]) compared, 0 differences. 248 is also the
-router's pin count below, and 48 x 3 + 48 x 2 + 4 x 2 as a hand count. On copies of the
-routed ODB of the work tree (2026-12-20), c0_ff0's D and CLK exchanged failed naming both
-pins, and c3_ck renamed (13 pins) passed.
+Connectivity (run A): 111 instances, 284 instance pins and 9 ports (CLK, SIN[3:0],
+SOUT[3:0]) compared, 0 differences. 284 is also the router's pin count below, and 48 x 3 +
+2 x 9 + 56 x 2 + 5 x 2 as a hand count. Each `zt_mbff4_1` bit keeps its own D and Q net
+(`tests/test_blockcheck.py`: D0 and D1 exchanged fails naming both). The earlier
+`.ci/run` at commit 7e3cc9e, on copies of its routed ODB, failed c0_ff0's D and CLK
+exchanged naming both pins and passed c3_ck renamed (13 pins).
 
-Router pin access (the detailed router's summary, `build/block/router.txt`): 156
-instances scanned, 8 unique instance patterns, 146 access points generated, 120 valid via
-access points, 0 planar, 0 pins without an access point, 248 pins.
+Router pin access (the detailed router's summary, `build/block/router.txt`, run A): 167
+instances scanned, 10 unique instance patterns, 342 access points generated, 224 valid via
+access points, 0 planar, 0 pins without an access point, 284 pins.
 
-Preferred access point of each pin, as the router chose it, by cell and pin (all on
+Preferred access point of each pin, as the router chose it, by cell and pin (run A; all on
 Metal1, through a Via1 to Metal2; um from the placed instance's lower-left corner; rows
-are N and FS, so only R0 and MX occur):
+are N and FS, so only R0 and MX occur; an MX `zt_mbff4_1` flips about its 9.24 um
+height):
 
 | cell | pin | instances | without | R0 | MX |
 |---|---|---|---|---|---|
-| `zt_clkbuf_4` | A | 4 | 0 | (0.240, 2.100) | (0.240, 2.520) |
-| `zt_clkbuf_4` | X | 4 | 0 | (3.120, 0.630) | (3.120, 0.630) |
-| `zt_inv_1` | A | 48 | 0 | (0.240, 2.100) | (0.240, 2.520) |
-| `zt_inv_1` | Y | 48 | 0 | (1.680, 0.630) | (1.680, 0.630) |
+| `zt_clkbuf_4` | A | 5 | 0 | (0.240, 2.100) | (0.240, 2.520) |
+| `zt_clkbuf_4` | X | 5 | 0 | (3.120, 0.630) | (3.120, 0.630) |
+| `zt_inv_1` | A | 56 | 0 | (0.240, 2.100) | (0.240, 2.520) |
+| `zt_inv_1` | Y | 56 | 0 | (1.680, 0.630) | (1.680, 0.630) |
+| `zt_mbff4_1` | CLK | 2 | 0 | (11.280, 1.470) | (11.280, 7.770) |
+| `zt_mbff4_1` | D0 | 2 | 0 | (8.880, 1.805) | (8.880, 7.435) |
+| `zt_mbff4_1` | D1 | 2 | 0 | (12.720, 1.805) | (12.720, 7.435) |
+| `zt_mbff4_1` | D2 | 2 | 0 | (8.880, 7.435) | (8.880, 1.805) |
+| `zt_mbff4_1` | D3 | 2 | 0 | (12.720, 7.435) | (12.720, 1.805) |
+| `zt_mbff4_1` | Q0 | 2 | 0 | (1.200, 1.470) | (1.200, 6.090) |
+| `zt_mbff4_1` | Q1 | 2 | 0 | (23.760, 2.520) | (23.760, 6.720) |
+| `zt_mbff4_1` | Q2 | 2 | 0 | (1.200, 6.090) | (1.200, 1.470) |
+| `zt_mbff4_1` | Q3 | 2 | 0 | (23.760, 6.720) | (23.760, 2.520) |
 | `zt_tgff_1` | CLK | 48 | 0 | (1.200, 1.805) | (1.200, 2.815) |
 | `zt_tgff_1` | D | 48 | 0 | (3.120, 1.805) | (3.120, 2.815) |
 | `zt_tgff_1` | Q | 48 | 0 | (16.560, 2.520) | (16.560, 2.100) |
 
 `zutile.drtreport --lef-dir lef` turns each of these points back into the cell's own frame
-and finds it on the pin's Metal1 shape in the committed LEF (a second reading of the same
-fact: the router's point against our pin geometry; `tests/test_drtreport.py` holds the
-flip of each orientation and a point 1 nm off the pin).
+(about the cell's own LEF height: 9.24 um for `zt_mbff4_1`) and finds it on the pin's
+Metal1 shape in the committed LEF (a second reading of the same fact: the router's point
+against our pin geometry; `tests/test_drtreport.py` holds the flip of each orientation, a
+point 1 nm off the pin, and a double-height point read with the single-row height, which
+fails). It also fails when a signal pin of a dumped cell's LEF has no line in the dump, so
+every pin of `zt_mbff4_1` is accounted for: all nine have a point in both instances.
 
 The count of every valid access point per pin is not given: this OpenROAD's database API
 returns a pin's access points as a C++ map that neither its Tcl nor its Python reads, so
@@ -116,30 +172,50 @@ track count stays with `make access` (R7.3).
 Timing with OpenSTA 3.1.0 (`zutile.blocksta`, `build/block/sta.txt`): the routed netlist
 `6_final.v` with the parasitics OpenRCX extracted (`6_final.spef`, the flow's rules for the
 kit's metal stack), the constraint's 20 ns clock propagated through the block's own
-`zt_clkbuf_4`s, our Liberty at each corner:
+`zt_clkbuf_4`s, our Liberty at each corner.
 
-| corner | worst setup slack | worst hold slack |
+**The block's STA fails until `zt_mbff4_1` has a Liberty cell** (it is characterised apart).
+Run A: at both corners `missing_cell 2` (`g0_mb0`, `g0_mb1`, linked as black boxes),
+`blocksta: error: ... 2 missing_cell`, exit 1, so `make block-check` and `make block`
+fail, and `build/block/sta.txt` is not written. The slack OpenSTA printed in that run
+times only the paths that do not touch a `zt_mbff4_1`: chain to chain through the
+`zt_tgff_1`s, SIN to the first flip-flop. Every path into a bit (the twelfth inverter to
+Dj) and out of one (Qj through its inverters to SOUT[j]) is untimed: the four SOUT ports
+are its 4 unconstrained endpoints. So these are no figures of the block:
+
+| corner (run A, partial: no `zt_mbff4_1` path) | worst setup slack | worst hold slack |
 |---|---|---|
-| typ_3p30V_25C | 15273.4 ps | 423.1 ps |
-| slow_3p00V_125C | 14908.1 ps | 681.3 ps |
+| typ_3p30V_25C | 15953.1 ps | 424.8 ps |
+| slow_3p00V_125C | 15875.9 ps | 682.2 ps |
 
-No missing cell, port or arc, no SPEF mismatch, no unannotated driver, no unconstrained
-endpoint, no other warning at either corner.
+No missing port or arc, no SPEF mismatch, no unannotated driver, no other warning at
+either corner. `tests/test_block.py::test_every_master_of_the_netlist_has_a_liberty_cell`
+is a listed miss until the Liberty lands. The last complete table, before `zt_mbff4_1`
+(commit 97492ef): setup 15273.4 ps and hold 423.1 ps at typ, 14908.1 ps and 681.3 ps at
+slow.
 
 ## Planted faults
 
 Both are patches that signoff's faults check applies to a copy of the project, which it
-then rebuilds with `make block-flow`; both were caught in the signoff run of the `.ci/run`
-above.
+then rebuilds with `make block-flow`. Run C: `signoff run signoff/zutile.toml --only
+faults -v` in the work tree with `zt_mbff4_1` in the block (after commit 222528b, the
+change of `master_swapped`'s command below included), 2026-12-21, 2 cores, 508 s wall:
+both caught (the faults check OPEN only on `tie_at_edge`, a pending `tool:` row).
 
 - `tap_pitch_doubled` (design review F4): the tap columns twice `tap_pitch_um` apart. The
-  routed DRC failed on LU.a (110 markers) and LU.b (88 markers).
+  routed DRC failed on LU.a (116 markers) and LU.b (100 markers) in run C (110 and 88
+  before `zt_mbff4_1`, in the `.ci/run` at commit 97492ef).
 - `master_swapped` (design review T2): after routing, `c0_inv0` becomes a `zt_clkbuf_4`
-  with the same name and nets. In the faults check of the `.ci/run` at commit 7e3cc9e,
-  `make block-check` failed with three differences: the master ("master changed:
-  c0_inv0"), the netlist's `c0_inv0.Y` that `zt_clkbuf_4` lacks, and `c0_inv0.X` on `c0_d1`
-  where the netlist connects no such pin. `zt_clkbuf_4` is the only other drawn drive with
-  an input A and one output; `zt_inv_4` comes in step 5.
+  with the same name and nets. Its command is `make block-compare`, the comparison that
+  opens `make block-check` (the dump of the final ODB and `zutile.blockcheck`): while
+  `zt_mbff4_1` has no Liberty cell, the whole of `make block-check` fails on a clean copy
+  too (the STA's missing cell), and the faults check refused the fault as "the command
+  fails without the fault" (the first faults run of 2026-12-21, before the change). In run
+  C, `make block-compare` passed clean and failed with the fault, printing "master
+  changed: c0_inv0". In the faults check of the `.ci/run` at commit 7e3cc9e it failed
+  with three differences: the master, the netlist's `c0_inv0.Y` that `zt_clkbuf_4` lacks,
+  and `c0_inv0.X` on `c0_d1` where the netlist connects no such pin. `zt_clkbuf_4` is the
+  only other drawn drive with an input A and one output; `zt_inv_4` comes in step 5.
 
 ## Not judged here
 
@@ -150,4 +226,6 @@ above.
   them), so neither the router nor `check_antennas` sees gate areas; antenna repair is off.
 - The MY and R180 orientations: the rows are N and FS and the placer flips no cell about
   the y axis, so only R0 and MX occur in this block.
-- Double-height cells: none exists yet (`zt_mbff4_1`, step 4).
+- Timing of `zt_mbff4_1` in the block: no Liberty cell yet (above).
+- A double-height cell on a single-site row: the platform's rows keep `zt_mbff4_1` on its
+  own site, and `zutile.tappitch` refuses one on an FS row; OpenROAD does not.
