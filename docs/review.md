@@ -12,7 +12,7 @@ passed in the run named; everything else is still open and has a row in `signoff
 | F3 | Clk-Q nominal was circular and mixed the output edges | unit tests of the bisection (`tests/test_char_search.py`: a bracket just inside and just outside at either end, a negative hold, a search that never brackets, the step limit exact and one grid step past, and a bracket of exactly the limit that the change from ns to ps left a few ulps wider, with the planted fault `search_width_unrounded`) and of the tgff bench's bisection and sweep on a made-up push-out curve (`tests/test_study_tgff.py`); nominal Clk-Q per output edge with D changed half a period before CLK, each case against its own edge's nominal (`tests/test_char_constraint.py`, `tests/test_char_flopjob.py`, `tests/test_study_tgff.py`); the `tgff_setup_agree` and `tgff_hold_agree` rows | shown for `zt_tgff_1`: the signoff run inside `make all` before commit e35fe0d, 2026-12-20, passes both rows (setup gap 0.09 and 0.04 ps, hold gap 0.10 and 0.19 ps, typ and slow; *The zt_tgff_1 flip-flop bench*); signoff `arcs` finds the cell working at each Liberty setup and hold and disturbed 30% short of it; the other flip-flops' rows come with them (steps 4 and 6) |
 | F4 | `tapcell -distance` is not the in-row pitch | `tap.pitch_um` and `tap.max_cell_sites` in the template, whose limits `tests/test_template.py` holds (40.32 um pitch refused); the platform's own `flow/platform/tapcell.tcl` places `zt_tap_1` in aligned columns `tap.pitch_um` apart, end caps included (`tests/test_tapcell.py`: 253, 200, 87 and 88-site rows, rows of unequal span and too short refused); `zutile.tappitch` measures the pitch in the block's DEF and fails past the limit (`tests/test_tappitch.py`); signoff `routed` DRC (LU.a, LU.b) on the block; the planted fault `tap_pitch_doubled` | shown: `make block` and the signoff run inside `.ci/run` on a clean clone, 2026-12-20, commit 97492ef (*zt_hv block*, Figures): every row's taps 39.84 um apart, routed DRC clean; the planted fault (columns twice the pitch apart) fails the routed DRC on LU.a and LU.b in signoff's faults check |
 | F5 | sizing read two constants from one FO4 figure | the `fo4` bench sweeps h = 1 to 6 and prints `tau_ps` and `pinv` (slope and intercept); `tests/test_study_fo4.py` holds the fit to a hand calculation on two made-up points (30 and 80 ps at h = 1 and 6: tau 10 ps, pinv 2), a three-point least-squares case and made-up waveforms; `tests/test_crosscheck.py` holds tau (4 + pinv) to the FO4 delay; `tests/test_study_sizing.py` holds `zutile.study.sizing` (which reads tau and pinv as two rows) to hand calculations of made-up paths and the committed `spec/tgff_sizes.toml` to what it writes | shown: the signoff run inside `make`, 2026-12-20, prints `fo4_tau` and `fo4_pinv` at both corners (*zt_hv characterisation*, Figures); `python -m zutile.study.sizing` reads both (*zt_tgff_1 sizing*, Inputs) |
-| F6 | MBFF4 can outgrow the latch-up reach | `tap.max_cell_sites` = 79 in the template (checked at load); the MBFF4 width in its issue; signoff `drc` on the cell between taps | template shown in step 1; cell in step 4 |
+| F6 | MBFF4 can outgrow the latch-up reach | `tap.max_cell_sites` = 79 in the template (checked at load); the MBFF4 width in its issue; signoff `drc` on the cell between taps | template shown in step 1. `zt_mbff4_1` is drawn double height (VSS / VDD / VSS on `zt_hv_site2`, two bits a row), 51 sites (24.48 um), so it fits between two tap columns; `tests/test_mbff4.py` holds the width to at most `max_cell_sites`; signoff `drc` and `abutment` (rows of 9.24 um with taps and fills beside the cell) pass on it: `signoff run --only drc,lvs,abutment,pex,lef,original`, 2026-12-21, at commit a49cfcd (*zt_hv cells*, zt_mbff4_1) |
 | F7 | GTGFF stores !D at the first edge after power-up | signoff `logic` (all states); the stale-state bench | step 6 |
 | F8 | `make lib` over budget | `make lib` wall and CPU time printed; one flip-flop at both corners within 10 min on 2 cores | shown: `zutile lib` prints runs, workers, wall and CPU time; after a change to `zt_tgff_1`'s netlist it redid that cell alone at both corners in 410.1 s wall and 810.8 s CPU under `taskset -c 0,1`, 2026-12-20, commit e35fe0d (*zt_hv characterisation*, Flip-flop run time); the macro's budget comes in step 7 |
 | F9 | the study benches took 15 to 30 min of CI | bench wall and CPU time printed in CI | shown for `zt_tgff_1`: the `tgff` bench prints its wall and CPU time (two-level sweep, a pool of half the cores per corner; 143 s wall and 514 s CPU at typ on 8 cores, *The zt_tgff_1 flip-flop bench*); the mbff4 and gtgff benches come in steps 4 and 6 |
