@@ -4,7 +4,8 @@ zt_hv is a 3.3 V thick-oxide standard-cell library (`sg13_hv_nmos`, `sg13_hv_pmo
 4 x 8 register-bank macro for IHP SG13G2, for trim, mode and calibration bits that keep
 their state in the 3.3 V domain while the 1.2 V core is off. Devices come from the kit's
 Magic generators; cells are placed and wired with `klayout.db` on one row template
-(`spec/row_template.toml`: 4.62 um rows, 0.48 um site `zt_hv_site`).
+(`spec/row_template.toml`: 4.62 um rows, 0.48 um site `zt_hv_site`; the double-height
+`zt_mbff4_1` stands on `zt_hv_site2`, 0.48 by 9.24 um, VSS / VDD / VSS).
 
 ## Set-up commands
 
@@ -24,7 +25,7 @@ Magic generators; cells are placed and wired with `klayout.db` on one row templa
 | `make access` | pin access of every committed LEF (R2.5, R7.3): for each signal pin, the Metal2 tracks on which a Via1 lands inside it, one track to one pin; prints `pins_checked` and `pins_short` and fails unless no pin is short (part of `make`; it stands in for signoff's `access` bench, which signoff does not run: `signoff/pending`) |
 | `make sizing` | logical-effort sizes of the Clk-Q path of `zt_tgff_1` and of `zt_mbff4_1` (four bits on one clock pair) from `spec/values.csv` and the typical Liberty, written to `spec/tgff_sizes.toml` and `spec/mbff4_sizes.toml` (commit them); *zt_tgff_1 sizing* (`docs/sizing.md`) shows the method and numbers |
 | `make platform` | assembles the ORFS platform `zt_hv` into `build/platform/` from `flow/platform/`, the committed LEF and Liberty, the built GDS, and run-time copies of the kit's technology LEF and KLayout files (never committed) |
-| `make block` | the first OpenROAD block (*zt_hv block*, `docs/block.md`): checks that `flow/block/zt_block.v` is what `zutile.block` writes, runs ORFS (`$FLOW_HOME`) on it from scratch into `build/block/` (`make block-flow`; log `build/block/flow.txt`), then `make block-check`: the final instances, masters and connectivity against `zt_block.v` (`zutile.blockcheck`), the tap columns, their pitch measured in the DEF and the utilisation (`zutile.tappitch`), the router's pin access and violations (`zutile.drtreport`), and OpenSTA at both corners with the extracted parasitics (`zutile.blocksta`, `build/block/sta.txt`); each fails the build on a difference, a tap gap past `tap.pitch_um`, utilisation under 60%, a routing violation or a missing arc. Part of `make`; it prints its wall and CPU time |
+| `make block` | the first OpenROAD block (*zt_hv block*, `docs/block.md`): checks that `flow/block/zt_block.v` is what `zutile.block` writes, runs ORFS (`$FLOW_HOME`) on it from scratch into `build/block/` (`make block-flow`; log `build/block/flow.txt`), then `make block-check`: first `make block-compare`, the final instances, masters and connectivity against `zt_block.v` (`zutile.blockcheck`); the tap columns, their pitch measured in the DEF, the utilisation, and every double row and double-height cell on a VSS-bottom row pair (`zutile.tappitch`), the router's pin access and violations (`zutile.drtreport`), and OpenSTA at both corners with the extracted parasitics (`zutile.blocksta`, `build/block/sta.txt`); each fails the build on a difference, a tap gap past `tap.pitch_um`, utilisation under 60%, a routing violation or a missing arc. Part of `make`; it prints its wall and CPU time |
 | `make pending` | prints the list of open items |
 | `make lef-commit` | copies the built LEF into the committed `lef/` (signoff's `rebuilt` check holds the two equal) |
 | `make clean` | removes `build/` |
@@ -50,11 +51,11 @@ made while it holds a row.
 |---|---|
 | `spec/row_template.toml` | every number of the row template, read by `zutile.template` |
 | `cells/NAME.spice`, `cells/NAME.v` | schematics (written apart from the layout) and Verilog models |
-| `src/zutile/` | `devices` (Magic batch), `layout` (CellBuilder), `diffusion` (transistor rows on shared diffusion, for `zt_tgff_1`), `cells/` (one module per cell family), `views` (LEF), `lefread` and `access` (the pin-access check), `platform` (assembles the ORFS platform), `block` (the block's netlist), `defread`, `blockcheck`, `tappitch`, `drtreport` and `blocksta` (the block's checks), `char/` (characterisation to Liberty), `libread` (figures read back from Liberty), `study/` (the fo4 and sl benches' measurements, the tgff flip-flop bench, the figures file, logical-effort sizing, a cell's FO4 rise and fall from Liberty), `cli` |
+| `src/zutile/` | `devices` (Magic batch), `layout` (CellBuilder), `diffusion` (transistor rows on shared diffusion and their wiring helpers, for `zt_tgff_1` and `zt_mbff4_1`), `cells/` (one module per cell family), `views` (LEF), `lefread` and `access` (the pin-access check), `platform` (assembles the ORFS platform), `block` (the block's netlist), `defread`, `blockcheck`, `tappitch`, `drtreport` and `blocksta` (the block's checks), `char/` (characterisation to Liberty), `libread` (figures read back from Liberty), `study/` (the fo4 and sl benches' measurements, the flip-flop bench `zutile.study.flop`, the figures file, logical-effort sizing, a cell's FO4 rise and fall from Liberty), `cli` |
 | `spec/char.toml`, `spec/values.csv`, `spec/tgff_sizes.toml`, `spec/mbff4_sizes.toml` | characterisation settings; the figures of the specification's benches (generated by `make figures`); `zt_tgff_1`'s and `zt_mbff4_1`'s sizes (generated by `make sizing`) |
 | `benches/` | SPICE decks of the specification's benches (`fo4`, `sl`, and `tgff`'s capture and pin decks) |
 | `flow/platform/` | the ORFS platform `zt_hv`: `config.mk`, `make_tracks.tcl` and `tapcell.tcl` (aligned tap columns) reading the template's numbers, `pdn.tcl`, `global_connect.tcl`, `fastroute.tcl` |
-| `flow/block/` | the block: `config.mk`, `constraint.sdc`, `block.toml` (its size), `zt_block.v` (generated by `zutile.block`, says so), `keep_netlist.tcl` (dont_touch; the netlist-changing steps off), `insts.tcl` and `pin_access.py` (dumps of the final ODB), `sta.tcl` |
+| `flow/block/` | the block: `config.mk`, `constraint.sdc`, `block.toml` (its size and its `zt_mbff4_1` stages), `zt_block.v` (generated by `zutile.block`, says so), `keep_netlist.tcl` (dont_touch; the netlist-changing steps off), `insts.tcl` and `pin_access.py` (dumps of the final ODB), `sta.tcl` |
 | `lef/`, `lib/` | generated LEF and Liberty, committed (headers name the generator) |
 | `signoff/` | `zutile.toml` (paths, benches, planted faults), `zutile.limits.toml` (the locked specification), `pending`, `faults/` (the planted faults' patches) |
 | `docs/review.md`, `docs/characterisation.md`, `docs/cells.md`, `docs/sizing.md`, `docs/block.md` | for each finding of the design review, the test or run that shows its fix; the characterisation method and figures; the drawn cells' sizes and figures; the flip-flop's logical-effort sizing; the block's figures (pin access, violations, tap pitch, utilisation, slack) |
