@@ -1,5 +1,7 @@
-"""The params.spice of each flip-flop bench run: the corner's header, the netlist, the input
-ramp, the load and the D waveform that the fixed decks (benches/tgff.sp, tgff_pins.sp) read.
+"""The two files written beside each flip-flop bench run for the fixed decks (benches/flop.sp,
+flop_pins.sp): params.spice (the corner's header, the netlist, the input ramp, the load and
+each bit's D waveform) and dut.spice (the cell with its ports in the netlist's order, each
+bit's D source and 4 SL load, and the vectors the run writes).
 
 Offsets are signed and in ps. Setup offset: CLK's 50% time less D's (D before CLK is
 positive). Hold offset: the 50% time of D's change after CLK less CLK's (negative: D moves
@@ -10,9 +12,12 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Sequence
+
+from .flopports import Bit, Pins
 
 HALF_PERIOD_PS = 5000.0   # the decks' clock: period 10 ns, 50% duty
-TC_PS = 12000.0           # the capture edge's 50% point (.param tc in benches/tgff.sp)
+TC_PS = 12000.0           # the capture edge's 50% point (.param tc in benches/flop.sp)
 STOP_PS = 16000.0         # the capture deck's tran stop
 SETTLE_PS = 2000.0        # the least time the deck leaves after CLK and after D's last move
 AFTER_PS = 100000.0       # th of a run whose D never moves back: past the run's end
@@ -86,19 +91,59 @@ def _head(title: str, cond: Conditions) -> list[str]:
             f".param r={cond.ramp_ps:.6g}p cl={cond.load_ff:.6g}f"]
 
 
-def capture_params(c: Capture, cond: Conditions) -> str:
-    """params.spice of one capture run."""
-    ts, th = d_moves(c)
-    b = c.stores
-    level = lambda bit: "{vdd}" if bit else "0"
-    first = 1 - b
-    last = b if c.kind != "hold" else first
-    lines = _head(f"tgff {c.kind} D {c.edge} offset {c.offset_ps:+.4f} ps, stores {b}", cond)
-    lines.append(f".param dfirst={level(first)} dstored={level(b)} dlast={level(last)} "
-                 f"ts={ts:.10g}p th={th:.10g}p")
+def _dut(pins: Pins, sources: list[str], probes: list[str]) -> str:
+    """dut.spice: the D sources (bit order), the cell, each Q's load, the written vectors.
+    A lone D's source, net and load are vd, d, cload as in the single-bit decks before."""
+    lines = [f"* {pins.cell}: each bit's D source and 4 SL load (written by "
+             "zutile.study.flopdeck)", *sources,
+             f"xdut {' '.join(pins.nets())} {pins.cell}"]
+    lines += [f"cload{b.digits} {b.q_net} 0 {{cl}}" for b in pins.bits]
+    lines += [".control", f"set probes = ( {' '.join(probes)} )", ".endc"]
     return "\n".join(lines) + "\n"
 
 
-def pins_params(cond: Conditions) -> str:
-    """params.spice of the pin-capacitance run."""
-    return "\n".join(_head("tgff pin capacitance", cond)) + "\n"
+def capture_names(pins: Pins) -> list[str]:
+    """The capture run's vectors as read back: clk, then each bit's d and q nets."""
+    return ["clk"] + [n for b in pins.bits for n in (b.d_net, b.q_net)]
+
+
+def capture_files(runs: Sequence[Capture], cond: Conditions, pins: Pins) -> tuple[str, str]:
+    """(params.spice, dut.spice) of one capture run, runs[k] driving bit k."""
+    if len(runs) != len(pins.bits):
+        raise DeckError(f"{len(runs)} captures for the {len(pins.bits)} bits of {pins.cell}")
+    level = lambda bit: "{vdd}" if bit else "0"
+    kinds = sorted({f"{c.kind} {'Q' if c.kind == 'nominal' else 'D'} {c.edge}, stores "
+                    f"{c.stores}" for c in runs})
+    offsets = " ".join(f"{c.offset_ps:+.4f}" for c in runs)
+    lines = _head(f"{pins.cell} {'; '.join(kinds)}; offsets {offsets} ps", cond)
+    sources = []
+    for c, b in zip(runs, pins.bits):
+        ts, th = d_moves(c)
+        first = 1 - c.stores
+        last = c.stores if c.kind != "hold" else first
+        s = b.digits
+        lines.append(f".param dfirst{s}={level(first)} dstored{s}={level(c.stores)} "
+                     f"dlast{s}={level(last)} ts{s}={ts:.10g}p th{s}={th:.10g}p")
+        sources.append(f"vd{s} {b.d_net} 0 pwl(0 {{dfirst{s}}} {{tc-ts{s}-r/2}} {{dfirst{s}}} "
+                       f"{{tc-ts{s}+r/2}} {{dstored{s}}} {{tc+th{s}-r/2}} {{dstored{s}}} "
+                       f"{{tc+th{s}+r/2}} {{dlast{s}}})")
+    probes = [f"v({n})" for n in capture_names(pins)]
+    return "\n".join(lines) + "\n", _dut(pins, sources, probes)
+
+
+def pins_names(pins: Pins) -> list[str]:
+    """The pin run's vectors as read back: clk, the moving D, every Q, then the currents
+    of the CLK source and of the moving D's source (iclk, id)."""
+    return ["clk", "d"] + [b.q_net for b in pins.bits] + ["iclk", "id"]
+
+
+def pins_files(cond: Conditions, pins: Pins, moving: Bit) -> tuple[str, str]:
+    """(params.spice, dut.spice) of the pin run that moves `moving`'s D; the other bits' D
+    stay low."""
+    sources = [f"vd{b.digits} {b.d_net} 0 pwl(0 0 {{22n-r/2}} 0 {{22n+r/2}} {{vdd}} "
+               "{27n-r/2} {vdd} {27n+r/2} 0)" if b == moving else f"vd{b.digits} {b.d_net} 0 0"
+               for b in pins.bits]
+    probes = (["v(clk)", f"v({moving.d_net})"] + [f"v({b.q_net})" for b in pins.bits] +
+              ["i(vclk)", f"i(vd{moving.digits})"])
+    params = "\n".join(_head(f"{pins.cell} pin capacitance, D of {moving.name}", cond)) + "\n"
+    return params, _dut(pins, sources, probes)

@@ -12,13 +12,19 @@ failing and the first passing point to where it equals the limit (architecture s
 10). So the two differ by about BRACKET_PS on a smooth push-out curve; a gap near the 2 ps
 rows means verdicts that flip back and forth near x, or a curve far from straight over
 FINE_PS, which the rows then bound.
+
+A flip-flop of several bits runs the bits' searches together (architecture section 9: one
+transient each, one offset per bit): `lockstep` drives one search per bit, each the same
+bisect or sweep as a lone bit's, and answers each round of their questions with one call
+that runs every bit at its own offset. So each bit's answer is what its search alone would
+give on the same verdicts.
 """
 
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass
-from typing import Callable, Sequence
+from typing import Any, Callable, Sequence
 
 from ..char.search import Found, SearchError, least_passing
 from .flopwave import PUSHOUT
@@ -103,3 +109,67 @@ def _judged(judge: Callable[[Sequence[float]], list], offsets: list[float]) -> l
     if not ok:
         raise SearchError(f"the sweep's judge gave {got!r} for {len(offsets)} offsets")
     return [(o, passed, q) for o, (passed, q) in zip(offsets, got)]
+
+
+class _Asked(BaseException):
+    # Unwinds a search at its first unanswered question; a BaseException so that no
+    # `except Exception` on the way can take it for a failure.
+    pass
+
+
+def lockstep(searches: Sequence[Callable[[Callable], Any]],
+             answer: Callable[[list], list]) -> list:
+    """Run the searches side by side and return their results, in order.
+
+    Each search is a callable taking `ask` and calling ask(question) for each answer it
+    needs (an offset for bisect, a list of offsets for sweep). In each round every search
+    is replayed on the answers it has had so far, up to its next question; then one call
+    answer(questions), one question from each search, returns their answers in order. A
+    search must ask the same questions again on the same answers; all must ask in each
+    round or all finish (they run the same counts); else SearchError. An error of any
+    search stops them all.
+    """
+    n = len(searches)
+    if n == 0:
+        raise SearchError("lockstep of no searches")
+    had: list[list[tuple[Any, Any]]] = [[] for _ in range(n)]
+    while True:
+        questions, results = [], []
+        for i, search in enumerate(searches):
+            replay = _Replay(had[i], i)
+            try:
+                results.append(search(replay.ask))
+            except _Asked:
+                questions.append(replay.question)
+        if not questions:
+            return results
+        if results:
+            raise SearchError(f"the searches fell out of step: {len(results)} of {n} "
+                              f"finished while {len(questions)} still ask")
+        got = answer(questions)
+        if not isinstance(got, list) or len(got) != n:
+            raise SearchError(f"{n} questions got the answers {got!r}")
+        for i in range(n):
+            had[i].append((questions[i], got[i]))
+
+
+class _Replay:
+    """One search's `ask` in one round: the answers it had, then its next question."""
+
+    def __init__(self, had: list[tuple[Any, Any]], index: int):
+        self.had, self.index, self.k, self.question = had, index, 0, None
+
+    def ask(self, question):
+        if self.k < len(self.had):
+            before, reply = self.had[self.k]
+            if not _same(before, question):
+                raise SearchError(f"search {self.index} asked {question!r} where it asked "
+                                  f"{before!r} before: not a replay")
+            self.k += 1
+            return reply
+        self.question = question
+        raise _Asked()
+
+
+def _same(a, b) -> bool:
+    return list(a) == list(b) if isinstance(a, (list, tuple)) else a == b

@@ -1,7 +1,7 @@
 """ngspice runs for the study benches: at most `jobs` at a time, counted, and after the
 first failure no more.
 
-A run is a fixed deck from benches/ with the params.spice written for it beside it, run by
+A run is a fixed deck from benches/ with the files written for it beside it, run by
 zutile.char.ngspice.run_one as make lib runs its decks: a folder of its own, a .spiceinit
 with one thread and the kit's compact models, and a SimError naming the deck for a run that
 exits non-zero, prints an error or writes no output. Searches bound their runs by count.
@@ -37,14 +37,14 @@ class Pool:
         self.runs = 0
         self.started = time.monotonic()
 
-    def run(self, folder: Path, deck: Path, params: str, outputs: tuple[str, ...]) -> Path:
-        """Run a copy of `deck` in `folder` beside `params` (params.spice); return folder."""
+    def run(self, folder: Path, deck: Path, files: tuple[tuple[str, str], ...],
+            outputs: tuple[str, ...]) -> Path:
+        """Run a copy of `deck` in `folder` beside `files` ((name, text) each); return folder."""
         with self._slots:
             if self.failed.is_set():
                 raise SpiceError(f"not run after an earlier failure: {folder}")
             try:
-                run = ngspice.Run(folder, Path(deck).read_text(), outputs,
-                                  (("params.spice", params),))
+                run = ngspice.Run(folder, Path(deck).read_text(), outputs, tuple(files))
                 ngspice.run_one(run, "", self.init, self.ngspice)
                 with self._lock:
                     self.runs += 1
