@@ -168,18 +168,19 @@ def test_hold_may_be_negative_and_bracket_ends_are_signed():
 
 # -- lockstep: several bits' searches in one run each --
 @pytest.mark.parametrize("kind, xs", [("setup", [234.567, 180.25, 301.0, 234.567]),
-                                      ("hold", [-111.234, 12.345, -40.0])])
+                                      ("setup", [301.0, 234.567, 180.25, 234.567]),
+                                      ("hold", [-111.234, 12.345, -40.0]),
+                                      ("hold", [12.345, -40.0, -111.234])])
 def test_lockstep_gives_each_bit_its_own_searchs_answer(kind, xs):
-    # Unequal bits: each answer is what that bit's search alone gives, and one call
-    # answers every bit's question of a round (16 rounds of bisection, 2 of sweep).
+    # Unequal bits, in both orders: each answer is what that bit's search alone gives, and
+    # one call answers every bit of a round (16 runs of bisection, two grids of sweep).
     noms = [300.0 + 10 * i for i in range(len(xs))]
     calls = []
 
     def verdicts(offsets):
-        calls.append(list(offsets))
-        return [curve(x, n)(o) for x, n, o in zip(xs, noms, offsets)]
-    found = flopsearch.lockstep(
-        [lambda ask, n=n: flopsearch.bisect(ask, kind, n) for n in noms], verdicts)
+        calls.append(offsets)
+        return tuple(curve(x, n)(o) for x, n, o in zip(xs, noms, offsets))
+    found = flopsearch.bisect_bits(verdicts, kind, noms)
     alone = [flopsearch.bisect(curve(x, n), kind, n) for x, n in zip(xs, noms)]
     assert [f.offset for f in found] == [a.offset for a in alone]
     assert len(calls) == 16 and all(len(c) == len(xs) for c in calls)
@@ -190,37 +191,43 @@ def test_lockstep_gives_each_bit_its_own_searchs_answer(kind, xs):
     def judge(questions):
         grids.append(questions)
         return [judged(x, n)(q) for x, n, q in zip(xs, noms, questions)]
-    swept = flopsearch.lockstep(
-        [lambda ask, n=n: flopsearch.sweep(ask, kind, n) for n in noms], judge)
-    assert [s.offset for s in swept] == \
-        [flopsearch.sweep(judged(x, n), kind, n).offset for x, n in zip(xs, noms)]
+    swept = flopsearch.sweep_bits(judge, kind, noms)
+    alone = [flopsearch.sweep(judged(x, n), kind, n) for x, n in zip(xs, noms)]
+    assert swept == alone
+    assert [len(g) for g in grids] == [len(xs)] * 2
     assert [len(g[0]) for g in grids] == [83, 19]
 
 
 def test_lockstep_one_bit_that_cannot_bracket_stops_all():
     # Bit 1's crossing lies past the passing end: its first check fails, and no further
-    # round is asked of anyone.
-    fail_at, pass_at = flopsearch.ends("setup", 300.0)
+    # run is asked of any bit; the error names the bit.
+    _, pass_at = flopsearch.ends("setup", 300.0)
     xs, calls = [100.0, pass_at + 0.05], []
 
     def verdicts(offsets):
         calls.append(offsets)
-        return [curve(x)(o) for x, o in zip(xs, offsets)]
-    with pytest.raises(SearchError, match="passing end"):
-        flopsearch.lockstep([lambda ask: flopsearch.bisect(ask, "setup", 300.0)] * 2, verdicts)
+        return tuple(curve(x)(o) for x, o in zip(xs, offsets))
+    with pytest.raises(SearchError, match="bit 1: no bracket"):
+        flopsearch.bisect_bits(verdicts, "setup", [300.0, 300.0])
     assert len(calls) == 1
 
+    grids = []
 
-def test_lockstep_refuses_searches_out_of_step_or_not_replayed():
-    one = lambda ask: ask(1.0)
-    two = lambda ask: (ask(1.0), ask(2.0))
-    with pytest.raises(SearchError, match="out of step"):
-        flopsearch.lockstep([one, two], lambda qs: [True] * len(qs))
-    drift = iter(range(100))
-    with pytest.raises(SearchError, match="not a replay"):
-        flopsearch.lockstep([lambda ask: (ask(next(drift)), ask(0.0))], lambda qs: [True])
-    with pytest.raises(SearchError, match="got the answers"):
-        flopsearch.lockstep([one, one], lambda qs: [True])
+    def judge(questions):
+        grids.append(questions)
+        return [judged(x)(q) for x, q in zip(xs, questions)]
+    sweep_end = -300.0 + flopsearch.COARSE_PS * (flopsearch.COARSE_POINTS - 1)
+    xs[1] = sweep_end + 0.05
+    with pytest.raises(SearchError, match="bit 1: no crossing"):
+        flopsearch.sweep_bits(judge, "setup", [300.0, 300.0])
+    assert len(grids) == 1
+
+
+def test_sweep_bits_refuses_a_garbled_judge():
+    with pytest.raises(SearchError, match="was judged"):
+        flopsearch.sweep_bits(lambda grids: [judged(100.0)(grids[0])], "setup", [300.0] * 2)
+    with pytest.raises(SearchError, match="no bits"):
+        flopsearch.sweep_bits(lambda grids: [], "setup", [])
 
 
 # -- figures: the larger edge in both orders, and a figure just past each limit --
@@ -390,14 +397,13 @@ class FakeBench:
 
     def bisect(self, kind, edge, nominals):
         self.seen[(kind, edge)] = nominals
-        return flopsearch.lockstep(
-            [lambda ask, n=n: flopsearch.bisect(ask, kind, n) for n in nominals],
-            lambda offs: [curve(n / 10, n)(o) for n, o in zip(nominals, offs)])
+        return flopsearch.bisect_bits(
+            lambda offs: tuple(curve(n / 10, n)(o) for n, o in zip(nominals, offs)), kind,
+            nominals)
 
     def sweep(self, kind, edge, nominals):
-        return flopsearch.lockstep(
-            [lambda ask, n=n: flopsearch.sweep(ask, kind, n) for n in nominals],
-            lambda qs: [judged(n / 10, n)(q) for n, q in zip(nominals, qs)])
+        return flopsearch.sweep_bits(
+            lambda qs: [judged(n / 10, n)(q) for n, q in zip(nominals, qs)], kind, nominals)
 
 
 @pytest.mark.parametrize("bits", [1, 4])

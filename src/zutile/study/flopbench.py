@@ -1,10 +1,10 @@
 """The runs of a flip-flop bench at one corner: two nominal captures, one pin run for each
 bit, and for each (setup or hold, D rise or fall) a bisection and a two-level sweep, all
 through one pool. Every capture drives every bit, each at its own offset, and each bit's
-searches run in lockstep with the others' (flopsearch.lockstep). Each run has a folder of
-its own under the work folder; each case leaves a trace (run, bit, offset, verdict, Clk-Q,
-reason) beside its runs. The first failure, of a run or of a search, stops every run not
-yet started and is the one raised.
+searches run in lockstep with the others' (flopsearch.bisect_bits, sweep_bits). Each run
+has a folder of its own under the work folder; each case leaves a trace (run, bit, offset,
+verdict, Clk-Q, reason) beside its runs. The first failure, of a run or of a search, stops
+every run not yet started and is the one raised.
 """
 
 from __future__ import annotations
@@ -77,14 +77,12 @@ class Bench:
         """Each bit's bisection, in lockstep: one run for each step of all bits."""
         base, trace, n = self.work / f"{kind}_{edge}", [], itertools.count()
 
-        def answer(offsets: list[float]) -> list[bool]:
+        def passes_all(offsets: tuple[float, ...]) -> tuple[bool, ...]:
             runs = [Capture(kind, edge, o) for o in offsets]
             folder = base / f"bisect{next(n):02d}"
-            return [v.passed for v in self.verdicts(runs, folder, nominals, trace)]
+            return tuple(v.passed for v in self.verdicts(runs, folder, nominals, trace))
         try:
-            return flopsearch.lockstep(
-                [lambda ask, nom=nom: flopsearch.bisect(ask, kind, nom) for nom in nominals],
-                answer)
+            return flopsearch.bisect_bits(passes_all, kind, nominals)
         finally:
             _write_trace(base / "bisect.txt", kind, edge, nominals, trace)
 
@@ -93,7 +91,7 @@ class Bench:
         base, trace, level = self.work / f"{kind}_{edge}", [], iter(("coarse", "fine"))
         bits = range(len(self.pins.bits))
 
-        def answer(grids: list[list[float]]) -> list[list[tuple[bool, float | None]]]:
+        def judge_all(grids: list[list[float]]) -> list[list[tuple[bool, float | None]]]:
             name, points = next(level), {len(g) for g in grids}
             if len(points) != 1:
                 raise SearchError(f"{kind} D {edge}: the bits' {name} grids differ in length")
@@ -106,9 +104,7 @@ class Bench:
                 judged = list(ex.map(run, range(points.pop())))
             return [[point[i] for point in judged] for i in bits]
         try:
-            return flopsearch.lockstep(
-                [lambda ask, nom=nom: flopsearch.sweep(ask, kind, nom) for nom in nominals],
-                answer)
+            return flopsearch.sweep_bits(judge_all, kind, nominals)
         finally:
             _write_trace(base / "sweep.txt", kind, edge, nominals, sorted(trace))
 

@@ -13,20 +13,21 @@ failing and the first passing point to where it equals the limit (architecture s
 rows means verdicts that flip back and forth near x, or a curve far from straight over
 FINE_PS, which the rows then bound.
 
-A flip-flop of several bits runs the bits' searches together (architecture section 9: one
-transient each, one offset per bit): `lockstep` drives one search per bit, each the same
-bisect or sweep as a lone bit's, and answers each round of their questions with one call
-that runs every bit at its own offset. So each bit's answer is what its search alone would
-give on the same verdicts.
+A flip-flop of several bits runs its bits' searches together, as the characteriser does
+(architecture section 9: one transient each, one offset per bit): `bisect_bits` is the
+characteriser's lockstep (zutile.char.search.lockstep) on each bit's bracket, and
+`sweep_bits` advances one sweep per bit (the generator `sweeping`, which `sweep` drives for
+one bit) a grid at a time, point k of every bit's grid in one run. So each bit's answer is
+what its search alone would give on the same verdicts.
 """
 
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass
-from typing import Any, Callable, Sequence
+from typing import Callable, Generator, Sequence
 
-from ..char.search import Found, SearchError, least_passing
+from ..char.search import Found, SearchError, least_passing, lockstep
 from .flopwave import PUSHOUT
 
 BRACKET_PS = 0.1
@@ -71,6 +72,13 @@ def bisect(passes: Callable[[float], bool], kind: str, nominal_ps: float) -> Fou
     return least_passing(passes, fail_at, pass_at, BRACKET_PS, MAX_STEPS)
 
 
+def bisect_bits(passes_all: Callable[[tuple[float, ...]], tuple[bool, ...]], kind: str,
+                nominals: Sequence[float]) -> list[Found]:
+    """One bisection per bit in lockstep: passes_all runs one offset per bit and gives one
+    verdict per bit. Each bit's bracket comes from its own nominal."""
+    return lockstep(passes_all, [ends(kind, n) for n in nominals], BRACKET_PS, MAX_STEPS)
+
+
 def sweep(judge: Callable[[Sequence[float]], list], kind: str, nominal_ps: float) -> Sweep:
     """The offset where Clk-Q meets (1 + PUSHOUT) x nominal, on the two-level grid.
 
@@ -80,16 +88,61 @@ def sweep(judge: Callable[[Sequence[float]], list], kind: str, nominal_ps: float
     have a Clk-Q, the failing one over the limit and the passing one at or under it, else
     there is nothing to interpolate (SearchError, naming them).
     """
+    gen = sweeping(kind, nominal_ps)
+    grid = next(gen)
+    while True:
+        try:
+            grid = gen.send(judge(grid))
+        except StopIteration as stop:
+            return stop.value
+
+
+def sweep_bits(judge_all: Callable[[list[list[float]]], list[list]], kind: str,
+               nominals: Sequence[float]) -> list[Sweep]:
+    """One sweep per bit in lockstep: judge_all takes each bit's grid (all of one length)
+    and gives each bit's (passed, Clk-Q) list, point k of every bit from one run. Any
+    bit's error stops all of them, naming the bit."""
+    if not nominals:
+        raise SearchError("a sweep of no bits")
+    gens = [sweeping(kind, n) for n in nominals]
+    grids = [_bit(k, lambda g=g: next(g)) for k, g in enumerate(gens)]
+    while True:
+        got = judge_all(grids)
+        if not (isinstance(got, list) and len(got) == len(gens)):
+            raise SearchError(f"a sweep of {len(gens)} bits was judged {got!r}")
+        done, grids = [], []
+        for k, g in enumerate(gens):
+            try:
+                grids.append(_bit(k, lambda g=g, r=got[k]: g.send(r)))
+            except StopIteration as stop:
+                done.append(stop.value)
+        if len(done) == len(gens):
+            return done
+        if done:
+            raise SearchError(f"the bits' sweeps fell out of step: {len(done)} of "
+                              f"{len(gens)} ended")
+
+
+def _bit(k: int, step: Callable):
+    try:
+        return step()
+    except SearchError as exc:
+        raise SearchError(f"bit {k}: {exc}") from None
+
+
+def sweeping(kind: str, nominal_ps: float) -> Generator[list[float], list, Sweep]:
+    """The sweep as a generator: it yields each grid to run, is sent the grid's (passed,
+    Clk-Q) list, and returns the Sweep (see `sweep`)."""
     fail_at, _ = ends(kind, nominal_ps)
     grid = [fail_at + COARSE_PS * k for k in range(COARSE_POINTS)]
-    coarse = _judged(judge, grid)
+    coarse = _judged(grid, (yield grid))
     if coarse[0][1]:
         raise SearchError(f"no crossing: the sweep's failing end {grid[0]:g} ps passes")
     if not coarse[-1][1]:
         raise SearchError(f"no crossing: the sweep's passing end {grid[-1]:g} ps fails")
     k = next(i for i, point in enumerate(coarse) if point[1])
     inner = [grid[k - 1] + FINE_PS * j for j in range(1, FINE_POINTS + 1)]
-    fine = _judged(judge, inner)
+    fine = _judged(inner, (yield inner))
     points = sorted([coarse[k - 1], *fine, coarse[k]])
     first = next(i for i, point in enumerate(points) if point[1])
     (x0, _, q0), (x1, _, q1) = points[first - 1], points[first]
@@ -101,8 +154,7 @@ def sweep(judge: Callable[[Sequence[float]], list], kind: str, nominal_ps: float
     return Sweep(x, x1, tuple(coarse), tuple(fine))
 
 
-def _judged(judge: Callable[[Sequence[float]], list], offsets: list[float]) -> list[Point]:
-    got = judge(offsets)
+def _judged(offsets: list[float], got) -> list[Point]:
     ok = len(got) == len(offsets) and all(
         isinstance(g, tuple) and len(g) == 2 and isinstance(g[0], bool)
         and (g[1] is None or isinstance(g[1], float)) for g in got)
@@ -110,66 +162,3 @@ def _judged(judge: Callable[[Sequence[float]], list], offsets: list[float]) -> l
         raise SearchError(f"the sweep's judge gave {got!r} for {len(offsets)} offsets")
     return [(o, passed, q) for o, (passed, q) in zip(offsets, got)]
 
-
-class _Asked(BaseException):
-    # Unwinds a search at its first unanswered question; a BaseException so that no
-    # `except Exception` on the way can take it for a failure.
-    pass
-
-
-def lockstep(searches: Sequence[Callable[[Callable], Any]],
-             answer: Callable[[list], list]) -> list:
-    """Run the searches side by side and return their results, in order.
-
-    Each search is a callable taking `ask` and calling ask(question) for each answer it
-    needs (an offset for bisect, a list of offsets for sweep). In each round every search
-    is replayed on the answers it has had so far, up to its next question; then one call
-    answer(questions), one question from each search, returns their answers in order. A
-    search must ask the same questions again on the same answers; all must ask in each
-    round or all finish (they run the same counts); else SearchError. An error of any
-    search stops them all.
-    """
-    n = len(searches)
-    if n == 0:
-        raise SearchError("lockstep of no searches")
-    had: list[list[tuple[Any, Any]]] = [[] for _ in range(n)]
-    while True:
-        questions, results = [], []
-        for i, search in enumerate(searches):
-            replay = _Replay(had[i], i)
-            try:
-                results.append(search(replay.ask))
-            except _Asked:
-                questions.append(replay.question)
-        if not questions:
-            return results
-        if results:
-            raise SearchError(f"the searches fell out of step: {len(results)} of {n} "
-                              f"finished while {len(questions)} still ask")
-        got = answer(questions)
-        if not isinstance(got, list) or len(got) != n:
-            raise SearchError(f"{n} questions got the answers {got!r}")
-        for i in range(n):
-            had[i].append((questions[i], got[i]))
-
-
-class _Replay:
-    """One search's `ask` in one round: the answers it had, then its next question."""
-
-    def __init__(self, had: list[tuple[Any, Any]], index: int):
-        self.had, self.index, self.k, self.question = had, index, 0, None
-
-    def ask(self, question):
-        if self.k < len(self.had):
-            before, reply = self.had[self.k]
-            if not _same(before, question):
-                raise SearchError(f"search {self.index} asked {question!r} where it asked "
-                                  f"{before!r} before: not a replay")
-            self.k += 1
-            return reply
-        self.question = question
-        raise _Asked()
-
-
-def _same(a, b) -> bool:
-    return list(a) == list(b) if isinstance(a, (list, tuple)) else a == b
