@@ -519,6 +519,8 @@ def test_a_pin_run_moves_one_d_and_holds_the_others_low(tmp_path):
     assert all(f"vd{k} d{k} 0 0" in dut.splitlines() for k in (0, 1, 3))
     assert "set probes = ( v(clk) v(d2) v(q0) v(q1) v(q2) v(q3) i(vclk) i(vd2) )" in dut
     assert flopdeck.pins_names(MBFF4_PINS) == ["clk", "d", "q0", "q1", "q2", "q3", "iclk", "id"]
+    with pytest.raises(flopdeck.DeckError, match="not a bit"):
+        flopdeck.pins_files(conditions(tmp_path), MBFF4_PINS, TGFF_PINS.bits[0])
 
 
 def conditions(tmp_path: Path) -> flopdeck.Conditions:

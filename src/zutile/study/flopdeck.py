@@ -140,6 +140,8 @@ def pins_names(pins: Pins) -> list[str]:
 def pins_files(cond: Conditions, pins: Pins, moving: Bit) -> tuple[str, str]:
     """(params.spice, dut.spice) of the pin run that moves `moving`'s D; the other bits' D
     stay low."""
+    if moving not in pins.bits:
+        raise DeckError(f"{moving.name} is not a bit of {pins.cell}")
     sources = [f"vd{b.digits} {b.d_net} 0 pwl(0 0 {{22n-r/2}} 0 {{22n+r/2}} {{vdd}} "
                "{27n-r/2} {vdd} {27n+r/2} 0)" if b == moving else f"vd{b.digits} {b.d_net} 0 0"
                for b in pins.bits]

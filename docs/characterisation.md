@@ -212,7 +212,7 @@ clock slew, in ps; pin capacitance in fF.
 | CLK, D capacitance | 5.577, 2.540 | 5.385, 2.495 |
 
 These setup and hold figures take a 10% push-out (architecture section 9); the `tgff`
-bench's take 5% at other slews and load (*The zt_tgff_1 flip-flop bench*), so the two do not
+bench's take 5% at other slews and load (*The flip-flop bench*), so the two do not
 meet.
 
 Not committed: the same run on the schematic, before the layout existed (0.25 ns slews,

@@ -1,44 +1,82 @@
-# The zt_tgff_1 flip-flop bench (R6.1 to R6.5, R7.2)
+# The flip-flop bench (R6.1 to R6.5, R7.2)
 
-The `tgff` bench of `signoff/zutile.toml` measures Clk-Q, setup, hold, D, R and the pin
-capacitances of `zt_tgff_1` at each corner, on the netlist signoff extracts. It is a
-`command` bench (`python -m zutile.study.tgff`, cell `zt_tgff_1`): signoff runs it once for
-each corner with the corner's header and the extracted netlist, and judges the figures it
-prints as `name = number`. Definitions follow *zutile — architecture*, section 10, and
-*zutile — design review of the plan*, rows F3 and F9.
+One bench measures Clk-Q, setup, hold, D, R and the pin capacitances of every flip-flop of
+the library at each corner, on the netlist signoff extracts: `python -m zutile.study.flop
+CELL`. `signoff/zutile.toml` runs it as `command` benches, one for each flip-flop: `tgff`
+(cell `zt_tgff_1`) and `mbff4` (cell `zt_mbff4_1`); `gtgff` follows with `zt_gtgff_1`.
+signoff runs each once for each corner with the corner's header and the extracted netlist,
+and judges the figures it prints as `name = number`. Definitions follow *zutile —
+architecture*, section 10, and *zutile — design review of the plan*, rows F3 and F9.
 
 ## Conditions
 
-- Load: a capacitor of 4 SL on Q. Input ramps: straight, 0-100% time = FO4 slew / 0.6
+- Load: a capacitor of 4 SL on every Q. Input ramps: straight, 0-100% time = FO4 slew / 0.6
   (the FO4 slew is a 20-80% time). SL (row `sl`) and the FO4 slew (row `fo4_slew`) of the
   running corner are read from the committed `spec/values.csv`; a missing file, a missing or
   garbled row, or a value that is not a positive number stops the bench (exit 1).
 - Clock: period 10 ns, 50% duty. Delays 50% to 50%.
-- Netlist: `$SIGNOFF_NETLIST`; its `zt_tgff_1` must have the ports `CLK D Q VDD VSS` in
-  that order (the decks connect them so). The bench prints which netlist it used and
-  whether it is the extracted layout or the schematic (design review F13).
+- Netlist: `$SIGNOFF_NETLIST`. The bench reads the cell's pins from its `.subckt` line
+  (continuation lines joined), never from a fixed list (`zutile.study.flopports`): one
+  clock pin (`CLK` or `CK`), each bit's data and output pair (`Di` with `Qi` by the
+  digit; a lone `D` with `Q`), `VDD` and `VSS`, case aside. The DUT is connected in the
+  netlist's port order. A netlist whose ports cannot be paired stops the bench with exit 1
+  and the file's name: no clock or two (`CLK` and `CK`, or `CLK0` and `CLK1`), a Q without
+  its D or a D without its Q, no pair at all, a port of any other kind (`RESET_B`, `QN`), a
+  supply missing, a name given twice, or not one `.subckt` of the cell. The bench prints the
+  netlist it used, whether it is the extracted layout or the schematic (design review F13),
+  the clock and the bits.
 
 ## Runs
 
 Two fixed decks, each a plain ngspice deck with a title line, copied into every run's
-folder beside a `params.spice` that `zutile.study.flopdeck` writes (the corner's header,
-the netlist, the ramp, the load and D's waveform):
+folder beside two files that `zutile.study.flopdeck` writes: `params.spice` (the corner's
+header, the netlist, the ramp, the load and each bit's D waveform) and `dut.spice` (each
+bit's D source, the cell with its ports in the netlist's order, each Q's load, and the
+vectors the run writes, as the control variable `probes`):
 
-- `benches/tgff.sp`, one capture: CLK rises at 2 ns (Q takes D's first level), falls at
-  7 ns and rises again at 12 ns (the capture). D starts at the level not stored, moves to
-  the stored level at its 50% point 12 ns - ts, and for hold moves back at 12 ns + th.
-- `benches/tgff_pins.sp`: CLK rises and falls with D low and Q low, then D rises and falls
-  with CLK low (the master follows, the slave holds Q), so no output edge adds to a pin's
-  charge.
+- `benches/flop.sp`, one capture of every bit: CLK rises at 2 ns (each Q takes its D's
+  first level), falls at 7 ns and rises again at 12 ns (the capture). Each D starts at the
+  level not stored, moves to the stored level at its 50% point 12 ns - ts, and for hold
+  moves back at 12 ns + th; ts and th are the bit's own.
+- `benches/flop_pins.sp`, one run for each bit: CLK rises and falls with every D low and
+  every Q low, then that bit's D rises and falls with CLK low and the other D held low
+  (the master follows, the slave holds Q), so no output edge adds to a pin's charge.
 
-Every ngspice run has its own folder under `$SIGNOFF_DIR/tgff/` with a `.spiceinit` holding
+A lone D keeps the lines of the single-bit decks that came before (source `vd`, nets `d`
+and `q`, load `cload`, the vectors `v(clk) v(d) v(q)`): `zt_tgff_1`'s runs write the same
+waveforms as before to the byte (checked on one setup run), and its figures are the same
+(Figures, below).
+
+Every ngspice run has its own folder under `$SIGNOFF_DIR/CELL/` with a `.spiceinit` holding
 `set num_threads=1` and the kit's OSDI models. The pool runs `ZUTILE_JOBS` at once (default:
 half the cores the process may use, at least one, since signoff runs the two corners side by
 side). Every search has a fixed count of runs and no run has a time limit. A run that exits
 non-zero, prints an ngspice error or writes no waveform, a capture whose first edge did not
-set Q, and a search whose bracket ends do not fail and pass as they must, each stop the
-bench with exit 1 and no figures. Each search leaves a trace (`bisect.txt`, `sweep.txt`:
-run, offset, verdict, Clk-Q, reason) beside its runs.
+set a Q, and a search whose bracket ends do not fail and pass as they must, each stop the
+bench with exit 1 and no figures. Each case leaves a trace (`bisect.txt`, `sweep.txt`:
+run, bit, offset, verdict, Clk-Q, reason) beside its runs.
+
+## Several bits
+
+Each transient drives every bit, each D with its own stimulus, and each bit is judged on
+its own Q against its own nominals. The nominal runs store the same bit in every bit at
+once (two runs, Q rise and Q fall). The bits are searched together, one offset per bit, as
+the characteriser searches them (architecture section 9): for each case the four
+bisections run in lockstep (`zutile.char.search.lockstep`, each bit's bracket from its own
+nominal; one run a step for all bits), and the two-level sweep runs on every bit, point k
+of every bit's grid in one run (`zutile.study.flopsearch.sweep_bits`). A bit's answer is
+what its search alone would give on the same verdicts (`tests/test_study_flop.py`, unequal
+bits in both orders), and a bit whose search cannot bracket stops the bench, naming the
+bit. So a four-bit cell takes the runs of a one-bit cell, 474 and one pin run a bit, each
+run carrying four bits.
+
+The printed figures are the worst bit's, figure by figure (`zutile.study.flopfigures`): the
+largest Clk-Q, setup, hold, D, gap (and each per-edge figure, and the sweep's setup and
+hold), the least R; D and R are each one bit's own (never 1.05 x one bit's Clk-Q plus
+another's setup). A tie names the first bit. `cclk_ff` is the CLK pin's, the whole cell's
+(read in the first bit's pin run; CLK moves with every D low in each); `cd_ff` the largest
+of the D pins. The bench also prints each bit's figures on a line of its own, and which bit
+is worst for each figure, as plain lines that signoff does not read (no `=`).
 
 ## Definitions
 
@@ -57,6 +95,9 @@ run, offset, verdict, Clk-Q, reason) beside its runs.
 | `cclk_ff`, `cd_ff` | charge into the pin over its rising edge and out over its falling edge, each over the swing, their mean (each edge also printed) |
 | `sl_ff` | the SL the load was made of |
 
+Each figure above is one bit's; the cell's printed figure is the worst bit's (Several bits,
+above): for a cell of one bit, that bit's.
+
 ## Bisection and sweep (R7.2)
 
 Both methods use the same verdict and the same bracket, whose ends are checked before
@@ -64,8 +105,9 @@ anything else: for setup, the failing end is D's 50% one nominal Clk-Q after CLK
 master has long closed) and the passing end 1638.4 ps above it; for hold, the passing end
 is one nominal after CLK and the failing end 1638.4 ps below.
 
-- Bisection (`zutile.char.search.least_passing`): 14 halvings of the 1638.4 ps bracket,
-  to 0.1 ps; 16 runs. Its answer is the last offset that passed.
+- Bisection (`zutile.char.search`, one bit's search as `least_passing` walks it, the bits
+  in `lockstep`): 14 halvings of the 1638.4 ps bracket, to 0.1 ps; 16 runs. Its answer is
+  the last offset that passed.
 - Sweep: a fixed coarse grid from the failing end in 20 ps steps (83 points, the last at
   or past the passing end; the first must fail and the last pass), then a 1 ps grid on the
   19 points inside the coarse pair where the verdict first turns to pass; 102 runs. Its
@@ -83,7 +125,7 @@ sweep, a straight line through two points 1 ps apart on a push-out curve that be
 little over 1 ps, lands within a few hundredths of a ps of x. So the two differ by about
 0.1 ps, well inside the 2 ps rows; a larger gap comes from verdicts that flip back and
 forth near x (simulation noise) or a curve far from straight, which is what the rows bound.
-`tests/test_study_tgff.py` holds both searches to a made-up push-out curve (crossing just
+`tests/test_study_flop.py` holds both searches to a made-up push-out curve (crossing just
 inside the bracket, just outside either end, negative hold, the sweep within 0.02 ps of
 the crossing), checks the fixed counts, and refuses a crossing that cannot be interpolated.
 
