@@ -753,15 +753,27 @@ def wiring_ff(netlist: Path, pin: str, miller: dict[str, float]) -> float:
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory, device_dir) -> Path:
-    """zt_inv_1 and zt_tgff_1 built and extracted as the main job does, in a copy of the
-    project (signoff extract writes build/extracted under the folder it runs in)."""
+    """zt_inv_1, zt_tgff_1 and zt_mbff4_1 built and extracted as the main job does, in a
+    copy of the project (signoff extract writes build/extracted under the folder it runs in)."""
     root = tmp_path_factory.mktemp("project")
     for part in ("signoff", "cells", "spec", "lef"):
         shutil.copytree(ROOT / part, root / part)
-    cellgen.build_cells(["zt_inv_1", "zt_tgff_1"], ROOT, root / "build" / "gds", device_dir)
-    subprocess.run(["signoff", "extract", "signoff/zutile.toml", "zt_inv_1", "zt_tgff_1"],
+    cells = ["zt_inv_1", "zt_tgff_1", "zt_mbff4_1"]
+    cellgen.build_cells(cells, ROOT, root / "build" / "gds", device_dir)
+    subprocess.run(["signoff", "extract", "signoff/zutile.toml", *cells],
                    cwd=root, check=True, capture_output=True, text=True)
     return root / "build" / "extracted"
+
+
+def typ_conditions(tmp_path: Path, netlist: Path) -> flopdeck.Conditions:
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    header = tmp_path / "header.spice"
+    header.write_text(f"* typ\n.lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib "
+                      "mos_tt\n.temp 25\n.param vdd=3.3\n")
+    values = ROOT / "spec" / "values.csv"
+    return flopdeck.Conditions(TYP, VDD, flopinputs.corner_figure(values, "fo4_slew", TYP) / 0.6,
+                               4 * flopinputs.corner_figure(values, "sl", TYP), header, netlist)
 
 
 def test_cclk_against_the_gate_and_wiring_by_hand(tmp_path, extracted):
@@ -769,23 +781,46 @@ def test_cclk_against_the_gate_and_wiring_by_hand(tmp_path, extracted):
     # less zt_inv_1's own A wiring (A-Y counted twice: Y swings the other way); add CLK's
     # wiring with the shares above. 5.33 fF at typ (bench: 5.44 fF). Cd would be 2.4 fF
     # and a factor of 2 lies far outside the 10% allowed.
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set"
     tgff_net, inv = extracted / "zt_tgff_1.spice", extracted / "zt_inv_1.spice"
     c_inv = balance.pin_cap_pf(ROOT / "lib" / f"zt_hv_{TYP}.lib", "zt_inv_1", "A") * 1e3
     gate = c_inv - wiring_ff(inv, "A", {"Y": 2.0})
     hand = gate + wiring_ff(tgff_net, "CLK", MILLER)
-    header = tmp_path / "header.spice"
-    header.write_text(f"* typ\n.lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib "
-                      "mos_tt\n.temp 25\n.param vdd=3.3\n")
-    values = ROOT / "spec" / "values.csv"
-    cond = flopdeck.Conditions(TYP, VDD, flopinputs.corner_figure(values, "fo4_slew", TYP) / 0.6,
-                               4 * flopinputs.corner_figure(values, "sl", TYP), header, tgff_net)
+    cond = typ_conditions(tmp_path, tgff_net)
     pool = spicepool.Pool(1, ngspice.spiceinit())
     pins, _ = flopports.read(tgff_net, "zt_tgff_1")
     caps = flopbench.Bench(cond, pins, tmp_path, pool).pin_caps()[0]
     cclk = 0.5 * (caps["clk_rise"] + caps["clk_fall"])
     assert cclk == pytest.approx(hand, rel=0.10), (cclk, hand)
+
+
+def test_mbff4_cd_of_each_bit_and_cclk_by_hand(tmp_path, extracted):
+    # Hand: each bit's isolation inverter has zt_tgff_1's widths, so its gates draw
+    # zt_tgff_1's Liberty Cd less zt_tgff_1's own D wiring; add each Di's wiring with the
+    # shares of a D edge while CLK is low (db and ma swing the other way: twice; mb follows
+    # D: not at all; every other net, the other bits' D too, still: once). Cclk as for
+    # zt_tgff_1, from I1's gate and CLK's wiring. Hand 2.54, 3.27, 2.90, 2.93 fF at typ
+    # against the bench's 2.55, 3.28, 2.92, 2.94 fF: each bit within 5% (D0 and D1 differ
+    # by 29%, D1 and D2 by 12%, so those swaps fail), the largest D the hand's largest, and
+    # Cclk within 10% (hand 5.87 fF, bench 5.97 fF). About 15 s (four pin runs).
+    lib = ROOT / "lib" / f"zt_hv_{TYP}.lib"
+    shares = lambda s: {f"db{s}": 2.0, f"ma{s}": 2.0, f"mb{s}": 0.0}
+    gate_d = (balance.pin_cap_pf(lib, "zt_tgff_1", "D") * 1e3
+              - wiring_ff(extracted / "zt_tgff_1.spice", "D", shares("")))
+    net = extracted / "zt_mbff4_1.spice"
+    pins, source = flopports.read(net, "zt_mbff4_1")
+    assert source == "extracted layout"
+    hand = [gate_d + wiring_ff(net, b.d, shares(b.digits)) for b in pins.bits]
+    caps = flopbench.Bench(typ_conditions(tmp_path, net), pins, tmp_path,
+                           spicepool.Pool(1, ngspice.spiceinit())).pin_caps()
+    got, _, which = flopfigures.cell_figures(
+        {"rise": [300.0] * 4, "fall": [300.0] * 4}, caps,
+        {c: [0.0] * 4 for c in CASES}, {c: [0.0] * 4 for c in CASES})
+    cd = [0.5 * (c["d_rise"] + c["d_fall"]) for c in caps]
+    assert cd == pytest.approx(hand, rel=0.05), (cd, hand)
+    assert which["cd_ff"] == hand.index(max(hand)) and got["cd_ff"] == max(cd)
+    c_inv = balance.pin_cap_pf(lib, "zt_inv_1", "A") * 1e3
+    gate = c_inv - wiring_ff(extracted / "zt_inv_1.spice", "A", {"Y": 2.0})
+    assert got["cclk_ff"] == pytest.approx(gate + wiring_ff(net, "CLK", MILLER), rel=0.10)
 
 
 def test_mbff4_bits_are_judged_apart_in_one_capture(tmp_path):

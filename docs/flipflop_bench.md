@@ -145,9 +145,16 @@ slow setup of 560.28 ps (gap 0.6 ps) and every other figure the same.
 
 ## Figures
 
+### zt_tgff_1
+
 Run: the signoff run inside `make all`, 2026-12-20 20:10, on commit 7d54230 with this
 issue's `zt_tgff_1` work before its commit (the netlist signoff extracted from the layout);
-the bench's own log is `build/signoff/zutile/spec/tgff/CORNER/command.log`.
+the bench's own log is `build/signoff/zutile/spec/tgff/CORNER/command.log`. The one bench
+(`python -m zutile.study.flop zt_tgff_1`) printed every figure below again to the last
+printed digit, on the same extracted netlist: `signoff sim signoff/zutile.toml tgff`
+(2026-12-21 02:45, before the bits' searches were put on the characteriser's lockstep) and
+`signoff run signoff/zutile.toml --only spec` (2026-12-21 03:14, commit 37d7056, the run of
+`zt_mbff4_1` below).
 
 | figure | typ_3p30V_25C | slow_3p00V_125C |
 |---|---|---|
@@ -172,7 +179,64 @@ R exceeds Clk-Q.
 
 Run time (the bench's own line): typ_3p30V_25C 143.4 s wall, 513.7 s CPU; slow_3p00V_125C
 137.3 s wall, 486.2 s CPU; 475 ngspice runs each on 4 workers, the two corners side by side
-on 8 cores, within the signoff run (169.9 s wall for all of it).
+on 8 cores, within the signoff run (169.9 s wall for all of it). On 2 cores (`taskset -c
+0,1`, one worker a corner, the run of 03:14 below): 475.0 s wall, 472.5 s CPU (typ) and
+442.2 s wall, 439.7 s CPU (slow).
+
+### zt_mbff4_1
+
+Run: `signoff run signoff/zutile.toml --only spec` under `taskset -c 0,1`, 2026-12-21
+03:14 to 03:43, commit 37d7056 (the layout of commit 27fcd04, built and extracted by
+`make cells extract` in the same tree); the bench's log is
+`build/signoff/zutile/spec/mbff4/CORNER/command.log`. Each figure is the worst bit's, and
+the bit that gives it is named; then each bit's own.
+
+| figure (worst bit) | typ_3p30V_25C | slow_3p00V_125C |
+|---|---|---|
+| Clk-Q (Q rise / Q fall) | 577.97 ps, D1 (497.03 / 577.97) | 887.48 ps, D1 (759.50 / 887.48) |
+| setup by bisection | 144.60 ps, D0 (D fall) | 251.52 ps, D0 (D fall) |
+| setup by sweep | 144.59 ps, D0 | 251.82 ps, D0 |
+| setup gap (row: at most 2 ps) | 0.22 ps, D2 | 0.30 ps, D0 |
+| hold by bisection | -19.19 ps, D2 (D fall) | -45.42 ps, D0 (D rise) |
+| hold by sweep | -19.51 ps, D3 | -45.43 ps, D0 |
+| hold gap (row: at most 2 ps) | 0.34 ps, D2 | 0.51 ps, D1 |
+| D = 1.05 Clk-Q + setup | 751.40 ps, D0 | 1183.27 ps, D0 |
+| R = Clk-Q - hold (the least) | 597.08 ps, D2 | 932.80 ps, D0 |
+| Cclk, the CLK pin (rise / fall) | 5.975 fF (5.976 / 5.973) | 5.783 fF (5.779 / 5.788) |
+| Cd, the largest D | 3.280 fF, D1 | 3.227 fF, D1 |
+
+| bit | Clk-Q | setup (sweep, gap) | hold (sweep, gap) | D | R | Cd |
+|---|---|---|---|---|---|---|
+| typ D0 | 577.90 | 144.60 (144.59, 0.17) | -20.94 (-20.76, 0.19) | 751.40 | 598.84 | 2.548 |
+| typ D1 | 577.97 | 143.53 (143.42, 0.10) | -19.98 (-20.01, 0.32) | 750.40 | 597.95 | 3.280 |
+| typ D2 | 577.88 | 143.42 (143.28, 0.22) | -19.19 (-19.53, 0.34) | 750.19 | 597.08 | 2.915 |
+| typ D3 | 577.97 | 143.33 (143.28, 0.22) | -19.29 (-19.51, 0.22) | 750.20 | 597.26 | 2.942 |
+| slow D0 | 887.38 | 251.52 (251.82, 0.30) | -45.42 (-45.43, 0.26) | 1183.27 | 932.80 | 2.496 |
+| slow D1 | 887.48 | 249.82 (249.92, 0.23) | -47.72 (-48.23, 0.51) | 1181.67 | 935.20 | 3.227 |
+| slow D2 | 887.34 | 249.56 (249.58, 0.18) | -45.66 (-45.67, 0.08) | 1181.27 | 933.00 | 2.858 |
+| slow D3 | 887.48 | 249.42 (249.59, 0.17) | -45.72 (-45.69, 0.07) | 1181.27 | 933.20 | 2.884 |
+
+(ps, fF.) Both agreement rows are met at both corners, for every bit: the largest gap is
+0.51 ps. The bits' timing differs by at most 0.14 ps in Clk-Q and 2.3 ps in setup and
+hold, from their wiring; Cd differs by up to 0.73 fF,
+from the D pins' coupling to `ckb` and CLK (Compared with a hand calculation, below).
+Against `zt_tgff_1`, each bit's Clk-Q is 239 ps (typ) longer and its setup 190 ps shorter:
+the master inverter and slave stages sized for four bits on one clock pair (*zt_tgff_1
+sizing*, zt_mbff4_1).
+
+Run time (the bench's own line): typ_3p30V_25C 1277.5 s wall, 1269.6 s CPU; slow_3p00V_125C
+1168.1 s wall, 1160.8 s CPU; 478 ngspice runs each (four pin runs) on one worker, the two
+corners side by side on 2 cores; the whole `--only spec` run took 1727 s (fo4, sl, tgff
+and mbff4 benches). A run of the four-bit cell takes about 2.5 s against 1.0 s for
+`zt_tgff_1`, so on 8 cores (4 workers a corner) the bench should take about 330 s (an
+estimate from the CPU time; not run).
+
+Time step, checked for `zt_mbff4_1` as for `zt_tgff_1` (Time step, above), on the run's
+extracted netlist at typ_3p30V_25C, every bit against a 1 ps largest step with the default
+tolerances: nominal Clk-Q 577.90 to 577.97 against 577.64 to 577.74 ps (Q fall) and 496.86
+to 497.03 against 496.61 to 496.75 ps (Q rise), at most 0.28 ps or 0.06%; at each bit's setup point
+of D fall Clk-Q within 0.05 ps, at its hold point of D fall within 0.23 ps. A capture run
+takes 2.2 to 2.6 s against 33 to 38 s.
 
 ## Compared with a hand calculation
 
@@ -185,5 +249,20 @@ twice to `ckb` (which swings the other way) and not at all to `ck` (which follow
 hand 5.474 fF (typ) and 5.274 fF (slow) against the bench's 5.582 and 5.390 fF: 2.0% and
 2.2% below. A factor of 2, or CLK swapped with D (2.5 fF), would stand far outside. The
 same calculation is `test_cclk_against_the_gate_and_wiring_by_hand` in
-`tests/test_study_tgff.py`, which builds and extracts `zt_inv_1` and `zt_tgff_1` in a copy
-of the project as the main job does, runs the pins deck once (about 2 s) and allows 10%.
+`tests/test_study_flop.py`, which builds and extracts `zt_inv_1`, `zt_tgff_1` and
+`zt_mbff4_1` in a copy of the project as the main job does, runs the pins deck once (about
+2 s) and allows 10%.
+
+`zt_mbff4_1`, the same way: I1 has `zt_inv_1`'s widths, and CLK's wiring with the same
+shares adds 2.027 fF: 5.871 fF (typ) and 5.670 fF (slow) by hand against the bench's
+5.975 and 5.783 fF, 1.7% and 2.0% below. Cd of each bit, for the worst-bit rule: each
+bit's isolation inverter has `zt_tgff_1`'s widths, so its gates draw `zt_tgff_1`'s Liberty
+Cd (2.540 fF typ, 2.495 fF slow) less `zt_tgff_1`'s own D wiring (1.460 fF), 1.080 and 1.035
+fF; each Di's wiring adds, with the shares of a D edge while CLK is low (`dbi` and `mai`
+swing the other way: twice; `mbi` follows D: not at all; every other net, the other bits'
+D too, still: once), 1.460, 2.193, 1.823 and 1.851 fF. By hand D0 to D3: 2.540, 3.273,
+2.903, 2.932 fF (typ) and 2.495, 3.228, 2.858, 2.886 fF (slow), against the bench's 2.548,
+3.280, 2.915, 2.942 and 2.496, 3.227, 2.858, 2.884 fF: each within 0.5%, and D1 the
+largest both ways. `test_mbff4_cd_of_each_bit_and_cclk_by_hand` holds each bit within 5%
+(so D0 and D1, or D1 and D2, swapped would fail), the largest bit to the hand's, and Cclk
+within 10%, at typ.
