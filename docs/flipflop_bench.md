@@ -153,7 +153,7 @@ the bench's own log is `build/signoff/zutile/spec/tgff/CORNER/command.log`. The 
 (`python -m zutile.study.flop zt_tgff_1`) printed every figure below again to the last
 printed digit, on the same extracted netlist: `signoff sim signoff/zutile.toml tgff`
 (2026-12-21 02:45, before the bits' searches were put on the characteriser's lockstep) and
-`signoff run signoff/zutile.toml --only spec` (2026-12-21 03:14, commit 37d7056, the run of
+`signoff run signoff/zutile.toml --only spec` (2026-12-21 03:14, commit 7389075, the run of
 `zt_mbff4_1` below).
 
 | figure | typ_3p30V_25C | slow_3p00V_125C |
@@ -186,9 +186,9 @@ on 8 cores, within the signoff run (169.9 s wall for all of it). On 2 cores (`ta
 ### zt_mbff4_1
 
 Run: `signoff run signoff/zutile.toml --only spec` under `taskset -c 0,1`, 2026-12-21
-03:14 to 03:43, commit 37d7056 (the layout of commit 27fcd04, built and extracted by
-`make cells extract` in the same tree); the bench's log is
-`build/signoff/zutile/spec/mbff4/CORNER/command.log`. Each figure is the worst bit's, and
+03:14 to 03:43, commit 7389075 (37d7056 before a rebase that changed only the block), with
+the layout of commit 27fcd04 built and extracted by `make cells extract` in the same tree;
+the bench's log is `build/signoff/zutile/spec/mbff4/CORNER/command.log`. Each figure is the worst bit's, and
 the bit that gives it is named; then each bit's own.
 
 | figure (worst bit) | typ_3p30V_25C | slow_3p00V_125C |
