@@ -1,44 +1,82 @@
-# The zt_tgff_1 flip-flop bench (R6.1 to R6.5, R7.2)
+# The flip-flop bench (R6.1 to R6.5, R7.2)
 
-The `tgff` bench of `signoff/zutile.toml` measures Clk-Q, setup, hold, D, R and the pin
-capacitances of `zt_tgff_1` at each corner, on the netlist signoff extracts. It is a
-`command` bench (`python -m zutile.study.tgff`, cell `zt_tgff_1`): signoff runs it once for
-each corner with the corner's header and the extracted netlist, and judges the figures it
-prints as `name = number`. Definitions follow *zutile — architecture*, section 10, and
-*zutile — design review of the plan*, rows F3 and F9.
+One bench measures Clk-Q, setup, hold, D, R and the pin capacitances of every flip-flop of
+the library at each corner, on the netlist signoff extracts: `python -m zutile.study.flop
+CELL`. `signoff/zutile.toml` runs it as `command` benches, one for each flip-flop: `tgff`
+(cell `zt_tgff_1`) and `mbff4` (cell `zt_mbff4_1`); `gtgff` follows with `zt_gtgff_1`.
+signoff runs each once for each corner with the corner's header and the extracted netlist,
+and judges the figures it prints as `name = number`. Definitions follow *zutile —
+architecture*, section 10, and *zutile — design review of the plan*, rows F3 and F9.
 
 ## Conditions
 
-- Load: a capacitor of 4 SL on Q. Input ramps: straight, 0-100% time = FO4 slew / 0.6
+- Load: a capacitor of 4 SL on every Q. Input ramps: straight, 0-100% time = FO4 slew / 0.6
   (the FO4 slew is a 20-80% time). SL (row `sl`) and the FO4 slew (row `fo4_slew`) of the
   running corner are read from the committed `spec/values.csv`; a missing file, a missing or
   garbled row, or a value that is not a positive number stops the bench (exit 1).
 - Clock: period 10 ns, 50% duty. Delays 50% to 50%.
-- Netlist: `$SIGNOFF_NETLIST`; its `zt_tgff_1` must have the ports `CLK D Q VDD VSS` in
-  that order (the decks connect them so). The bench prints which netlist it used and
-  whether it is the extracted layout or the schematic (design review F13).
+- Netlist: `$SIGNOFF_NETLIST`. The bench reads the cell's pins from its `.subckt` line
+  (continuation lines joined), never from a fixed list (`zutile.study.flopports`): one
+  clock pin (`CLK` or `CK`), each bit's data and output pair (`Di` with `Qi` by the
+  digit; a lone `D` with `Q`), `VDD` and `VSS`, case aside. The DUT is connected in the
+  netlist's port order. A netlist whose ports cannot be paired stops the bench with exit 1
+  and the file's name: no clock or two (`CLK` and `CK`, or `CLK0` and `CLK1`), a Q without
+  its D or a D without its Q, no pair at all, a port of any other kind (`RESET_B`, `QN`), a
+  supply missing, a name given twice, or not one `.subckt` of the cell. The bench prints the
+  netlist it used, whether it is the extracted layout or the schematic (design review F13),
+  the clock and the bits.
 
 ## Runs
 
 Two fixed decks, each a plain ngspice deck with a title line, copied into every run's
-folder beside a `params.spice` that `zutile.study.flopdeck` writes (the corner's header,
-the netlist, the ramp, the load and D's waveform):
+folder beside two files that `zutile.study.flopdeck` writes: `params.spice` (the corner's
+header, the netlist, the ramp, the load and each bit's D waveform) and `dut.spice` (each
+bit's D source, the cell with its ports in the netlist's order, each Q's load, and the
+vectors the run writes, as the control variable `probes`):
 
-- `benches/tgff.sp`, one capture: CLK rises at 2 ns (Q takes D's first level), falls at
-  7 ns and rises again at 12 ns (the capture). D starts at the level not stored, moves to
-  the stored level at its 50% point 12 ns - ts, and for hold moves back at 12 ns + th.
-- `benches/tgff_pins.sp`: CLK rises and falls with D low and Q low, then D rises and falls
-  with CLK low (the master follows, the slave holds Q), so no output edge adds to a pin's
-  charge.
+- `benches/flop.sp`, one capture of every bit: CLK rises at 2 ns (each Q takes its D's
+  first level), falls at 7 ns and rises again at 12 ns (the capture). Each D starts at the
+  level not stored, moves to the stored level at its 50% point 12 ns - ts, and for hold
+  moves back at 12 ns + th; ts and th are the bit's own.
+- `benches/flop_pins.sp`, one run for each bit: CLK rises and falls with every D low and
+  every Q low, then that bit's D rises and falls with CLK low and the other D held low
+  (the master follows, the slave holds Q), so no output edge adds to a pin's charge.
 
-Every ngspice run has its own folder under `$SIGNOFF_DIR/tgff/` with a `.spiceinit` holding
+A lone D keeps the lines of the single-bit decks that came before (source `vd`, nets `d`
+and `q`, load `cload`, the vectors `v(clk) v(d) v(q)`): `zt_tgff_1`'s runs write the same
+waveforms as before to the byte (checked on one setup run), and its figures are the same
+(Figures, below).
+
+Every ngspice run has its own folder under `$SIGNOFF_DIR/CELL/` with a `.spiceinit` holding
 `set num_threads=1` and the kit's OSDI models. The pool runs `ZUTILE_JOBS` at once (default:
 half the cores the process may use, at least one, since signoff runs the two corners side by
 side). Every search has a fixed count of runs and no run has a time limit. A run that exits
 non-zero, prints an ngspice error or writes no waveform, a capture whose first edge did not
-set Q, and a search whose bracket ends do not fail and pass as they must, each stop the
-bench with exit 1 and no figures. Each search leaves a trace (`bisect.txt`, `sweep.txt`:
-run, offset, verdict, Clk-Q, reason) beside its runs.
+set a Q, and a search whose bracket ends do not fail and pass as they must, each stop the
+bench with exit 1 and no figures. Each case leaves a trace (`bisect.txt`, `sweep.txt`:
+run, bit, offset, verdict, Clk-Q, reason) beside its runs.
+
+## Several bits
+
+Each transient drives every bit, each D with its own stimulus, and each bit is judged on
+its own Q against its own nominals. The nominal runs store the same bit in every bit at
+once (two runs, Q rise and Q fall). The bits are searched together, one offset per bit, as
+the characteriser searches them (architecture section 9): for each case the four
+bisections run in lockstep (`zutile.char.search.lockstep`, each bit's bracket from its own
+nominal; one run a step for all bits), and the two-level sweep runs on every bit, point k
+of every bit's grid in one run (`zutile.study.flopsearch.sweep_bits`). A bit's answer is
+what its search alone would give on the same verdicts (`tests/test_study_flop.py`, unequal
+bits in both orders), and a bit whose search cannot bracket stops the bench, naming the
+bit. So a four-bit cell takes the runs of a one-bit cell, 474 and one pin run a bit, each
+run carrying four bits.
+
+The printed figures are the worst bit's, figure by figure (`zutile.study.flopfigures`): the
+largest Clk-Q, setup, hold, D, gap (and each per-edge figure, and the sweep's setup and
+hold), the least R; D and R are each one bit's own (never 1.05 x one bit's Clk-Q plus
+another's setup). A tie names the first bit. `cclk_ff` is the CLK pin's, the whole cell's
+(read in the first bit's pin run; CLK moves with every D low in each); `cd_ff` the largest
+of the D pins. The bench also prints each bit's figures on a line of its own, and which bit
+is worst for each figure, as plain lines that signoff does not read (no `=`).
 
 ## Definitions
 
@@ -57,6 +95,9 @@ run, offset, verdict, Clk-Q, reason) beside its runs.
 | `cclk_ff`, `cd_ff` | charge into the pin over its rising edge and out over its falling edge, each over the swing, their mean (each edge also printed) |
 | `sl_ff` | the SL the load was made of |
 
+Each figure above is one bit's; the cell's printed figure is the worst bit's (Several bits,
+above): for a cell of one bit, that bit's.
+
 ## Bisection and sweep (R7.2)
 
 Both methods use the same verdict and the same bracket, whose ends are checked before
@@ -64,8 +105,9 @@ anything else: for setup, the failing end is D's 50% one nominal Clk-Q after CLK
 master has long closed) and the passing end 1638.4 ps above it; for hold, the passing end
 is one nominal after CLK and the failing end 1638.4 ps below.
 
-- Bisection (`zutile.char.search.least_passing`): 14 halvings of the 1638.4 ps bracket,
-  to 0.1 ps; 16 runs. Its answer is the last offset that passed.
+- Bisection (`zutile.char.search`, one bit's search as `least_passing` walks it, the bits
+  in `lockstep`): 14 halvings of the 1638.4 ps bracket, to 0.1 ps; 16 runs. Its answer is
+  the last offset that passed.
 - Sweep: a fixed coarse grid from the failing end in 20 ps steps (83 points, the last at
   or past the passing end; the first must fail and the last pass), then a 1 ps grid on the
   19 points inside the coarse pair where the verdict first turns to pass; 102 runs. Its
@@ -83,7 +125,7 @@ sweep, a straight line through two points 1 ps apart on a push-out curve that be
 little over 1 ps, lands within a few hundredths of a ps of x. So the two differ by about
 0.1 ps, well inside the 2 ps rows; a larger gap comes from verdicts that flip back and
 forth near x (simulation noise) or a curve far from straight, which is what the rows bound.
-`tests/test_study_tgff.py` holds both searches to a made-up push-out curve (crossing just
+`tests/test_study_flop.py` holds both searches to a made-up push-out curve (crossing just
 inside the bracket, just outside either end, negative hold, the sweep within 0.02 ps of
 the crossing), checks the fixed counts, and refuses a crossing that cannot be interpolated.
 
@@ -103,9 +145,16 @@ slow setup of 560.28 ps (gap 0.6 ps) and every other figure the same.
 
 ## Figures
 
+### zt_tgff_1
+
 Run: the signoff run inside `make all`, 2026-12-20 20:10, on commit 7d54230 with this
 issue's `zt_tgff_1` work before its commit (the netlist signoff extracted from the layout);
-the bench's own log is `build/signoff/zutile/spec/tgff/CORNER/command.log`.
+the bench's own log is `build/signoff/zutile/spec/tgff/CORNER/command.log`. The one bench
+(`python -m zutile.study.flop zt_tgff_1`) printed every figure below again to the last
+printed digit, on the same extracted netlist: `signoff sim signoff/zutile.toml tgff`
+(2026-12-21 02:45, before the bits' searches were put on the characteriser's lockstep) and
+`signoff run signoff/zutile.toml --only spec` (2026-12-21 03:14, commit 7389075, the run of
+`zt_mbff4_1` below).
 
 | figure | typ_3p30V_25C | slow_3p00V_125C |
 |---|---|---|
@@ -130,7 +179,64 @@ R exceeds Clk-Q.
 
 Run time (the bench's own line): typ_3p30V_25C 143.4 s wall, 513.7 s CPU; slow_3p00V_125C
 137.3 s wall, 486.2 s CPU; 475 ngspice runs each on 4 workers, the two corners side by side
-on 8 cores, within the signoff run (169.9 s wall for all of it).
+on 8 cores, within the signoff run (169.9 s wall for all of it). On 2 cores (`taskset -c
+0,1`, one worker a corner, the run of 03:14 below): 475.0 s wall, 472.5 s CPU (typ) and
+442.2 s wall, 439.7 s CPU (slow).
+
+### zt_mbff4_1
+
+Run: `signoff run signoff/zutile.toml --only spec` under `taskset -c 0,1`, 2026-12-21
+03:14 to 03:43, commit 7389075 (37d7056 before a rebase that changed only the block), with
+the layout of commit 27fcd04 built and extracted by `make cells extract` in the same tree;
+the bench's log is `build/signoff/zutile/spec/mbff4/CORNER/command.log`. Each figure is the worst bit's, and
+the bit that gives it is named; then each bit's own.
+
+| figure (worst bit) | typ_3p30V_25C | slow_3p00V_125C |
+|---|---|---|
+| Clk-Q (Q rise / Q fall) | 577.97 ps, D1 (497.03 / 577.97) | 887.48 ps, D1 (759.50 / 887.48) |
+| setup by bisection | 144.60 ps, D0 (D fall) | 251.52 ps, D0 (D fall) |
+| setup by sweep | 144.59 ps, D0 | 251.82 ps, D0 |
+| setup gap (row: at most 2 ps) | 0.22 ps, D2 | 0.30 ps, D0 |
+| hold by bisection | -19.19 ps, D2 (D fall) | -45.42 ps, D0 (D rise) |
+| hold by sweep | -19.51 ps, D3 | -45.43 ps, D0 |
+| hold gap (row: at most 2 ps) | 0.34 ps, D2 | 0.51 ps, D1 |
+| D = 1.05 Clk-Q + setup | 751.40 ps, D0 | 1183.27 ps, D0 |
+| R = Clk-Q - hold (the least) | 597.08 ps, D2 | 932.80 ps, D0 |
+| Cclk, the CLK pin (rise / fall) | 5.975 fF (5.976 / 5.973) | 5.783 fF (5.779 / 5.788) |
+| Cd, the largest D | 3.280 fF, D1 | 3.227 fF, D1 |
+
+| bit | Clk-Q | setup (sweep, gap) | hold (sweep, gap) | D | R | Cd |
+|---|---|---|---|---|---|---|
+| typ D0 | 577.90 | 144.60 (144.59, 0.17) | -20.94 (-20.76, 0.19) | 751.40 | 598.84 | 2.548 |
+| typ D1 | 577.97 | 143.53 (143.42, 0.10) | -19.98 (-20.01, 0.32) | 750.40 | 597.95 | 3.280 |
+| typ D2 | 577.88 | 143.42 (143.28, 0.22) | -19.19 (-19.53, 0.34) | 750.19 | 597.08 | 2.915 |
+| typ D3 | 577.97 | 143.33 (143.28, 0.22) | -19.29 (-19.51, 0.22) | 750.20 | 597.26 | 2.942 |
+| slow D0 | 887.38 | 251.52 (251.82, 0.30) | -45.42 (-45.43, 0.26) | 1183.27 | 932.80 | 2.496 |
+| slow D1 | 887.48 | 249.82 (249.92, 0.23) | -47.72 (-48.23, 0.51) | 1181.67 | 935.20 | 3.227 |
+| slow D2 | 887.34 | 249.56 (249.58, 0.18) | -45.66 (-45.67, 0.08) | 1181.27 | 933.00 | 2.858 |
+| slow D3 | 887.48 | 249.42 (249.59, 0.17) | -45.72 (-45.69, 0.07) | 1181.27 | 933.20 | 2.884 |
+
+(ps, fF.) Both agreement rows are met at both corners, for every bit: the largest gap is
+0.51 ps. The bits' timing differs by at most 0.14 ps in Clk-Q and 2.3 ps in setup and
+hold, from their wiring; Cd differs by up to 0.73 fF,
+from the D pins' coupling to `ckb` and CLK (Compared with a hand calculation, below).
+Against `zt_tgff_1`, each bit's Clk-Q is 239 ps (typ) longer and its setup 190 ps shorter:
+the master inverter and slave stages sized for four bits on one clock pair (*zt_tgff_1
+sizing*, zt_mbff4_1).
+
+Run time (the bench's own line): typ_3p30V_25C 1277.5 s wall, 1269.6 s CPU; slow_3p00V_125C
+1168.1 s wall, 1160.8 s CPU; 478 ngspice runs each (four pin runs) on one worker, the two
+corners side by side on 2 cores; the whole `--only spec` run took 1727 s (fo4, sl, tgff
+and mbff4 benches). A run of the four-bit cell takes about 2.5 s against 1.0 s for
+`zt_tgff_1`, so on 8 cores (4 workers a corner) the bench should take about 330 s (an
+estimate from the CPU time; not run).
+
+Time step, checked for `zt_mbff4_1` as for `zt_tgff_1` (Time step, above), on the run's
+extracted netlist at typ_3p30V_25C, every bit against a 1 ps largest step with the default
+tolerances: nominal Clk-Q 577.90 to 577.97 against 577.64 to 577.74 ps (Q fall) and 496.86
+to 497.03 against 496.61 to 496.75 ps (Q rise), at most 0.28 ps or 0.06%; at each bit's setup point
+of D fall Clk-Q within 0.05 ps, at its hold point of D fall within 0.23 ps. A capture run
+takes 2.2 to 2.6 s against 33 to 38 s.
 
 ## Compared with a hand calculation
 
@@ -143,5 +249,20 @@ twice to `ckb` (which swings the other way) and not at all to `ck` (which follow
 hand 5.474 fF (typ) and 5.274 fF (slow) against the bench's 5.582 and 5.390 fF: 2.0% and
 2.2% below. A factor of 2, or CLK swapped with D (2.5 fF), would stand far outside. The
 same calculation is `test_cclk_against_the_gate_and_wiring_by_hand` in
-`tests/test_study_tgff.py`, which builds and extracts `zt_inv_1` and `zt_tgff_1` in a copy
-of the project as the main job does, runs the pins deck once (about 2 s) and allows 10%.
+`tests/test_study_flop.py`, which builds and extracts `zt_inv_1`, `zt_tgff_1` and
+`zt_mbff4_1` in a copy of the project as the main job does, runs the pins deck once (about
+2 s) and allows 10%.
+
+`zt_mbff4_1`, the same way: I1 has `zt_inv_1`'s widths, and CLK's wiring with the same
+shares adds 2.027 fF: 5.871 fF (typ) and 5.670 fF (slow) by hand against the bench's
+5.975 and 5.783 fF, 1.7% and 2.0% below. Cd of each bit, for the worst-bit rule: each
+bit's isolation inverter has `zt_tgff_1`'s widths, so its gates draw `zt_tgff_1`'s Liberty
+Cd (2.540 fF typ, 2.495 fF slow) less `zt_tgff_1`'s own D wiring (1.460 fF), 1.080 and 1.035
+fF; each Di's wiring adds, with the shares of a D edge while CLK is low (`dbi` and `mai`
+swing the other way: twice; `mbi` follows D: not at all; every other net, the other bits'
+D too, still: once), 1.460, 2.193, 1.823 and 1.851 fF. By hand D0 to D3: 2.540, 3.273,
+2.903, 2.932 fF (typ) and 2.495, 3.228, 2.858, 2.886 fF (slow), against the bench's 2.548,
+3.280, 2.915, 2.942 and 2.496, 3.227, 2.858, 2.884 fF: each within 0.5%, and D1 the
+largest both ways. `test_mbff4_cd_of_each_bit_and_cclk_by_hand` holds each bit within 5%
+(so D0 and D1, or D1 and D2, swapped would fail), the largest bit to the hand's, and Cclk
+within 10%, at typ.
