@@ -200,7 +200,7 @@ sequence runs, 36 searches of 16 runs), in 410.1 s wall and 810.8 s CPU. The bud
 minutes. The files it wrote equal the committed ones but for the stamp. The first run on the
 schematic, before the layout existed: 290 s wall and 570 s CPU under the same conditions.
 
-With the seeded chains (*Seeded searches*), the same measurement in a copy at commit 7e79b1d,
+With the seeded chains (*Seeded searches*), the same measurement in a copy at commit 74ba3b8,
 under `taskset -c 2,3`, 2026-12-21: 838 runs (per corner 1 leakage run, 30 sequence runs,
 and 380 search runs at typ_3p30V_25C, 394 at slow_3p00V_125C, against 576), in 266.3 s wall
 and 510.6 s CPU. Its figures are those of the committed file but one (*Seeded searches*).
@@ -318,8 +318,8 @@ zt_mbff4_1). D0's capacitance equals `zt_tgff_1`'s D (2.545 against 2.540 fF, th
 input inverter); D1 to D3 carry 0.3 to 0.7 fF more of the layout's wiring.
 
 signoff simulates the Liberty again bit by bit (`signoff run signoff/zutile.toml --only
-logic,liberty,arcs -v`, the Liberty and Verilog of commit c6547a3, under `taskset -c 2,3`): OpenSTA and Yosys read
-both files with no complaint; `liberty` passed every `zt_mbff4_1` item (pins, area, tables,
+logic,liberty,arcs -v` on the Liberty and Verilog of commit c6547a3, under `taskset -c
+2,3`): OpenSTA and Yosys read both files with no complaint; `liberty` passed every `zt_mbff4_1` item (pins, area, tables,
 senses, no arc missing, the specify block); `logic` 602 steps agree for each Q against
 Liberty and Verilog at both corners; `arcs` passed all 50 `zt_mbff4_1` items of each corner:
 Clk-Q and transition of each bit at a grid point (against one bit moving alone the tables
@@ -331,8 +331,8 @@ capacitances (D0 2.545 fF against 2.509 fF), three leakage states (the alternati
 
 ### zt_mbff4_1 run time (design review F8, T4)
 
-`zutile lib` on all seven cells of `make lib` in a copy of the project at commit 7e79b1d
-commit, after a comment line was added to `build/extracted/zt_mbff4_1.spice` so that only
+`zutile lib` on all seven cells of `make lib` in a copy of the project at commit 74ba3b8,
+after a comment line was added to `build/extracted/zt_mbff4_1.spice` so that only
 its stamp changed, under `taskset -c 2,3` (two workers; cores 0 and 1 were busy with another
 job), 2026-12-21: it kept the other six cells and redid `zt_mbff4_1` at both corners, 883
 ngspice runs (per corner 2 leakage runs and 30 sequence runs, 7 of them again with a
