@@ -417,9 +417,8 @@ def test_yosys_reads_the_netlist_against_the_library():
     assert want["zt_tgff_1"] == 48 and want["zt_inv_1"] == 48 + 4 * cfg.mbff_stages
 
 
-# A listed miss: zt_mbff4_1 joins the netlist before its Liberty (characterised apart); the
-# block's STA names it a missing_cell at both corners until then.
-@pytest.mark.listed_miss
+# zt_mbff4_1 joined the netlist before its Liberty (characterised apart), when this was a
+# listed miss; it passes since the Liberty holds the cell at both corners.
 @pytest.mark.parametrize("lib", ["zt_hv_typ_3p30V_25C.lib", "zt_hv_slow_3p00V_125C.lib"])
 def test_every_master_of_the_netlist_has_a_liberty_cell(lib):
     """The block's STA (zutile.blocksta) times every instance only when each master has a

@@ -174,25 +174,23 @@ Timing with OpenSTA 3.1.0 (`zutile.blocksta`, `build/block/sta.txt`): the routed
 kit's metal stack), the constraint's 20 ns clock propagated through the block's own
 `zt_clkbuf_4`s, our Liberty at each corner.
 
-**The block's STA fails until `zt_mbff4_1` has a Liberty cell** (it is characterised apart).
-Run A: at both corners `missing_cell 2` (`g0_mb0`, `g0_mb1`, linked as black boxes),
-`blocksta: error: ... 2 missing_cell`, exit 1, so `make block-check` and `make block`
-fail, and `build/block/sta.txt` is not written. The slack OpenSTA printed in that run
-times only the paths that do not touch a `zt_mbff4_1`: chain to chain through the
-`zt_tgff_1`s, SIN to the first flip-flop. Every path into a bit (the twelfth inverter to
-Dj) and out of one (Qj through its inverters to SOUT[j]) is untimed: the four SOUT ports
-are its 4 unconstrained endpoints. So these are no figures of the block:
+Run A (above) came before `zt_mbff4_1` had a Liberty cell: at both corners `missing_cell 2`
+(`g0_mb0`, `g0_mb1`, linked as black boxes), so `make block-check` failed there and the
+slack it printed timed only the paths that avoid a `zt_mbff4_1`. With the cell
+characterised, the `.ci/run` on a clean clone of commit 94b14e7 (2026-12-21, 8 cores)
+timed every path, with no missing cell, port or arc, no SPEF mismatch, no unannotated
+driver, no unconstrained endpoint and no other warning at either corner:
 
-| corner (run A, partial: no `zt_mbff4_1` path) | worst setup slack | worst hold slack |
+| corner | worst setup slack | worst hold slack |
 |---|---|---|
-| typ_3p30V_25C | 15953.1 ps | 424.8 ps |
-| slow_3p00V_125C | 15875.9 ps | 682.2 ps |
+| typ_3p30V_25C | 15117.9 ps | 397.9 ps |
+| slow_3p00V_125C | 14679.6 ps | 641.2 ps |
 
-No missing port or arc, no SPEF mismatch, no unannotated driver, no other warning at
-either corner. `tests/test_block.py::test_every_master_of_the_netlist_has_a_liberty_cell`
-is a listed miss until the Liberty lands. The last complete table, before `zt_mbff4_1`
-(commit 97492ef): setup 15273.4 ps and hold 423.1 ps at typ, 14908.1 ps and 681.3 ps at
-slow.
+The worst hold slack at typ fell from 423.1 ps (commit 97492ef, before `zt_mbff4_1`) to
+397.9 ps; the setup slack by 155 ps at typ and 229 ps at slow, with `zt_mbff4_1`'s longer
+Clk-Q (*zt_hv characterisation*, zt_mbff4_1) on the chains through it.
+`tests/test_block.py::test_every_master_of_the_netlist_has_a_liberty_cell` was a listed
+miss while the Liberty lacked the cell, and passes now.
 
 ## Planted faults
 
@@ -206,13 +204,14 @@ both caught (the faults check OPEN only on `tie_at_edge`, a pending `tool:` row)
   routed DRC failed on LU.a (116 markers) and LU.b (100 markers) in run C (110 and 88
   before `zt_mbff4_1`, in the `.ci/run` at commit 97492ef).
 - `master_swapped` (design review T2): after routing, `c0_inv0` becomes a `zt_clkbuf_4`
-  with the same name and nets. Its command is `make block-compare`, the comparison that
-  opens `make block-check` (the dump of the final ODB and `zutile.blockcheck`): while
-  `zt_mbff4_1` has no Liberty cell, the whole of `make block-check` fails on a clean copy
-  too (the STA's missing cell), and the faults check refused the fault as "the command
-  fails without the fault" (the first faults run of 2026-12-21, before the change). In run
-  C, `make block-compare` passed clean and failed with the fault, printing "master
-  changed: c0_inv0". In the faults check of the `.ci/run` at commit 7e3cc9e it failed
+  with the same name and nets. Its command is `make block-check`, whose first step,
+  `make block-compare`, is the comparison (the dump of the final ODB and
+  `zutile.blockcheck`). While `zt_mbff4_1` had no Liberty cell, `make block-check` failed
+  on a clean copy too (the STA's missing cell) and the faults check refused the fault as
+  "the command fails without the fault" (the first faults run of 2026-12-21); run C ran
+  `make block-compare` in its place, which passed clean and failed with the fault,
+  printing "master changed: c0_inv0". With the Liberty holding the cell the command is
+  `make block-check` again. In the faults check of the `.ci/run` at commit 7e3cc9e it failed
   with three differences: the master, the netlist's `c0_inv0.Y` that `zt_clkbuf_4` lacks,
   and `c0_inv0.X` on `c0_d1` where the netlist connects no such pin. `zt_clkbuf_4` is the
   only other drawn drive with an input A and one output; `zt_inv_4` comes in step 5.
@@ -226,6 +225,5 @@ both caught (the faults check OPEN only on `tie_at_edge`, a pending `tool:` row)
   them), so neither the router nor `check_antennas` sees gate areas; antenna repair is off.
 - The MY and R180 orientations: the rows are N and FS and the placer flips no cell about
   the y axis, so only R0 and MX occur in this block.
-- Timing of `zt_mbff4_1` in the block: no Liberty cell yet (above).
 - A double-height cell on a single-site row: the platform's rows keep `zt_mbff4_1` on its
   own site, and `zutile.tappitch` refuses one on an FS row; OpenROAD does not.

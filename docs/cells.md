@@ -190,7 +190,13 @@ between the rows, all in GatPoly:
 The gates reach the buses as in `zt_tgff_1`. Neither the extracted netlist nor the
 characterisation sees these runs' resistance: signoff's `pex` extracts capacitance only
 (`parasitics = "c"`), and the kit's Magic extraction rules give GatPoly no sheet
-resistance.
+resistance. By hand, at the kit's silicided GatPoly sheet resistance (`rsh_rsil` = 7 ohm
+per square in `cornerRES.lib`; no SalBlock is drawn): the ck line 30.2 squares, 211 ohm;
+the ckb line 30.5 squares, 214 ohm; a bus 86 squares, 604 ohm end to end. A bus carries
+two bits' NMOS gates on ck (MK1 0.30 and STG 0.375 um each, 2.6 fF at the sizing's
+1.91 fF/um), so its far end lags by about R C / 2 = 0.8 ps, and the ck line's 211 ohm
+into the 9.75 fF of ck (*zt_tgff_1 sizing*, zt_mbff4_1) adds at most about 2 ps (all of ck's load behind all of the line, a bound): under 0.4% of a
+Clk-Q of 565 ps (typ). Not simulated.
 
 **Data** as in `zt_tgff_1`: a net's NMOS side on lanes nB and nA below the ckb lane, its PMOS
 side on pA and pB above; it crosses the lane through a gate it drives (ma through MI, mb

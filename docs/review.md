@@ -9,16 +9,16 @@ passed in the run named; everything else is still open and has a row in `signoff
 |---|---|---|---|
 | F1 | a one-site tap cannot hold a contacted tie; bare row edges break the deck | `spec/row_template.toml` gives `zt_tap_1` four sites with the ties centred (0.81 um from each side); signoff `drc` on `zt_tap_1`, `zt_fill_1`, `zt_fill_2`, `zt_inv_1` between taps, and `abutment` (every pair and flip, rows sharing rails); `tests/test_template.py` refuses a tie under Act.d and a side margin under half of Act.b | cells shown: the signoff run inside `.ci/run` on a clean clone, 2026-12-20, on 8 cores and again under `taskset -c 0,1` (SIGNOFF OPEN, these items passing); the planted fault `tie_at_edge` stands on a 'tool:' row, with `tests/test_fault_tie_at_edge.py` in its place; block drc comes in step 4. With `zt_tgff_1` added (issue 8), abutment's sample of junctions took in a flipped `zt_tap_1` diagonally against a `zt_fill_1` and failed pSD.a (a 0.06 um neck from the first template's 0.03 um pSD overshoot); the template's pSD now reaches 0.16 um over the top edge and `zutile.template` refuses an overshoot between 0 and half of pSD.a, after which the same run passed |
 | F2 | the macro could not be wired as drawn | macro `lvs` and `drc`; a tiler test with two nets forced onto one track, which must fail | step 7 (macro) |
-| F3 | Clk-Q nominal was circular and mixed the output edges | unit tests of the bisection (`tests/test_char_search.py`: a bracket just inside and just outside at either end, a negative hold, a search that never brackets, the step limit exact and one grid step past, and a bracket of exactly the limit that the change from ns to ps left a few ulps wider, with the planted fault `search_width_unrounded`) and of the tgff bench's bisection and sweep on a made-up push-out curve (`tests/test_study_tgff.py`); nominal Clk-Q per output edge with D changed half a period before CLK, each case against its own edge's nominal (`tests/test_char_constraint.py`, `tests/test_char_flopjob.py`, `tests/test_study_tgff.py`); the `tgff_setup_agree` and `tgff_hold_agree` rows | shown for `zt_tgff_1`: the signoff run inside `make all` before commit e35fe0d, 2026-12-20, passes both rows (setup gap 0.09 and 0.04 ps, hold gap 0.10 and 0.19 ps, typ and slow; *The zt_tgff_1 flip-flop bench*); signoff `arcs` finds the cell working at each Liberty setup and hold and disturbed 30% short of it; the other flip-flops' rows come with them (steps 4 and 6) |
+| F3 | Clk-Q nominal was circular and mixed the output edges | unit tests of the bisection (`tests/test_char_search.py`: a bracket just inside and just outside at either end, a negative hold, a search that never brackets, the step limit exact and one grid step past, and a bracket of exactly the limit that the change from ns to ps left a few ulps wider, with the planted fault `search_width_unrounded`) and of the tgff bench's bisection and sweep on a made-up push-out curve (`tests/test_study_flop.py`); nominal Clk-Q per output edge with D changed half a period before CLK, each case against its own edge's nominal (`tests/test_char_constraint.py`, `tests/test_char_flopjob.py`, `tests/test_study_flop.py`); the `tgff_setup_agree` and `tgff_hold_agree` rows | shown for `zt_tgff_1`: the signoff run inside `make all` before commit e35fe0d, 2026-12-20, passes both rows (setup gap 0.09 and 0.04 ps, hold gap 0.10 and 0.19 ps, typ and slow; *The flip-flop bench*); signoff `arcs` finds the cell working at each Liberty setup and hold and disturbed 30% short of it; `zt_mbff4_1`'s rows pass too, on its worst bit: setup gap 0.22 and 0.30 ps, hold gap 0.34 and 0.51 ps, typ and slow (`signoff run --only spec`, 2026-12-21, *The flip-flop bench*); the seeded search (T4) has tests of seeds just inside and just outside and of far seeds, each ending on the whole search's offset (`tests/test_char_search.py`); `zt_gtgff_1`'s come in step 6 |
 | F4 | `tapcell -distance` is not the in-row pitch | `tap.pitch_um` and `tap.max_cell_sites` in the template, whose limits `tests/test_template.py` holds (40.32 um pitch refused); the platform's own `flow/platform/tapcell.tcl` places `zt_tap_1` in aligned columns `tap.pitch_um` apart, end caps included (`tests/test_tapcell.py`: 253, 200, 87 and 88-site rows, rows of unequal span and too short refused); `zutile.tappitch` measures the pitch in the block's DEF and fails past the limit (`tests/test_tappitch.py`); signoff `routed` DRC (LU.a, LU.b) on the block; the planted fault `tap_pitch_doubled` | shown: `make block` and the signoff run inside `.ci/run` on a clean clone, 2026-12-20, commit 97492ef (*zt_hv block*, Figures): every row's taps 39.84 um apart, routed DRC clean; the planted fault (columns twice the pitch apart) fails the routed DRC on LU.a and LU.b in signoff's faults check |
 | F5 | sizing read two constants from one FO4 figure | the `fo4` bench sweeps h = 1 to 6 and prints `tau_ps` and `pinv` (slope and intercept); `tests/test_study_fo4.py` holds the fit to a hand calculation on two made-up points (30 and 80 ps at h = 1 and 6: tau 10 ps, pinv 2), a three-point least-squares case and made-up waveforms; `tests/test_crosscheck.py` holds tau (4 + pinv) to the FO4 delay; `tests/test_study_sizing.py` holds `zutile.study.sizing` (which reads tau and pinv as two rows) to hand calculations of made-up paths and the committed `spec/tgff_sizes.toml` to what it writes | shown: the signoff run inside `make`, 2026-12-20, prints `fo4_tau` and `fo4_pinv` at both corners (*zt_hv characterisation*, Figures); `python -m zutile.study.sizing` reads both (*zt_tgff_1 sizing*, Inputs) |
 | F6 | MBFF4 can outgrow the latch-up reach | `tap.max_cell_sites` = 79 in the template (checked at load); the MBFF4 width in its issue; signoff `drc` on the cell between taps | template shown in step 1. `zt_mbff4_1` is drawn double height (VSS / VDD / VSS on `zt_hv_site2`, two bits a row), 51 sites (24.48 um), so it fits between two tap columns; `tests/test_mbff4.py` holds the width to at most `max_cell_sites`; signoff `drc` and `abutment` (rows of 9.24 um with taps and fills beside the cell) pass on it: `signoff run --only drc,lvs,abutment,pex,lef,original`, 2026-12-21, at commit a49cfcd (*zt_hv cells*, zt_mbff4_1) |
 | F7 | GTGFF stores !D at the first edge after power-up | signoff `logic` (all states); the stale-state bench | step 6 |
-| F8 | `make lib` over budget | `make lib` wall and CPU time printed; one flip-flop at both corners within 10 min on 2 cores | shown: `zutile lib` prints runs, workers, wall and CPU time; after a change to `zt_tgff_1`'s netlist it redid that cell alone at both corners in 410.1 s wall and 810.8 s CPU under `taskset -c 0,1`, 2026-12-20, commit e35fe0d (*zt_hv characterisation*, Flip-flop run time); the macro's budget comes in step 7 |
-| F9 | the study benches took 15 to 30 min of CI | bench wall and CPU time printed in CI | shown for `zt_tgff_1`: the `tgff` bench prints its wall and CPU time (two-level sweep, a pool of half the cores per corner; 143 s wall and 514 s CPU at typ on 8 cores, *The zt_tgff_1 flip-flop bench*); the mbff4 and gtgff benches come in steps 4 and 6 |
+| F8 | `make lib` over budget | `make lib` wall and CPU time printed; one flip-flop at both corners within 10 min on 2 cores | shown: `zutile lib` prints runs, workers, wall and CPU time; after a change to `zt_tgff_1`'s netlist it redid that cell alone at both corners in 410.1 s wall and 810.8 s CPU under `taskset -c 0,1`, 2026-12-20, commit e35fe0d (*zt_hv characterisation*, Flip-flop run time); with the seeded searches (T4) the same change redid it in 266.3 s wall and 510.6 s CPU (838 runs, 2026-12-21, commit 74ba3b8, `taskset -c 2,3`). `zt_mbff4_1` alone: 858.6 s wall, 1642.5 s CPU, 883 runs: **over the budget by 43%**, a pending row (T4 below); the macro's budget comes in step 7 |
+| F9 | the study benches took 15 to 30 min of CI | bench wall and CPU time printed in CI | shown for `zt_tgff_1`: the `tgff` bench prints its wall and CPU time (two-level sweep, a pool of half the cores per corner; 143 s wall and 514 s CPU at typ on 8 cores, *The flip-flop bench*); the `mbff4` bench (the same command, `python -m zutile.study.flop zt_mbff4_1`, its worst bit) prints its own: 1277.5 s wall and 1269.6 s CPU at typ, 1168.1 and 1160.8 s at slow, one worker a corner under `taskset -c 0,1` (478 runs a corner, 2026-12-21); the gtgff bench comes in step 6 |
 | F10 | 40 min on 8 cores does not keep a 2-core CI inside 120 | the timed 2-core run (`taskset -c 0,1`) in the issues that add a flip-flop or the macro; `.ci/run` prints each stage's wall and CPU time from step 1 | shown with `zt_tgff_1`: `.ci/run` on a clean clone with an empty HOME at commit b18b162, 2026-12-20, exit 0 and SIGNOFF OPEN: 174 s on 8 cores, 546 s under `taskset -c 0,1` (its signoff stage 490 s); the macro's measurement comes with it in step 7 (F11); with the first OpenROAD block and its two planted faults: `.ci/run` on a clean clone with an empty HOME at commit 97492ef, 2026-12-20, exit 0 and SIGNOFF OPEN: 320 s on 8 cores, 619 s under `taskset -c 0,1` (its signoff stage 517 s, `make block-flow` 48 s); with the nine faults of the characteriser's repair added to signoff's faults check: commit 0d5f3da, 2026-12-21, 419 s on 8 cores; commit 7a86171, 903 s under `taskset -c 0,1` (its signoff stage 755 s, the faults check 146 s of it), each exit 0 and SIGNOFF OPEN |
 | F11 | the macro's logic and arcs checks are the heaviest part of CI | signoff run time with the macro, on 8 and 2 cores | step 7 |
-| F12 | a three-hour issue could not fit a session after a layout change | incremental `make lib` (netlist hash); `make lib` after a one-cell change redoes only that cell | shown: each Liberty cell carries a stamp (netlist, LEF, corner, settings, characteriser source, and the kit's model files and ngspice's version: T3 below); `tests/test_libgen.py` changes one cell's netlist and finds only that cell redone, a second run byte-identical, and a LEF change found stale; a run of 2026-12-20 after a change to `zt_inv_1`'s netlist redid `zt_inv_1` alone; `make lib-check` in `make` fails on a stale committed cell; after a change to `zt_tgff_1`'s netlist, `zutile lib` on all six cells kept five and redid the flip-flop alone (2026-12-20, commit e35fe0d) |
+| F12 | a three-hour issue could not fit a session after a layout change | incremental `make lib` (netlist hash); `make lib` after a one-cell change redoes only that cell | shown: each Liberty cell carries a stamp (netlist, LEF, corner, settings, characteriser source, and the kit's model files and ngspice's version: T3 below); `tests/test_libgen.py` changes one cell's netlist and finds only that cell redone, a second run byte-identical, and a LEF change found stale; a run of 2026-12-20 after a change to `zt_inv_1`'s netlist redid `zt_inv_1` alone; `make lib-check` in `make` fails on a stale committed cell; after a change to `zt_tgff_1`'s netlist, `zutile lib` on all six cells kept five and redid the flip-flop alone (2026-12-20, commit e35fe0d); after a change to `zt_mbff4_1`'s, `zutile lib` on all seven cells kept six and redid it alone (2026-12-21, commit 74ba3b8) |
 | F13 | R3.5 and R3.6 pulled against each other | `sl` row and `sl_ff` in each flip-flop bench, from `zt_buf_1`'s schematic until it is drawn | schematic shown: `cells/zt_buf_1.spice` and the `sl` bench, which prints `sl_from_layout` (0 today); signoff run measures the stretch row on layouts only, so `signoff sim ... sl --schematic` in `make` stands in ('tool:' row `plan:figure:sl`) and `spec/values.csv` carries SL with netlist `schematic`; `tests/test_study_sl.py` holds the charge over swing to a hand calculation; the flip-flop benches come in step 3; the drawn cell in step 5 |
 
 ## Cases from the third review of the plan
@@ -28,7 +28,7 @@ passed in the run named; everything else is still open and has a row in `signoff
 | T2 ORFS rewrites the block's netlist | every instance and signal net `dont_touch` and the netlist-changing steps off (`flow/block/config.mk`, `flow/block/keep_netlist.tcl`); `make block-check` compares the final ODB's instances, masters and connectivity (up to net names: signal pins and ports) with `zt_block.v` (`zutile.blockcheck`; `tests/test_blockcheck.py`: a swapped master, a missing and an added instance, a pin pair swapped, a pin or port moved, a net split by a buffer, each named, and a consistent rename passing; `flow/block/insts.tcl` run in OpenROAD on a tiny ODB, one pin of it disconnected); the planted fault `master_swapped` | shown: `make block` and `.ci/run` on a clean clone, 2026-12-20, commit 97492ef (*zt_hv block*): 100 instances compared, 0 differences; the planted fault (c0_inv0 made a `zt_clkbuf_4` after routing) fails `make block-check` in signoff's faults check. Connectivity, on the routed ODB that `make block` left in the work tree (written 2026-12-20 23:51 UTC): 248 instance pins and 9 ports compared, 0 differences; the fault's swap on a copy of that ODB fails with the master, `c0_inv0.Y` and `c0_inv0.X` named; not yet through `.ci/run` |
 | T1 the macro's word rows and a double-height MBFF4 | the macro's DRC and LVS; a tiler test with a flipped word that must fail | open: step 7 (macro) |
 | T3 stale Liberty after a kit update | the stamp hashes the kit's model files (the three corner files, every file they include, the four OSDI models) and ngspice's version (`zutile.char.kit`); `tests/test_libgen.py`: a model file changed in a copy of the kit (one reached only through two includes, a corner file, an OSDI model) redoes every cell at both corners, another ngspice version does too, the same kit in another folder keeps every cell, a missing model file fails with its path, an ngspice missing or printing no version fails; `tests/test_char_kit.py`: each include form, a cycle of includes, the kit's thick-oxide parameter file found; the planted fault `stamp_blind_to_kit` | shown: the tests pass in `.ci/run`; `signoff run signoff/zutile.toml --only faults` at commit feb8fab, 2026-12-21, in the work tree: the planted fault (the kit's part left out of the stamp) makes `test_changed_model_file_redoes_every_cell` fail in a copy; `make lib` then renewed every stamp, each figure of both Liberty files unchanged |
-| T4 MBFF4 and the `make lib` and CI budgets | the projection before drawing, and the measured `make lib` and 2-core CI times | open: step 4 (`zt_mbff4_1`) |
+| T4 MBFF4 and the `make lib` and CI budgets | the projection before drawing, and the measured `make lib` and 2-core CI times | projection: one setup transient of the four-bit schematic at slow took 1.84 to 2.05 s against 0.68 to 0.70 s for `zt_tgff_1`, so `make lib` as the search stood would have taken about 1190 s on 2 cores (*zt_hv characterisation*, zt_mbff4_1: the cost before drawing; probes `benches/probes/`, 2026-12-21, commit 98e6b08); the search was changed before drawing: seeded first brackets on the whole search's grid and the bits in lockstep (`zutile.char.search`, `tests/test_char_search.py`); `zt_tgff_1`'s figures proved too far to seed from (setup 200 to 315 ps off), so each flip-flop seeds from its own table's centre. Measured: `zt_mbff4_1`'s `make lib` 858.6 s wall on 2 cores (883 runs), **over the 10-minute budget by 43%**, kept in `signoff/pending`; 2-core CI: CI_TWO |
 | T5 ICG pulse rows inside the hold window | the `icg` bench's cases at and just past the Liberty's setup and hold, and its negative control | open: step 5 (`zt_icg_1`) |
 
 ## Faults found by outside runs over the landed code
