@@ -246,6 +246,18 @@ def _ck_p(cv, t: Part, k: str) -> None:
             round(t.g[k] + t.p_half[k], 6), round(cv.tpl.height_um - BUS[0], 6))
 
 
+def _to_gate(cv, t: Part, col: str, k: str, n_lane: float, p_lane: float) -> None:
+    """A net's column, NMOS and PMOS side, on two lanes to gate k that it drives: the gate
+    line joins the two sides across the ckb lane."""
+    riser(cv, t.c[col], N_CY, n_lane)
+    riser(cv, t.c[col], P_CY, p_lane)
+    lane(cv, t.c[col], t.g[k], n_lane)
+    lane(cv, t.c[col], t.g[k], p_lane)
+    _straight(cv, t, k)
+    gate_pad(cv, t.g[k], n_lane)
+    gate_pad(cv, t.g[k], p_lane)
+
+
 def _bit(cv, t: Part, sign: int) -> None:
     """One bit's wiring; sign +1 for a bit in B orientation (IS left of I3), -1 mirrored."""
     g, c = t.g, t.c
@@ -271,13 +283,7 @@ def _bit(cv, t: Part, sign: int) -> None:
         gate_pad(cv, g[k], ckb)
         _ck_p(cv, t, k)
     # ma: both sides to MI's gate on nA and pA.
-    riser(cv, c["ma"], N_CY, nA)
-    riser(cv, c["ma"], P_CY, pA)
-    lane(cv, c["ma"], g["MI"], nA)
-    lane(cv, c["ma"], g["MI"], pA)
-    _straight(cv, t, "MI")
-    gate_pad(cv, g["MI"], nA)
-    gate_pad(cv, g["MI"], pA)
+    _to_gate(cv, t, "ma", "MI", nA, pA)
     # mb: both sides to MK2's gate on nB and pB; mb's column is STG's other side.
     _straight(cv, t, "MK2")
     gate_pad(cv, g["MK2"], nB)
@@ -287,13 +293,7 @@ def _bit(cv, t: Part, sign: int) -> None:
     lane(cv, g["MK2"], c["mb"], nB)
     lane(cv, g["MK2"], c["mb"], pB)
     # sa: both sides to I3's gate on nA and pA, past the keeper.
-    riser(cv, c["sa"], N_CY, nA)
-    riser(cv, c["sa"], P_CY, pA)
-    lane(cv, c["sa"], g["I3"], nA)
-    lane(cv, c["sa"], g["I3"], pA)
-    _straight(cv, t, "I3")
-    gate_pad(cv, g["I3"], nA)
-    gate_pad(cv, g["I3"], pA)
+    _to_gate(cv, t, "sa", "I3", nA, pA)
     # sb: a strap (outside the ckb lane), to SK2 and I4 on the lane's level.
     riser(cv, c["sb"], N_CY, P_CY)
     _straight(cv, t, "SK2")
