@@ -828,15 +828,7 @@ def test_mbff4_bits_are_judged_apart_in_one_capture(tmp_path):
     # CLK, bits 1 and 3 with D 300 ps after it. Bits 0 and 2 store 1 near the schematic's
     # nominal (about 425 ps at typ); bits 1 and 3 keep 0, their Q never moving. A bit's D
     # or Q swapped with another's, or one stimulus for all, fails this. About 3 s.
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set"
-    header = tmp_path / "header.spice"
-    header.write_text(f"* typ\n.lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib "
-                      "mos_tt\n.temp 25\n.param vdd=3.3\n")
-    values = ROOT / "spec" / "values.csv"
-    cond = flopdeck.Conditions(TYP, VDD, flopinputs.corner_figure(values, "fo4_slew", TYP) / 0.6,
-                               4 * flopinputs.corner_figure(values, "sl", TYP), header,
-                               ROOT / "cells" / "zt_mbff4_1.spice")
+    cond = typ_conditions(tmp_path, ROOT / "cells" / "zt_mbff4_1.spice")
     pins, source = flopports.read(cond.netlist, "zt_mbff4_1")
     assert source == "schematic" and pins == MBFF4_PINS
     bench = flopbench.Bench(cond, pins, tmp_path, spicepool.Pool(1, ngspice.spiceinit()))
