@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from .. import libread
-from . import figures
+from . import figures, tablepoint
 
 CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
 
@@ -37,17 +37,11 @@ def table(lib: Path, cell: str, name: str) -> libread.Table:
 
 
 def lookup(tab: libread.Table, slew: float, load: float) -> float:
-    """Bilinear interpolation inside the table."""
-    xs, ys, v = tab
-    if not (xs[0] <= slew <= xs[-1] and ys[0] <= load <= ys[-1]):
-        raise BalanceError(f"point (slew {slew}, load {load}) is outside the table "
-                           f"({xs[0]}..{xs[-1]}, {ys[0]}..{ys[-1]})")
-    i = max(k for k in range(len(xs) - 1) if xs[k] <= slew)
-    j = max(k for k in range(len(ys) - 1) if ys[k] <= load)
-    fx = (slew - xs[i]) / (xs[i + 1] - xs[i])
-    fy = (load - ys[j]) / (ys[j + 1] - ys[j])
-    return ((1 - fx) * (1 - fy) * v[i][j] + fx * (1 - fy) * v[i + 1][j]
-            + (1 - fx) * fy * v[i][j + 1] + fx * fy * v[i + 1][j + 1])
+    """Bilinear interpolation inside the table (zutile.study.tablepoint)."""
+    try:
+        return tablepoint.bilinear(tab, slew, load)
+    except tablepoint.PointError as exc:
+        raise BalanceError(f"point (slew {slew}, load {load}): {exc}") from None
 
 
 def fo4(lib: Path, values: Path, corner: str, cell: str, pin: str = "A") -> dict[str, float]:
