@@ -24,10 +24,10 @@ def st():
 # -- points and deck --
 def test_points_of_inv(st):
     pts = arcs.points(st.cells["zt_inv_1"], st)
-    assert len(pts) == 49
+    assert len(pts) == 11 * 12
     assert {(p.pin, p.out, p.sense, p.side) for p in pts} == {("A", "Y", "negative_unate", ())}
-    assert sorted((p.i_slew, p.i_load) for p in pts) == [(i, j) for i in range(7)
-                                                        for j in range(7)]
+    assert sorted((p.i_slew, p.i_load) for p in pts) == [(i, j) for i in range(11)
+                                                        for j in range(12)]
     for p in pts:
         ramp = st.slew_ns[p.i_slew] / 0.6
         assert p.ramp_ns == pytest.approx(ramp, rel=1e-12)
@@ -35,8 +35,8 @@ def test_points_of_inv(st):
     # By hand: 0.25 ns gives a 0.41667 ns ramp and the 2 ns window; 2 ns a 3.3333 ns
     # ramp and a 10 ns window (three ramps).
     by = {(p.i_slew, p.i_load): p for p in pts}
-    assert (by[(3, 0)].ramp_ns, by[(3, 0)].window_ns) == pytest.approx((0.416667, 2.0), rel=1e-5)
-    assert (by[(6, 0)].ramp_ns, by[(6, 0)].window_ns) == pytest.approx((3.33333, 10.0), rel=1e-5)
+    assert (by[(4, 0)].ramp_ns, by[(4, 0)].window_ns) == pytest.approx((0.416667, 2.0), rel=1e-5)
+    assert (by[(10, 0)].ramp_ns, by[(10, 0)].window_ns) == pytest.approx((3.33333, 10.0), rel=1e-5)
 
 
 def test_points_physical_cell_none(st):
@@ -60,7 +60,7 @@ def test_ports(tmp_path):
 def test_deck_ramp_and_load(st, tmp_path):
     # Drive 4: the 0.01 pF column loads the output with 0.04 pF.
     spec = CellSpec("zt_inv_4", 4.0, (("Y", "!A"),))
-    p = next(p for p in arcs.points(spec, st) if (p.i_slew, p.i_load) == (1, 2))
+    p = next(p for p in arcs.points(spec, st) if (p.i_slew, p.i_load) == (1, 6))
     net = tmp_path / "zt_inv_4.spice"
     net.write_text(".subckt zt_inv_4 A Y VDD VSS\n.ends\n")
     text = arcs.deck(spec, st, CORNER, net, ["A", "Y", "VDD", "VSS"], p)

@@ -47,7 +47,8 @@ def test_committed_bank_loads(spec):
     assert [(b.data, b.out, b.state, b.state_n) for b in ff.bits] == [
         (f"D{k}", f"Q{k}", f"IQ{k}", f"IQN{k}") for k in range(4)]
     assert spec.inputs == ("CLK", "D0", "D1", "D2", "D3")
-    assert len(ff.clk_q_slew_ns) == 5 and len(ff.constraint_slew_ns) == 3
+    # Nine slews on both tables (the constraint slews give each search its nominal).
+    assert len(ff.clk_q_slew_ns) == 9 and ff.constraint_slew_ns == ff.clk_q_slew_ns
     with pytest.raises(ValueError, match="4 bits has no one data pin"):
         ff.data
 
@@ -417,9 +418,11 @@ def fill_found(j):
 
 def test_cases_take_each_bits_own_nominal(job):
     cs = job.cases()
-    assert len(cs) == 36 * 4
+    ff = job.spec.flop
+    n = len(ff.constraint_slew_ns)
+    assert len(cs) == 4 * n * n * 4
     for c in cs:
-        k = run_index(job, "clk_q", (0, 1, 4)[c.i_clock], 2)
+        k = run_index(job, "clk_q", ff.clk_q_slew_ns.index(ff.constraint_slew_ns[c.i_clock]), 2)
         slot = 4 if c.stores else 8
         assert c.nominal_ns == pytest.approx((1000 * k + 10 * slot + c.bit) * 1e-3)
 
@@ -436,7 +439,7 @@ def test_bank_block_groups(job):
         timing = group(q, "timing ()")
         assert 'related_pin : "CLK";' in timing and "timing_type : rising_edge;" in timing
         got = tables(timing)
-        for i in range(5):
+        for i in range(len(job.spec.flop.clk_q_slew_ns)):
             for jj in range(5):
                 r = run_index(job, "clk_q", i, jj)
                 assert got["cell_rise"][2][i][jj] == pytest.approx((1000 * r + 40 + k) * 1e-3)
@@ -447,12 +450,14 @@ def test_bank_block_groups(job):
             assert 'related_pin : "CLK"' in re.search(
                 rf"timing \(\) \{{(.*?)timing_type : {kind}_rising", d, re.S)[1]
             rows = tables(body)["rise_constraint"][2]
-            for i in range(3):
-                for jj in range(3):
+            n = len(job.spec.flop.constraint_slew_ns)
+            for i in range(n):
+                for jj in range(n):
                     want = sign * 0.1 + 0.001 * i + 0.0001 * jj + 0.00001 * k
                     assert rows[i][jj] == pytest.approx(want)
-        # Each D's capacitance from its own charge: run + 6 / 100 + bit / 1000 (slot 6).
-        pr = run_index(job, "power", 1)
+        # Each D's capacitance from its own charge: run + 6 / 100 + bit / 1000 (slot 6), in
+        # the energy run at pin_point's slew, 0.25 ns.
+        pr = run_index(job, "power", job.spec.flop.clk_q_slew_ns.index(0.25))
         assert float(re.search(r"rise_capacitance : ([^;]*);", d)[1]) == \
             pytest.approx(1e-3 * (pr + 0.06 + k / 1000))
     assert text.count("pin (CLK)") == 1 and 'clock : true;' in group(text, "pin (CLK)")
@@ -475,7 +480,7 @@ def test_bank_energy_shared_out_by_hand(job):
                                                           rel=1e-5)
     d = group(text, "pin (D1)")
     dg = dict(re.findall(r'when : "([^"]*)";(.*?)\n      \}', d, re.S))
-    runs = [run_index(job, "power", s) for s in range(5)]
+    runs = [run_index(job, "power", s) for s in range(len(job.spec.flop.clk_q_slew_ns))]
     assert tables(dg["CLK"])["rise_power"][2][0] == pytest.approx([(k + 0.03) / 4 for k in runs])
     # CLK's groups hold the cell's whole energy, `when` over every bit.
     clk = group(text, "pin (CLK)")
@@ -506,20 +511,22 @@ def test_bank_block_without_one_bits_result_fails(job):
 def test_summary_names_every_bit(job):
     fill_found(job)
     line = job.summary()
-    assert line.startswith("zt_mbff4_1 typ_3p30V_25C: characterised (30 sequence runs, "
-                           "36 searches of 4 bits each of 36 runs)")
-    assert "Q3: Clk-Q" in line and "setup rise 101.13" in line
+    assert line.startswith("zt_mbff4_1 typ_3p30V_25C: characterised (54 sequence runs, "
+                           "324 searches of 4 bits each of 324 runs)")
+    # The middle of nine slews is index 4 (0.5 ns): 0.1 + 0.004 + 0.0004 + 3 x 0.00001 ns.
+    assert "Q3: Clk-Q" in line and "setup rise 104.43" in line and "at 0.5 ns both" in line
 
 
 # -- chains and seeds --
 @pytest.mark.parametrize("order", [(1, 2, 3, 4), (4, 3, 2, 1)])
 def test_chain_seeds_each_bit_from_its_own_results(job, monkeypatch, order):
-    # Results differ by bit (in both orders) and by point: the centre runs unseeded; the
-    # four points beside it get each bit's centre figure; a corner gets each bit's
-    # f(i, 1) + f(1, j) - f(1, 1).
+    # Results differ by bit (in both orders) and by point: the centre (4, 4) of the nine
+    # slews runs unseeded; a point on its row or column gets each bit's figure of its neighbour one
+    # step nearer; any other each bit's f(i, j') + f(i', j) - f(i', j'), i' and j' one step
+    # nearer the centre.
     calls = []
     value = lambda g: -100.0 * order[g.bit] + 10.0 * g.i_data + 1.0 * g.i_clock \
-        + 0.5 * g.i_data * g.i_clock
+        + 0.5 * g.i_data * g.i_clock + 0.25 * g.i_data ** 2
 
     def fake_lockstep(passes_all, brackets, bracket, max_steps, seeds=None, seed_steps=0):
         calls.append((seeds, seed_steps))
@@ -538,24 +545,36 @@ def test_chain_seeds_each_bit_from_its_own_results(job, monkeypatch, order):
     monkeypatch.setattr(search, "lockstep", fake_lockstep)
     monkeypatch.setattr(flop.FlopJob, "_search", fake_search)
     chains = job.chains()
-    assert [len(ch) for ch in chains] == [9, 9, 9, 9]
+    n, c = 9, 4
+    assert [len(ch) for ch in chains] == [n * n] * 4
     assert [(ch[0][0].kind, ch[0][0].edge) for ch in chains] == [
         ("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
+    steps_from = lambda p: abs(p[0] - c) + abs(p[1] - c)
     for ch in chains:
-        assert [(g[0].i_data, g[0].i_clock) for g in ch] == [
-            (1, 1), (0, 1), (1, 0), (1, 2), (2, 1), (0, 0), (0, 2), (2, 0), (2, 2)]
-        assert all(len(g) == 4 and [c.bit for c in g] == [0, 1, 2, 3] for g in ch)
-    assert job._chain(chains[0], "") == 9
-    f = lambda b, i, j: -100.0 * order[b] + 10.0 * i + 1.0 * j + 0.5 * i * j
+        pts = [(g[0].i_data, g[0].i_clock) for g in ch]
+        assert pts[0] == (c, c) and sorted(pts) == [(i, j) for i in range(n) for j in range(n)]
+        assert [steps_from(p) for p in pts] == sorted(steps_from(p) for p in pts)
+        assert all(len(g) == 4 and [b.bit for b in g] == [0, 1, 2, 3] for g in ch)
+    assert job._chain(chains[0], "") == n * n
+    f = lambda b, i, j: -100.0 * order[b] + 10.0 * i + 1.0 * j + 0.5 * i * j + 0.25 * i * i
+    near = lambda k: k - (k > c) + (k < c)
     assert calls[0] == (None, 0)
-    for (seeds, steps), (i, j) in zip(calls[1:], [(0, 1), (1, 0), (1, 2), (2, 1), (0, 0),
-                                                  (0, 2), (2, 0), (2, 2)]):
+    for (seeds, steps), g in zip(calls[1:], chains[0][1:]):
+        i, j = g[0].i_data, g[0].i_clock
         assert steps == 5
-        if i == 1 or j == 1:
-            assert seeds == pytest.approx([f(b, 1, 1) for b in range(4)])
+        if j == c:
+            want = [f(b, near(i), c) for b in range(4)]
+        elif i == c:
+            want = [f(b, c, near(j)) for b in range(4)]
         else:
-            assert seeds == pytest.approx([f(b, i, 1) + f(b, 1, j) - f(b, 1, 1)
-                                           for b in range(4)])
+            want = [f(b, i, near(j)) + f(b, near(i), j) - f(b, near(i), near(j))
+                    for b in range(4)]
+        assert seeds == pytest.approx(want)
+    # By hand, bit 0 of order (1, 2, 3, 4): (0, 0) from (0, 1), (1, 0) and (1, 1):
+    # -99 + (-89.75) - (-88.25) = -100.5 (the figure there is -100; the cross term's 0.5).
+    i00 = [g[0].i_data == 0 and g[0].i_clock == 0 for g in chains[0][1:]].index(True)
+    if order[0] == 1:
+        assert calls[1 + i00][0][0] == pytest.approx(-100.5)
 
 
 @pytest.mark.parametrize("move", [1.1, 13.0, -40.0])
@@ -567,8 +586,8 @@ def test_chain_search_gives_the_unseeded_answer(st, spec, tmp_path, monkeypatch,
     # 2 ends and 5 halvings, far ones more.
     j = flop.FlopJob(spec, CORNER, st, netlist(tmp_path, PORTS), tmp_path / "x.lef", tmp_path,
                      lambda: 1.0)
-    limit = lambda c: 80.0 + 7.0 * c.bit + move * (c.i_data - 1) - 1.1 * move * (c.i_clock - 1) \
-        + 0.3 * move * (c.i_data - 1) * (c.i_clock - 1) \
+    limit = lambda c: 80.0 + 7.0 * c.bit + move * (c.i_data - 4) - 1.1 * move * (c.i_clock - 4) \
+        + 0.3 * move * (c.i_data - 4) * (c.i_clock - 4) \
         + (50.0 if c.edge == "fall" else 0) + (-300 if c.kind == "hold" else 0)
     runs = {"n": 0}
 
@@ -584,18 +603,18 @@ def test_chain_search_gives_the_unseeded_answer(st, spec, tmp_path, monkeypatch,
             self.found[g] = flop.Constraint(f.offset / 1000, 0.5, f)
         return 0
 
-    nominal = {(i, s, b): 0.6 + 0.01 * b for i in range(5) for s in (True, False)
+    nominal = {(i, s, b): 0.6 + 0.01 * b for i in range(9) for s in (True, False)
                for b in range(4)}
     monkeypatch.setattr(flop.FlopJob, "cases", lambda self: constraint.cases(spec, st, nominal))
     monkeypatch.setattr(flop.FlopJob, "_search", fake_search)
     for ch in j.chains():
         j._chain(ch, "")
-    assert len(j.found) == 144
-    # 36 points: 4 centres of 16 runs, 32 others of 2 ends and 5 halvings when near.
+    assert len(j.found) == 4 * 81 * 4
+    # 324 points: 4 centres of 16 runs, 320 others of 2 ends and 5 halvings when near.
     if abs(move) < 2:
-        assert runs["n"] == 4 * 16 + 32 * 7
+        assert runs["n"] == 4 * 16 + 320 * 7
     else:
-        assert runs["n"] > 4 * 16 + 32 * 7
+        assert runs["n"] > 4 * 16 + 320 * 7
 
 
 # -- Liberty of the bank: OpenSTA and Yosys --
@@ -642,8 +661,9 @@ def test_libread_reads_each_pins_own_tables(job, tmp_path):
         assert rows[1][2] == pytest.approx((1000 * r + 80 + k) * 1e-3)
         for kind, sign in (("setup_rising", 1), ("hold_rising", -1)):
             xs, ys, rows = libread.constraint(path, "zt_mbff4_1", f"D{k}", kind, "fall")
-            assert xs == ys == [0.02, 0.25, 2.0]
+            assert xs == ys == [0.02, 0.05, 0.12, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0]
             assert rows[2][0] == pytest.approx(sign * 0.11 + 0.002 + 0.00001 * k)
+            assert rows[0][3] == pytest.approx(sign * 0.11 + 0.0003 + 0.00001 * k)
 
 
 def test_libread_missing_pin_or_group_or_garbled_value_fails(job, tmp_path):
@@ -655,7 +675,7 @@ def test_libread_missing_pin_or_group_or_garbled_value_fails(job, tmp_path):
         libread.constraint(path, "zt_mbff4_1", "Q1", "setup_rising", "rise")
     text = path.read_text()
     d2 = text.index("pin (D2)")
-    bad = text[:d2] + text[d2:].replace("0.02, 0.25, 2", "0.02, 0.25, 2x", 1)
+    bad = text[:d2] + text[d2:].replace("0.5, 0.75, 1, 1.5, 2", "0.5, 0.75, 1, 1.5, 2x", 1)
     path.write_text(bad)
     with pytest.raises(libread.LibertyReadError, match="D2 setup_rising rise_constraint"):
         libread.constraint(path, "zt_mbff4_1", "D2", "setup_rising", "rise")
@@ -670,4 +690,4 @@ def test_search_runs_count_the_longest_bit_of_each_point(job, lengths):
                               ("hold", "fall", 2, 2) and c.bit == 0 else 0)
         f = search.Found(0.0, 0.25, 5, tuple((float(k), True) for k in range(n)))
         job.found[c] = flop.Constraint(0.0, 0.5, f)
-    assert job.search_runs() == 35 * 9 + 10  # bit 0 ran 10 times at one point
+    assert job.search_runs() == 323 * 9 + 10  # bit 0 ran 10 times at one point

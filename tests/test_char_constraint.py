@@ -1,6 +1,7 @@
 """zutile.char.constraint: the setup and hold cases, the deck of one offset, and the verdict
 read from a made-up run whose Clk-Q is known by hand; measure.crossings beneath it."""
 
+import dataclasses
 import re
 
 import pytest
@@ -31,7 +32,7 @@ def test_each_case_takes_its_own_edges_nominal(st, rise, fall):
     # fall and hold rise store 0 (Q falls); each is held to its own edge (F3).
     nominal = {(i, b): (rise if b else fall) for i in range(5) for b in (True, False)}
     cs = constraint.cases(st.cells["zt_tgff_1"], st, nominal)
-    assert len(cs) == 36
+    assert len(cs) == 4 * 25
     got = {(c.kind, c.edge): c.nominal_ns for c in cs}
     assert got == {("setup", "rise"): rise, ("hold", "fall"): rise,
                    ("setup", "fall"): fall, ("hold", "rise"): fall}
@@ -39,13 +40,18 @@ def test_each_case_takes_its_own_edges_nominal(st, rise, fall):
 
 
 def test_cases_read_the_nominal_of_their_clock_slew(st):
-    # The constraint slews 0.02, 0.25, 2 ns are CLK->Q slews 0, 1, 4.
-    nominal = {(i, b): 0.1 * (i + 1) + (0.01 if b else 0) for i in range(5) for b in (True, False)}
-    cs = constraint.cases(st.cells["zt_tgff_1"], st, nominal)
+    # With a CLK->Q index of six slews, the constraint slews 0.02, 0.25, 0.5, 1, 2 ns are
+    # CLK->Q slews 0, 2, 3, 4, 5.
+    spec = st.cells["zt_tgff_1"]
+    spec = dataclasses.replace(spec, flop=dataclasses.replace(
+        spec.flop, clk_q_slew_ns=(0.02, 0.05, 0.25, 0.5, 1.0, 2.0)))
+    nominal = {(i, b): 0.1 * (i + 1) + (0.01 if b else 0) for i in range(6) for b in (True, False)}
+    cs = constraint.cases(spec, st, nominal)
+    slews = (0.02, 0.25, 0.5, 1.0, 2.0)
     for c in cs:
-        assert c.nominal_ns == nominal[((0, 1, 4)[c.i_clock], c.stores)]
-        assert c.clock_ramp_ns == pytest.approx((0.02, 0.25, 2.0)[c.i_clock] / 0.6)
-        assert c.data_ramp_ns == pytest.approx((0.02, 0.25, 2.0)[c.i_data] / 0.6)
+        assert c.nominal_ns == nominal[((0, 2, 3, 4, 5)[c.i_clock], c.stores)]
+        assert c.clock_ramp_ns == pytest.approx(slews[c.i_clock] / 0.6)
+        assert c.data_ramp_ns == pytest.approx(slews[c.i_data] / 0.6)
 
 
 def test_ends():

@@ -19,9 +19,9 @@ def test_committed_flop_loads():
     ff = spec.flop
     assert (ff.clock, ff.data, spec.outputs) == ("CLK", "D", (("Q", "IQ"),))
     assert spec.inputs == ("CLK", "D")
-    # Architecture section 9: CLK->Q 5 x 5, setup and hold 3 x 3, from the 7-point indices.
+    # CLK->Q 5 x 5 and setup and hold 5 x 5, from the [tables] indices.
     assert len(ff.clk_q_slew_ns) == 5 and len(ff.clk_q_load_pf) == 5
-    assert len(ff.constraint_slew_ns) == 3
+    assert len(ff.constraint_slew_ns) == 5
     assert set(ff.clk_q_slew_ns) <= set(st.slew_ns) and set(ff.clk_q_load_pf) <= set(st.load_pf)
     m = st.flop
     assert (m.pushout_share, m.bracket_ps, m.max_steps) == (0.1, 0.25, 14)
@@ -97,16 +97,22 @@ def flop_cell(ff_edits: dict | None = None, **cell_edits) -> dict:
     (flop_cell(outputs={"Q": "!IQ"}), r"outputs: a flip-flop has one output"),
     (flop_cell(outputs={"Q": "IQ", "QN": "IQN"}), r"outputs: a flip-flop has one output"),
     (flop_cell(outputs={"CLK": "IQ"}), r"outputs[.]CLK"),
-    (flop_cell({"clk_q_slew_ns": [0.02, 0.12, 0.25, 0.5]}), r"clk_q_slew_ns: 5 values"),
-    (flop_cell({"clk_q_slew_ns": [0.02, 0.05, 0.12, 0.25, 0.5, 2.0]}), r"clk_q_slew_ns: 5"),
+    (flop_cell({"clk_q_slew_ns": [0.02, 0.12, 0.25, 0.5]}),
+     r"clk_q_slew_ns: at least 5 values are needed, not 4"),
     (flop_cell({"clk_q_slew_ns": [0.02, 0.12, 0.25, 0.5, 2.5]}), r"clk_q_slew_ns: 2.5 is not"),
     (flop_cell({"clk_q_slew_ns": [0.02, 0.25, 0.12, 0.5, 2.0]}), r"clk_q_slew_ns: must be"),
     (flop_cell({"clk_q_slew_ns": "0.02"}), r"clk_q_slew_ns"),
     (flop_cell({"clk_q_load_pf": [0.001, 0.004, 0.02, 0.08, 0.17]}), r"clk_q_load_pf: 0.17"),
-    (flop_cell({"constraint_slew_ns": [0.02, 0.25]}), r"constraint_slew_ns: 3 values"),
-    (flop_cell({"constraint_slew_ns": [0.02, 0.12, 2.0]}), r"constraint_slew_ns: each value"),
+    (flop_cell({"constraint_slew_ns": [0.02, 0.25, 0.5, 1.0]}),
+     r"constraint_slew_ns: at least 5 values are needed, not 4"),
+    (flop_cell({"clk_q_load_pf": [0.001, 0.004, 0.02, 0.08]}), r"clk_q_load_pf: 5 values"),
+    (flop_cell({"clk_q_load_pf": [0.001, 0.002, 0.004, 0.02, 0.08, 0.16]}),
+     r"clk_q_load_pf: 5 values are needed, not 6"),
+    (flop_cell({"constraint_slew_ns": [0.02, 0.12, 0.25, 1.0, 2.0]}),
+     r"constraint_slew_ns: each value"),
     (flop_cell({"clk_q_slew_ns": [0.02, 0.12, 0.5, 1.0, 2.0],
-                "constraint_slew_ns": [0.02, 0.5, 2.0]}), r"clk_q_slew_ns: must hold the pin"),
+                "constraint_slew_ns": [0.02, 0.12, 0.5, 1.0, 2.0]}),
+     r"clk_q_slew_ns: must hold the pin"),
     (flop_cell({"constraint_load_pf": 0.01}), r"constraint_load_pf: 0.01 must be one"),
     (flop_cell({"constraint_load_pf": True}), r"constraint_load_pf"),
     (flop_cell(ff="CLK"), r"ff: not a table"),
@@ -116,12 +122,21 @@ def test_bad_flop_cell(tmp_path, cell, words):
         settings.load(char_with(tmp_path, {"cell.zt_tgff_1": cell}))
 
 
+def test_flop_cell_with_more_slews(tmp_path):
+    # Five slews are the least; more load, every constraint slew a CLK->Q slew.
+    slews = [0.02, 0.05, 0.12, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0]
+    cell = flop_cell({"clk_q_slew_ns": slews, "constraint_slew_ns": slews[1:]})
+    ff = settings.load(char_with(tmp_path, {"cell.zt_tgff_1": cell})).cells["zt_tgff_1"].flop
+    assert ff.clk_q_slew_ns == tuple(slews) and ff.constraint_slew_ns == tuple(slews[1:])
+
+
 def test_flop_cell_just_inside(tmp_path):
-    # Other 5 and 3-point choices from [tables] load: the limits are the sizes and the
-    # subsets, not these particular points.
+    # Other 5-point choices from [tables] load: the limits are the sizes and the subsets,
+    # not these particular points.
     cell = flop_cell({"clk_q_slew_ns": [0.02, 0.05, 0.25, 1.0, 2.0],
                       "clk_q_load_pf": [0.001, 0.01, 0.02, 0.04, 0.16],
-                      "constraint_slew_ns": [0.05, 0.25, 1.0], "constraint_load_pf": 0.04})
+                      "constraint_slew_ns": [0.02, 0.05, 0.25, 1.0, 2.0],
+                      "constraint_load_pf": 0.04})
     st = settings.load(char_with(tmp_path, {"cell.zt_tgff_1": cell}))
     assert st.cells["zt_tgff_1"].flop.constraint_load_pf == 0.04
     assert FF["clocked_on"] == "CLK"

@@ -52,9 +52,10 @@ def fill_found(j):
 
 
 def test_nominal_of_each_case_is_its_own_edge(job):
-    # Constraint load 0.02 pF is load index 2; clock slews 0.02, 0.25, 2 ns are 0, 1, 4.
+    # Constraint load 0.02 pF is load index 2; each clock slew is its CLK->Q index's.
+    ff = job.spec.flop
     for c in job.cases():
-        k = run_index(job, "clk_q", (0, 1, 4)[c.i_clock], 2)
+        k = run_index(job, "clk_q", ff.clk_q_slew_ns.index(ff.constraint_slew_ns[c.i_clock]), 2)
         slot = 4 if c.stores else 8  # Q rises in slot 4, falls in slot 8
         assert c.nominal_ns == pytest.approx((1000 * k + slot) * 1e-3)
 
@@ -79,8 +80,8 @@ def test_block_tables(job):
         got = tables(body)
         for edge, extra in (("rise", 0), ("fall", 0.01)):
             rows = got[f"{edge}_constraint"][2]
-            for i in range(3):      # data slew: index_1, the rows
-                for jj in range(3):  # clock slew: index_2, the columns
+            for i in range(5):      # data slew: index_1, the rows
+                for jj in range(5):  # clock slew: index_2, the columns
                     want = sign * (0.1 + extra) + 0.001 * i + 0.0001 * jj
                     assert rows[i][jj] == pytest.approx(want)
 
@@ -142,5 +143,5 @@ def test_energy_run_with_a_slot_twice_fails():
 def test_summary_names_the_middle(job):
     fill_found(job)
     line = job.summary()
-    assert line.startswith("zt_tgff_1 typ_3p30V_25C: characterised (30 sequence runs, 36 searches")
-    assert "setup rise 101.10 fall 111.10" in line and "at 0.25 ns both" in line
+    assert line.startswith("zt_tgff_1 typ_3p30V_25C: characterised (30 sequence runs, 100 searches")
+    assert "setup rise 102.20 fall 112.20" in line and "at 0.5 ns both" in line

@@ -124,7 +124,8 @@ def test_corner_temp_nan_refused(tmp_path):
 def test_committed_settings_load():
     st = settings.load(CHAR)
     assert (st.delay_share, st.slew_low, st.slew_high) == (0.5, 0.2, 0.8)
-    assert len(st.slew_ns) == 7 and len(st.load_pf) == 7 and st.pin_point == (3, 2)
+    assert len(st.slew_ns) == 11 and len(st.load_pf) == 12 and st.pin_point == (4, 6)
+    assert (st.slew_ns[4], st.load_pf[6]) == (0.25, 0.01)
     assert st.cells["zt_inv_1"] == CellSpec("zt_inv_1", 1.0, (("Y", "!A"),))
     assert st.cells["zt_inv_1"].inputs == ("A",)
     assert st.cells["zt_tap_1"].physical == "tap"
@@ -178,20 +179,20 @@ def test_settings_thresholds_just_inside(tmp_path):
 @pytest.mark.parametrize("values", [[0.1, 0.1, 0.2], [0.2, 0.1], [0, 0.1], [-0.1, 0.1],
                                     [0.1], [0.1, True], [0.1, "0.2"]])
 def test_settings_tables_not_rising(tmp_path, key, values):
-    # Seven-point pin_point would fall outside these short tables; keep it at 0, 0.
+    # The committed pin_point would fall outside these short tables; keep it at 0, 0.
     path = char_with(tmp_path, {key: values, "tables.pin_point": [0, 0]})
     with pytest.raises(SettingsError, match=f"key {key.replace('.', '[.]')}"):
         settings.load(path)
 
 
-@pytest.mark.parametrize("point", [[7, 2], [3, 7], [-1, 2], [3, -1], [3], [3, 2, 1],
-                                   [3.0, 2], [True, 2]])
+@pytest.mark.parametrize("point", [[11, 6], [4, 12], [-1, 6], [4, -1], [4], [4, 6, 1],
+                                   [4.0, 6], [True, 6]])
 def test_settings_pin_point_outside(tmp_path, point):
     with pytest.raises(SettingsError, match="tables[.]pin_point"):
         settings.load(char_with(tmp_path, {"tables.pin_point": point}))
 
 
-@pytest.mark.parametrize("point", [[6, 6], [0, 0], [6, 0]])
+@pytest.mark.parametrize("point", [[10, 11], [0, 0], [10, 0]])
 def test_settings_pin_point_just_inside(tmp_path, point):
     assert settings.load(char_with(tmp_path, {"tables.pin_point": point})).pin_point == tuple(point)
 

@@ -114,10 +114,13 @@ def flop_reading(table_ps, sim_ps, at="stores"):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_count_misses_and_wrong_and_pick_the_worst(order):
+    # A CLK->Q reading (the nominal against its table) counts as a case and a miss, never
+    # as a wrong bit.
+    clk_q = betweenlogic.Reading("cell_rise", "CLK", "Q", 0.75, 0.02, 350.0, 330.0)
     rs = [flop_reading(100.0, 100.0), flop_reading(130.0, 100.0, "Q did not move"),
-          flop_reading(80.0, 100.0, "late"), flop_reading(-10.0, -10.5)][::order]
+          flop_reading(80.0, 100.0, "late"), flop_reading(-10.0, -10.5), clk_q][::order]
     f = between.figures(rs, True)
-    assert f == {"cases": 4.0, "misses": 2.0, "worst_err_ps": 30.0, "wrong": 1.0}
+    assert f == {"cases": 5.0, "misses": 3.0, "worst_err_ps": 30.0, "wrong": 1.0}
 
 
 @pytest.mark.parametrize("order", [1, -1])

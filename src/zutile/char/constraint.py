@@ -82,8 +82,9 @@ class Verdict:
 
 
 def cases(spec: CellSpec, st: Settings, nominal_ns: dict[tuple, float]) -> list[Case]:
-    """Every case of the 3 x 3 tables, for every bit. nominal_ns: (clock slew index, stored
-    bit) to Clk-Q for a one-bit flip-flop; (clock slew index, stored bit, bit) for more."""
+    """Every case of the setup and hold tables, for every bit. nominal_ns: (clock slew
+    index, stored bit) to Clk-Q for a one-bit flip-flop; (clock slew index, stored bit,
+    bit) for more."""
     ff = spec.flop
     n = len(ff.bits)
     width = st.flop.bracket_ps * 2 ** st.flop.max_steps / 1000

@@ -6,13 +6,14 @@ The runs come in two phases of the one pool: first the leakage runs and the sequ
 searches, which need the nominal Clk-Q of the first phase. The bits of a bank are searched
 together (search.lockstep), one offset each in one run per step.
 
-Seeded searches (design review T4): for each kind and edge of D, the centre of the 3 x 3
-table is searched over the whole bracket; the four points beside it (one slew changed)
-start from a bracket of bracket_ps x 2 ** seed_steps around each bit's centre figure, and
-the four corners from the figure that adds both changes, f(i, c) + f(c, j) - f(c, c): the
-shift a data slew gives and the shift a clock slew gives, each measured beside the centre
-(*zt_hv characterisation*, "Seeded searches"). The nine are one task of the pool, one run
-after another; a corner's four chains go side by side.
+Seeded searches (design review T4): for each kind and edge of D, the centre of the square
+table is searched over the whole bracket; every other point starts from a bracket of
+bracket_ps x 2 ** seed_steps around each bit's seed, taken from its neighbours one step
+nearer the centre: on the centre's row or column, the neighbour's figure; elsewhere, the
+figure that adds both changes, f(i, j') + f(i', j) - f(i', j') with i' and j' one step
+nearer (*zt_hv characterisation*, "Seeded searches"). The points of a table are one task
+of the pool, one run after another, in order of their distance from the centre; a
+corner's four chains go side by side.
 """
 
 from __future__ import annotations
@@ -147,12 +148,13 @@ class FlopJob:
 
     def chains(self) -> list[list[list[Case]]]:
         """Per kind and edge of D, the groups (one case per bit) to search in order: the
-        centre of the table, the four points beside it, then the four corners."""
+        centre of the table, then the others by their steps from it (rows and columns
+        counted together), so that each point's seeds are searched before it."""
         groups: dict[tuple, list[Case]] = {}
         for c in self.cases():
             groups.setdefault((c.kind, c.edge, c.i_data, c.i_clock), []).append(c)
         centre = len(self.spec.flop.constraint_slew_ns) // 2
-        rank = lambda g: ((g[0].i_data != centre) + (g[0].i_clock != centre),
+        rank = lambda g: (abs(g[0].i_data - centre) + abs(g[0].i_clock - centre),
                           g[0].i_data, g[0].i_clock)
         return [sorted((g for key, g in groups.items() if key[:2] == (kind, edge)), key=rank)
                 for kind in KINDS for edge in EDGES]
@@ -162,19 +164,24 @@ class FlopJob:
         return [lambda ch=ch: self._chain(ch, init) for ch in self.chains()]
 
     def _chain(self, chain: list[list[Case]], init: str) -> int:
-        """The centre over the whole bracket, then each other point seeded: beside the
-        centre from it, a corner from its two neighbours beside the centre."""
+        """The centre over the whole bracket, then each other point seeded from its
+        neighbours one step nearer the centre: on the centre's row or column from that
+        neighbour, elsewhere from f(i, j') + f(i', j) - f(i', j')."""
         c = len(self.spec.flop.constraint_slew_ns) // 2
+        near = lambda k: k - (k > c) + (k < c)  # one step nearer the centre
         got: dict[tuple[int, int], list[float]] = {}
         runs = 0
         for group in chain:
             i, j = group[0].i_data, group[0].i_clock
             if (i, j) == (c, c):
                 seeds = None
-            elif i == c or j == c:
-                seeds = got[(c, c)]
+            elif j == c:
+                seeds = got[(near(i), c)]
+            elif i == c:
+                seeds = got[(c, near(j))]
             else:
-                seeds = [a + b - m for a, b, m in zip(got[(i, c)], got[(c, j)], got[(c, c)])]
+                i1, j1 = near(i), near(j)
+                seeds = [a + b - m for a, b, m in zip(got[(i, j1)], got[(i1, j)], got[(i1, j1)])]
             runs += self._search(group, init, seeds)
             got[(i, j)] = [self.found[g].offset_ns * 1000 for g in group]
         return runs

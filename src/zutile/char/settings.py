@@ -129,13 +129,16 @@ def _ascending(key: str, values: list) -> tuple[float, ...]:
     return tuple(float(v) for v in values)
 
 
-def _subset(key: str, values, allowed: tuple[float, ...], size: int) -> tuple[float, ...]:
-    """A rising list of `size` values, each one of `allowed` (the [tables] indices)."""
+def _subset(key: str, values, allowed: tuple[float, ...], size: int,
+            exact: bool = True) -> tuple[float, ...]:
+    """A rising list of `size` values (or, not exact, `size` or more), each one of
+    `allowed` (the [tables] indices)."""
+    words = f"{size}" if exact else f"at least {size}"
     if not isinstance(values, list):
-        raise SettingsError(f"key {key}: a list of {size} numbers is needed")
+        raise SettingsError(f"key {key}: a list of {words} numbers is needed")
     got = _ascending(key, values)
-    if len(got) != size:
-        raise SettingsError(f"key {key}: {size} values are needed, not {len(got)}")
+    if (len(got) != size) if exact else (len(got) < size):
+        raise SettingsError(f"key {key}: {words} values are needed, not {len(got)}")
     strays = [v for v in got if v not in allowed]
     if strays:
         raise SettingsError(f"key {key}: {strays[0]:g} is not in the [tables] index "
@@ -213,8 +216,10 @@ def _bits(where: str, body: dict, clock: str, outputs) -> tuple[Bit, ...]:
 
 def _ff(cell: str, body, outputs, slews: tuple[float, ...], loads: tuple[float, ...],
         pin_slew: float) -> FlopSpec:
-    """The [cell.NAME.ff] table of a flip-flop. Sizes as architecture section 9: CLK->Q
-    5 x 5, setup and hold 3 x 3, for every bit."""
+    """The [cell.NAME.ff] table of a flip-flop: CLK->Q by five or more clock slews and five
+    loads, setup and hold by five or more slews on each axis, for every bit: as dense as a
+    reading between index points needs (*zt_hv characterisation*, "Between index
+    points")."""
     where = f"{cell}.ff"
     if not isinstance(body, dict):
         raise SettingsError(f"{where}: not a table")
@@ -225,9 +230,10 @@ def _ff(cell: str, body, outputs, slews: tuple[float, ...], loads: tuple[float, 
         raise SettingsError(f"{where}: {word} key {sorted(unknown or missing)[0]}")
     clock = _pin(f"{where}.clocked_on", body["clocked_on"])
     bits = _bits(where, body, clock, outputs)
-    cq_slew = _subset(f"{where}.clk_q_slew_ns", body["clk_q_slew_ns"], slews, 5)
+    cq_slew = _subset(f"{where}.clk_q_slew_ns", body["clk_q_slew_ns"], slews, 5, exact=False)
     cq_load = _subset(f"{where}.clk_q_load_pf", body["clk_q_load_pf"], loads, 5)
-    c_slew = _subset(f"{where}.constraint_slew_ns", body["constraint_slew_ns"], slews, 3)
+    c_slew = _subset(f"{where}.constraint_slew_ns", body["constraint_slew_ns"], slews, 5,
+                     exact=False)
     c_load = body["constraint_load_pf"]
     # The nominal Clk-Q of each search is read from the CLK->Q table, and pin capacitance and
     # energy from its runs at pin_point's slew: so these must be points of that table.

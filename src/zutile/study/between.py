@@ -5,7 +5,8 @@ points").
 
 A flip-flop: setup and hold at the (data slew, clock slew) points of spec/between.toml, or
 with --centres at the centre of every cell of its constraint tables' grid
-(zutile.study.betweenflop). A combinational cell: delay and transition at the centre of
+(zutile.study.betweenflop), and its CLK->Q tables at those clock slews and the constraint
+load. A combinational cell: delay and transition at the centre of
 every cell of its tables' grid (zutile.study.betweenlogic). Each reading is printed as a
 line, then the figures as `name = number`: cases, misses (readings past 5% or 2 ps of the
 simulation), worst_err_ps (the largest distance from the simulation) and, for a flip-flop,
@@ -96,7 +97,8 @@ def figures(readings: list, is_flop: bool) -> dict[str, float]:
            "misses": float(sum(not r.holds for r in readings)),
            "worst_err_ps": max(abs(r.table_ps - r.sim_ps) for r in readings)}
     if is_flop:
-        out["wrong"] = float(sum(not r.stores for r in readings))
+        out["wrong"] = float(sum(not r.stores for r in readings
+                                 if isinstance(r, betweenflop.Reading)))
     return out
 
 

@@ -8,8 +8,9 @@ characteriser's bisection (zutile.char.search, same bracket and grid), seeded at
 table's value. A pass is what make lib counts as one: Q crosses 50% once, to the stored
 level, and its Clk-Q is at most (1 + pushout) times the nominal. The nominal is simulated
 at that clock slew and the constraint load: Clk-Q of a capture whose D moved at the far
-end of the bracket, some 3.7 ns before CLK. The bits of a bank move together, one offset
-each, as the tables were made (architecture section 9).
+end of the bracket, some 3.7 ns before CLK; the CLK->Q tables read at that clock slew
+and load are held to it too. The bits of a bank move together, one offset each, as the
+tables were made (architecture section 9).
 """
 
 from __future__ import annotations
@@ -23,7 +24,7 @@ from ..char import constraint, floprun, measure, ngspice, search
 from ..char.constraint import EDGES, KINDS, Case
 from ..char.corners import Corner
 from ..char.settings import CellSpec, Settings
-from . import tablepoint
+from . import betweenlogic, tablepoint
 
 SEED_STEPS = 5  # a first bracket 8 ps wide around the table's value, as make lib seeds
 
@@ -159,9 +160,24 @@ def check_point(f: Flop, kind: str, edge: str, n: int, d_ns: float, c_ns: float,
             for b, t, fd, v in zip(ff.bits, table, found, verdicts)]
 
 
-def check(f: Flop, points: list[tuple[float, float]], workers: int) -> list[Reading]:
-    """Every reading at every point: the nominal runs first, then one task per point, kind
-    and edge, `workers` at once. Any failed run or search stops the check."""
+def clk_q_readings(f: Flop, c_ns: float, nominal: dict[bool, list[float]]
+                   ) -> list[betweenlogic.Reading]:
+    """The CLK->Q tables (cell_rise, cell_fall) of each bit read at clock slew c_ns and the
+    constraint load, against the nominal runs' Clk-Q there."""
+    load = f.spec.flop.constraint_load_pf * f.spec.drive
+    out = []
+    for stores, name in ((True, "cell_rise"), (False, "cell_fall")):
+        for bit, b in enumerate(f.spec.flop.bits):
+            out.append(betweenlogic.Reading(
+                name, f.spec.flop.clock, b.out, c_ns, load,
+                1000 * _table_clk_q(f, bit, stores, c_ns), 1000 * nominal[stores][bit]))
+    return out
+
+
+def check(f: Flop, points: list[tuple[float, float]], workers: int) -> list:
+    """Every reading at every point: the nominal runs first (with the CLK->Q tables read at
+    their clock slews), then one task per point, kind and edge, `workers` at once. Any
+    failed run or search stops the check."""
     init = ngspice.spiceinit()
     clocks = sorted({c for _, c in points})
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -170,4 +186,5 @@ def check(f: Flop, points: list[tuple[float, float]], workers: int) -> list[Read
                 for kind in KINDS for edge in EDGES]
         results = list(pool.map(
             lambda j: check_point(f, *j, noms[j[4]], init), jobs))
-    return [r for group in results for r in group]
+    clk_q = [r for c in clocks for r in clk_q_readings(f, c, noms[c])]
+    return clk_q + [r for group in results for r in group]

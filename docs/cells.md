@@ -16,7 +16,7 @@ stages:
 
 The output NMOS is four times `zt_inv_1`'s (1.0 um): four times its pull-down. Its PMOS is
 wider than four times `zt_inv_1`'s 1.4 um, because `zt_inv_1` rises 1.5 times slower than it
-falls at its FO4 point (151.5 ps against 103.1 ps at typ, below). A PMOS finger is at most
+falls at its FO4 point (151.5 ps against 103.5 ps at typ, below). A PMOS finger is at most
 1.4 um tall (the PMOS band of the row template), so the output stage takes five fingers
 and its NMOS fingers are 0.8 um.
 
@@ -51,16 +51,17 @@ gate through one PMOS: with `zt_inv_1`'s ratio in the input stage the fall is th
 and was 7.7% apart at the slow corner in the same comparison (302.6 against 328.0 ps).
 
 **Figures of the drawn cell.** From the committed Liberty (`make lib` on the extracted
-netlist, 2026-12-20), read at the FO4 point by `python -m zutile.study.balance zt_clkbuf_4`
+netlist, 2026-12-21, the 11 x 12 tables of *zt_hv characterisation*, "Between index
+points"), read at the FO4 point by `python -m zutile.study.balance zt_clkbuf_4`
 (bilinear interpolation in `cell_rise` and `cell_fall`):
 
 | corner | FO4 slew | Cin(A) | load (4 Cin) | rise | fall | apart |
 |---|---|---|---|---|---|---|
 | typ_3p30V_25C | 128.6 ps | 3.98 fF | 15.94 fF | 199.2 ps | 199.9 ps | 0.4% |
-| slow_3p00V_125C | 189.5 ps | 3.82 fF | 15.28 fF | 288.1 ps | 302.1 ps | 4.6% |
+| slow_3p00V_125C | 189.5 ps | 3.82 fF | 15.28 fF | 288.2 ps | 302.3 ps | 4.6% |
 
 `tests/test_study_balance.py` holds both corners within 10%. The same command gives
-`zt_inv_1` 151.5 / 103.1 ps at typ (31.9% apart) and 224.6 / 152.6 ps at slow.
+`zt_inv_1` 151.5 / 103.5 ps at typ (31.7% apart) and 224.8 / 153.1 ps at slow.
 
 ## The combinational cells: zt_inv_4, zt_buf_1, zt_buf_2, zt_tiehi, zt_tielo
 
@@ -144,21 +145,21 @@ differs from all 168 kit cells; `abutment` rows_4.62um no violation on 253 side-
 junctions in 20 rows.
 
 **Figures at the FO4 point.** From the committed Liberty (`make lib` on the extracted
-netlists, 2026-12-21, on the work tree of commit f7d564b, committed as 3c7c1df; *zt_hv
-characterisation*, "make lib of step 5"), read by `python -m zutile.study.balance CELL` (input slew the FO4 slew, load four
+netlists, 2026-12-21, the 11 x 12 tables of *zt_hv characterisation*, "Between index
+points"), read by `python -m zutile.study.balance CELL` (input slew the FO4 slew, load four
 times the cell's own Cin(A), bilinear interpolation in `cell_rise` and `cell_fall`):
 
 | cell | corner | FO4 slew | Cin(A) | load (4 Cin) | rise | fall | apart |
 |---|---|---|---|---|---|---|---|
 | `zt_buf_1` | typ_3p30V_25C | 128.6 ps | 4.60 fF | 18.40 fF | 171.8 ps | 167.5 ps | 2.5% |
-| `zt_buf_1` | slow_3p00V_125C | 189.5 ps | 4.40 fF | 17.60 fF | 261.0 ps | 243.1 ps | 6.9% |
-| `zt_buf_2` | typ_3p30V_25C | 128.6 ps | 4.19 fF | 16.75 fF | 157.2 ps | 156.8 ps | 0.3% |
-| `zt_buf_2` | slow_3p00V_125C | 189.5 ps | 4.01 fF | 16.05 fF | 234.7 ps | 232.8 ps | 0.8% |
-| `zt_inv_4` | typ_3p30V_25C | 128.6 ps | 17.86 fF | 71.45 fF | 146.8 ps | 99.7 ps | 32.1% |
-| `zt_inv_4` | slow_3p00V_125C | 189.5 ps | 17.06 fF | 68.25 fF | 216.7 ps | 147.3 ps | 32.0% |
+| `zt_buf_1` | slow_3p00V_125C | 189.5 ps | 4.40 fF | 17.60 fF | 261.1 ps | 243.3 ps | 6.8% |
+| `zt_buf_2` | typ_3p30V_25C | 128.6 ps | 4.19 fF | 16.75 fF | 157.4 ps | 157.3 ps | 0.1% |
+| `zt_buf_2` | slow_3p00V_125C | 189.5 ps | 4.01 fF | 16.05 fF | 235.1 ps | 233.7 ps | 0.6% |
+| `zt_inv_4` | typ_3p30V_25C | 128.6 ps | 17.86 fF | 71.45 fF | 146.8 ps | 100.3 ps | 31.7% |
+| `zt_inv_4` | slow_3p00V_125C | 189.5 ps | 17.06 fF | 68.25 fF | 217.1 ps | 148.0 ps | 31.8% |
 
-`zt_inv_4` is `zt_inv_1` four times over, and rises 1.47 times slower than it falls, as
-`zt_inv_1` does (151.5 / 103.1 ps at typ); no ratio was chosen for it, since an inverter's
+`zt_inv_4` is `zt_inv_1` four times over, and rises 1.46 times slower than it falls, as
+`zt_inv_1` does (151.5 / 103.5 ps at typ); no ratio was chosen for it, since an inverter's
 imbalance is the unit inverter's, which the method fixes. `tests/test_study_balance.py`
 holds the three buffers within 10% at both corners. `zt_buf_1`'s Cin(A) is SL: the `sl`
 bench's 4.60 / 4.40 fF and the Liberty's A capacitance agree within 2%

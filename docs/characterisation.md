@@ -59,9 +59,16 @@ a scratch copy of `spec/char.toml`, 2026-12-20, 8 cores: 77.5 s against 16.4 s.
 
 ### Run time
 
-`make lib` from an empty `lib/` for the four cells at both corners (118 ngspice runs),
-2026-12-20: 20 to 22 s wall and about 80 s CPU on 8 cores; 45.3 s wall under
-`taskset -c 0,1`. Two runs from an empty `lib/` (once on 8 cores, once on 2) gave
+`make lib` of the whole library at both corners (every stamp changed with
+`spec/char.toml`), 2026-12-21, 8 workers on 8 cores, the machine otherwise idle but for the
+unit tests during its first minutes: 8397 ngspice runs,
+1569.6 s wall (26.2 min of the 30-minute budget) and 11076 s CPU. The flip-flops' searches
+are most of it: 5011 runs for `zt_mbff4_1`'s 648 searches and 1745 for `zt_tgff_1`'s 200;
+the combinational cells' 11 x 12 tables take 1320 runs. The library before the tables of
+*Between index points* took 2309 runs, 432.2 s wall and 2878 s CPU (*make lib of step 5*):
+3.6 times the wall time and 3.8 times the CPU. `make lib` from an empty `lib/` for the
+first four cells at both corners (118 ngspice runs), 2026-12-20: 20 to 22 s wall and about
+80 s CPU on 8 cores; 45.3 s wall under `taskset -c 0,1`. Two runs from an empty `lib/` (once on 8 cores, once on 2) gave
 byte-identical files. With the stamps current it runs nothing (0.1 s). After a comment was
 added to `build/extracted/zt_inv_1.spice`, `zutile lib` characterised `zt_inv_1` at both
 corners and kept the tap and the fillers.
@@ -106,7 +113,8 @@ Definitions of *zutile — architecture*, section 9, and design review F3. A fli
 `[cell.NAME.ff]` in `spec/char.toml` names its clock and data pin and its own indices, taken
 from `[tables]`: CLK->Q by clock slew (0.02, 0.25, 0.5, 1 and 2 ns) and load (0.001 to
 0.16 pF; 5 x 5, middle 0.5 ns and 0.02 pF, about four standard loads), setup and hold by data
-slew and clock slew (0.02, 0.25 and 2 ns). The clock slews are closer above 0.25 ns, where
+slew and clock slew on the same slews (5 x 5; `zt_mbff4_1` takes nine slews for both
+tables, *Between index points* below). The clock slews are closer above 0.25 ns, where
 Clk-Q bends with the clock ramp: on the schematic, with 0.5 straight to 2 ns, signoff's
 between-points reading at 1.25 ns gave 254.7 ps from the table against 267.6 ps simulated
 (4.8%); with 1 ns added, the table holds the bend (Clk-Q rises to 1 ns and falls again at
@@ -136,7 +144,7 @@ holds the method: the 10% push-out, the 0.25 ps bracket, the 14 halvings, the st
   moves by 1% over the second half of its hold is an error.
 - Setup and hold (`constraint`, `search`). Offsets are signed, 50% to 50%: setup is CLK's
   time less D's, hold the time of D's edge after CLK less CLK's. Each case (setup or hold,
-  D rising or falling, 3 x 3 slews) stores one bit, and its nominal is the CLK->Q table's
+  D rising or falling, at each point of the table) stores one bit, and its nominal is the CLK->Q table's
   figure for that bit's Q edge at its clock slew and 0.02 pF: D changed half a period
   before CLK. A run passes when Q, which a first edge set to the other level, crosses 50%
   once, towards the stored bit, with Clk-Q at most 1.1 x nominal, and ends within 1% of the
@@ -157,55 +165,39 @@ holds the method: the 10% push-out, the 0.25 ps bracket, the 14 halvings, the st
   on CLK. OpenSTA reads it with no complaint; Yosys reads it, and `dfflibmap` maps
   `$_DFF_P_` to `zt_tgff_1` (`tests/test_char_libflop.py`).
 - Runs: the leakage and sequence runs join the combinational runs in the pool; then each
-  chain of searches (the nine points of one kind and edge of D at one corner) is one task
+  chain of searches (the points of one kind and edge of D at one corner: 25 for
+  `zt_tgff_1`, 81 for `zt_mbff4_1`) is one task
   of the pool, its runs one after another, the banks' chains first.
 
 ### Seeded searches (design review T4)
 
-Per corner and per kind and edge of D, the centre of the 3 x 3 table (0.25 ns data and
-clock slew) is searched over the whole 4.096 ns bracket. The four points beside it (one
-slew changed) start from a bracket of `seed_steps` halvings (`[flop]`, 5: 8 ps) around the
-centre's figure; the four corners from the figure that adds both shifts measured beside the
-centre, f(i, c) + f(c, j) - f(c, c). Each bit of a bank seeds from its own figures. The
-first bracket lies on the whole search's grid, both its ends are run, and an end that is
-wrong moves it by doubling (`zutile.char.search`), so on a curve that passes above one
-offset and fails below it the seeded search ends on the same offset as the whole one. The
-seeds come from the same `make lib` and the same netlist, so they add nothing to the stamp.
+Per corner and per kind and edge of D, the centre of the table (0.5 ns data and clock
+slew) is searched over the whole 4.096 ns bracket. Every other point starts from a bracket
+of `seed_steps` halvings (`[flop]`, 5: 8 ps) around a seed from its neighbours one step
+nearer the centre: on the centre's row or column, that neighbour's figure; elsewhere the
+figure that adds both shifts, f(i, j') + f(i', j) - f(i', j'), with i' and j' one step
+nearer. The points go in order of their steps from the centre, so each point's seeds are
+searched before it. Each bit of a bank seeds from its own figures. The first bracket lies
+on the whole search's grid, both its ends are run, and an end that is wrong moves it by
+doubling (`zutile.char.search`), so on a curve that passes above one offset and fails
+below it the seeded search ends on the same offset as the whole one
+(`tests/test_char_bank.py`: made-up curves, every point of a chain against its whole
+search). The seeds come from the same `make lib` and the same netlist, so they add nothing
+to the stamp.
 
-What the neighbours gave on `zt_mbff4_1`'s extracted netlist (typ_3p30V_25C, bit 0, ps;
-the shift from the centre, and the runs the search took):
+In the committed Liberty's run (*Between index points*), `zt_tgff_1`'s 100 searches a
+corner took 867 runs at typ_3p30V_25C and 878 at slow_3p00V_125C, and `zt_mbff4_1`'s 324
+took 2487 and 2524: against 4 x 16 + 96 x 7 = 736 and 4 x 16 + 320 x 7 = 2304 if every seed
+lay inside its first bracket, and 1600 and 5184 for whole searches.
 
-| setup, D rise | clock 0.02 ns | 0.25 ns | 2 ns |
-|---|---|---|---|
-| data 0.02 ns | 81.52 (-2.6), 7 | 40.34 (-43.8), 12 | 40.30 (-43.8), 7 |
-| data 0.25 ns | 125.02 (+40.9), 11 | 84.09, 16 | 85.30 (+1.2), 7 |
-| data 2 ns | 119.77 (+35.7), 9 | 64.84 (-19.2), 10 | 88.80 (+4.7), 9 |
-
-| setup, D fall | clock 0.02 ns | 0.25 ns | 2 ns |
-|---|---|---|---|
-| data 0.02 ns | 119.74 (-27.4), 7 | 70.13 (-77.0), 14 | -12.29 (-159.4), 7 |
-| data 0.25 ns | 198.49 (+51.4), 11 | 147.13, 16 | 55.46 (-91.7), 14 |
-| data 2 ns | 701.74 (+554.6), 8 | 655.63 (+508.5), 19 | 547.21 (+400.1), 10 |
-
-The points beside the centre lie 1 to 509 ps from it (a 2 ns falling D shifts setup by half
-a nanosecond), not the 9 to 15 ps the probe before drawing saw; there a seed costs 7 to 19
-runs. The corners' sum of shifts lies within 16 ps of the answer here and costs 7 to 10
-runs (7 to 14 over both corners and all four chains). Seeded from the centre instead (as
-first tried, on the schematic), the corners took 8 to 17 runs. Setup and hold of the same D edge shift
-nearly oppositely (hold, D rise, beside the centre: +45.2, -37.9, -5.1 and +61.0 ps against
-setup's -43.8, +40.9, +1.2 and -19.2), which could seed a hold chain from its setup chain;
-not done.
-
-On `zt_tgff_1` the seeded chains took 380 (typ_3p30V_25C) and 394 (slow_3p00V_125C) runs
-against 576 for whole searches, and gave every figure of its committed Liberty again but
-one: slow_3p00V_125C, setup with D falling, 2 ns data and clock slew, 1080.07 ps against
-1081.07 ps. There the verdict is not monotonic in the offset: run again one by one at
-1079.82, 1080.07, 1080.32, 1080.57, 1080.82, 1081.07 and 1081.32 ps, Clk-Q was 699.17,
-698.65, 698.12, 697.63, 698.90, 698.49 and 698.06 ps against a limit of 1.1 x 635.18 =
-698.69 ps: the run at 1080.82 ps fails between passing ones (its Clk-Q lies about 1.8 ps
-above the line through its neighbours, where Clk-Q falls by 2 ps per ps of offset). The whole search's
-bisection met that failure and stopped above it; the seeded one never ran it. Both answers
-are offsets that were run and passed; the committed file now holds 1.08007 ns.
+At some points the verdict is not monotonic in the offset. `zt_tgff_1` at
+slow_3p00V_125C, setup with D falling, 2 ns data and clock slew: run one by one at 1079.82,
+1080.07, 1080.32, 1080.57, 1080.82, 1081.07 and 1081.32 ps, Clk-Q was 699.17, 698.65,
+698.12, 697.63, 698.90, 698.49 and 698.06 ps against a limit of 1.1 x 635.18 = 698.69 ps:
+the run at 1080.82 ps fails between passing ones (its Clk-Q lies about 1.8 ps above the
+line through its neighbours, where Clk-Q falls by 2 ps per ps of offset). There a search's
+answer depends on the offsets it meets: the whole search ends on 1081.07 ps, the seeded
+chain of the committed file on 1067.35 ps. Both are offsets that were run and passed.
 
 ### Flip-flop time step
 
@@ -280,7 +272,7 @@ does not serve: the same probe's full searches (bit 0, slow) found
 inverter a quarter of `zt_tgff_1`'s, so its setup is 200 to 315 ps shorter: a seed that far
 costs more runs than none. Within one cell the figure moved 9 to 15 ps between neighbouring
 grid points. So each flip-flop seeds from itself: per corner and per kind and edge, the
-centre of the 3 x 3 table is searched in full, and the other eight points are seeded from
+centre of the table is searched in full, and the other points are seeded from
 it, each bit from its own. With 5 seed steps (an 8 ps first bracket) and a seed 9 to 15 ps
 off, a search takes 8 runs against 16: per corner 1 + 30 + 4 x 16 + 32 x 8 = 351 runs
 against 607, which projects to about 690 s on 2 cores: still over the budget by about 15%,
@@ -329,26 +321,26 @@ twice, and (when `make lib` reads the netlist) a pin that is not a port of the
   `tests/test_crosscheck.py` holds each bit to its own pins' tables.
 
 `make lib` on the extracted netlist (build/extracted/zt_mbff4_1.spice, 94 devices and 261
-capacitors, from the layout at commit da2c4da), at the middle of the tables: CLK->Q at
-0.5 ns clock slew and 0.02 pF, setup and hold at 0.25 ns data and clock slew, in ps;
-capacitance in fF.
+capacitors, from the layout at commit da2c4da; the run of *Between index points*, 2026-12-21):
+CLK->Q at 0.5 ns clock slew and 0.02 pF (the middle of its table), setup and hold at 0.25 ns
+data and clock slew (the point of the Verilog `specify` block), in ps; capacitance in fF.
 
 | figure | typ_3p30V_25C | slow_3p00V_125C |
 |---|---|---|
-| Clk-Q rise, fall, Q0 to Q3 | 565.05 to 565.19, 642.46 to 642.55 | 839.81 to 840.02, 964.41 to 964.55 |
-| Q transition rise, fall | 111.75 to 111.89, 87.06 to 87.13 | 176.86 to 177.06, 131.10 to 131.19 |
-| setup, D rise | 84.09, 85.69, 84.30, 84.19 | 136.25, 138.28, 136.21, 136.04 |
-| setup, D fall | 147.13, 146.06, 145.65, 145.56 | 232.91, 230.56, 230.20, 230.06 |
-| hold, D rise | -32.38, -34.31, -32.65, -32.56 | -53.91, -56.31, -54.19, -54.06 |
-| hold, D fall | -48.34, -47.19, -46.30, -46.44 | -80.25, -78.53, -77.46, -77.54 |
-| CLK capacitance | 5.978 | 5.785 |
-| D0, D1, D2, D3 capacitance | 2.545, 3.277, 2.862, 2.890 | 2.498, 3.231, 2.815, 2.843 |
-| leakage, 16 states (pW) | 8.38 to 12.72, mean 10.25 | 818 to 1403, mean 1091 |
+| Clk-Q rise, fall, Q0 to Q3 | 580.82 to 580.98, 652.98 to 653.08 | 866.68 to 866.92, 981.30 to 981.45 |
+| Q transition rise, fall | 125.17 to 125.32, 95.39 to 95.49 | 197.76 to 197.95, 143.53 to 143.66 |
+| setup, D rise | 83.74, 85.07, 83.71, 83.59 | 136.81, 138.80, 136.53, 136.58 |
+| setup, D fall | 146.15, 144.82, 144.42, 144.32 | 230.75, 228.39, 228.04, 227.89 |
+| hold, D rise | -31.40, -33.07, -31.67, -31.57 | -53.25, -55.39, -53.29, -53.39 |
+| hold, D fall | -47.74, -46.82, -45.96, -45.84 | -79.31, -77.30, -76.52, -76.58 |
+| CLK capacitance | 5.976 | 5.779 |
+| D0, D1, D2, D3 capacitance | 2.546, 3.280, 2.863, 2.892 | 2.497, 3.230, 2.814, 2.842 |
+| leakage, 16 states (pW) | 7.98 to 12.24, mean 9.79 | 786 to 1329, mean 1037 |
 
-Against `zt_tgff_1` (same corner and points): Clk-Q 1.7 times longer (565 against 332 ps
-rising, typ), setup 150 to 210 ps shorter, hold 100 to 150 ps nearer zero: each bit's master
+Against `zt_tgff_1` (same corner and points): Clk-Q 1.7 times longer (581 against 339 ps
+rising, typ), setup 145 to 205 ps shorter, hold 113 to 151 ps nearer zero: each bit's master
 inverter is a quarter of `zt_tgff_1`'s and its output inverter narrower (*zt_tgff_1 sizing*,
-zt_mbff4_1). D0's capacitance equals `zt_tgff_1`'s D (2.545 against 2.540 fF, the same
+zt_mbff4_1). D0's capacitance equals `zt_tgff_1`'s D (2.546 against 2.549 fF, the same
 input inverter); D1 to D3 carry 0.3 to 0.7 fF more of the layout's wiring.
 
 signoff simulates the Liberty again bit by bit (`signoff run signoff/zutile.toml --only
@@ -393,18 +385,17 @@ The whole `make lib` of this issue (every stamp changed with the characteriser's
 
 ### zt_tgff_1
 
-The committed Liberty, from `make lib` on the extracted netlist (2026-12-20, before this
-issue's commit; 1451 ngspice runs for all cells on 8 workers, 165.0 s wall), at the middle
-of its tables: CLK->Q at 0.5 ns clock slew and 0.02 pF, setup and hold at 0.25 ns data and
-clock slew, in ps; pin capacitance in fF.
+The committed Liberty, from `make lib` on the extracted netlist (the run of *Between index
+points*, 2026-12-21): CLK->Q at 0.5 ns clock slew and 0.02 pF, setup and hold at 0.25 ns data
+and clock slew, in ps; pin capacitance in fF.
 
 | figure | typ_3p30V_25C | slow_3p00V_125C |
 |---|---|---|
-| Clk-Q rise, fall (`cell_rise`, `cell_fall`) | 332.16, 370.93 | 508.52, 569.88 |
-| Q transition rise, fall (20-80%) | 69.71, 52.29 | 110.25, 78.47 |
-| setup, D rise and fall (`setup_rising`) | 237.04, 354.55 | 325.21, 541.00 |
-| hold, D rise and fall (`hold_rising`) | -150.55, -199.29 | -197.25, -291.71 |
-| CLK, D capacitance | 5.577, 2.540 | 5.385, 2.495 |
+| Clk-Q rise, fall (`cell_rise`, `cell_fall`) | 338.80, 374.83 | 520.02, 576.11 |
+| Q transition rise, fall (20-80%) | 77.42, 56.44 | 122.65, 85.17 |
+| setup, D rise and fall (`setup_rising`) | 230.57, 347.33 | 316.35, 529.33 |
+| hold, D rise and fall (`hold_rising`) | -146.58, -197.07 | -192.33, -287.60 |
+| CLK, D capacitance | 5.580, 2.549 | 5.388, 2.498 |
 
 These setup and hold figures take a 10% push-out (architecture section 9); the `tgff`
 bench's take 5% at other slews and load (*The flip-flop bench*), so the two do not
@@ -432,6 +423,92 @@ complaint; 42 of 42 `arcs` items passed (each delay and slew, at a grid point an
 points, within 5% or 2 ps; the cell works at each setup and hold it drew, four per corner,
 and is disturbed 30% short of it; capacitance, leakage and energy). One `liberty` item failed:
 `cells/zt_tgff_1.v` has no `specify` block for CLK -> Q.
+
+## Between index points
+
+A timer reads a Liberty table between its index points by bilinear interpolation, so every
+table must hold there too: within 5% of ngspice or 2 ps, as at its points. The
+between-points bench (`python -m zutile.study.between CELL`, a signoff command bench per
+cell, `between_*` in `signoff/zutile.toml`) checks it on the netlist signoff extracts, at
+each corner:
+
+- Combinational cells: `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`
+  at the centre of every cell of the grid (110 centres of the 11 x 12 grid, 440 readings a
+  cell), each run as `make lib` runs a table point (`zutile.char.arcs`) at that slew and
+  load.
+- Flip-flops: setup and hold, both D edges, every bit, at the points of
+  `spec/between.toml` (two slow-against-fast pairs, 1 ns D with a 0.25 ns clock and the
+  reverse, and four points midway between index points). At each: the table read
+  bilinearly; one run with every bit's D at its table's offset, which must store the bit
+  (`wrong` counts those that do not); and the least passing offset by `make lib`'s own
+  bisection, grid and definition (10% push-out over a nominal simulated at that clock
+  slew and 0.02 pF), seeded at the table's value, which the reading must meet within the
+  rule (`misses`). The bits of `zt_mbff4_1` move together, one offset each, as its tables
+  were made. The nominals also hold the CLK->Q tables (`cell_rise`, `cell_fall`) to the
+  rule at those clock slews and 0.02 pF. With `--centres` the bench takes every centre of
+  the constraint grid instead (a run by hand, not in CI).
+- Rows: `*_between_misses` and `*_between_wrong` at most 0 (binding, in the project's own
+  `signoff/zutile.toml`), `*_between_worst` the largest distance (stretch).
+- The reading (`zutile.study.tablepoint.bilinear`, which `zutile.study.balance` uses too)
+  is held to a hand calculation in `tests/test_study_between.py`; at the index points of
+  the flip-flops' tables (1 ns and 0.25 ns are points of both) the bench's own search
+  repeats `make lib`'s figure, a second simulation of it.
+
+The grids:
+
+- Combinational: slews 0.02, 0.05, 0.085, 0.12, 0.25, 0.5, 0.75, 1, 1.25, 1.5 and 2 ns;
+  loads 0.001, 0.002, 0.003, 0.004, 0.006, 0.008, 0.01, 0.015, 0.02, 0.04, 0.08 and
+  0.16 pF for a drive of 1. Chosen from a fine grid simulated once for each of the five
+  combinational cells at both corners (17 slews and 16 loads, these points among them and
+  most of the centres between them; 272 runs a cell and corner, by
+  `zutile.study.betweenlogic` from a scratch script on the committed tables' netlists,
+  2026-12-21): read from this grid's points, every fine point off them lay within 67% of
+  the rule's allowance. Read from a 7 x 7 grid (0.02, 0.05, 0.12, 0.25, 0.5, 1, 2 ns;
+  0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16 pF), 125 fine readings lay past the rule,
+  every one at an input slew of 0.375 ns or more and a load of 0.015 pF or less: 120 in
+  the inverters' `cell_fall`, 5 in `zt_buf_1`'s `cell_rise`.
+- `zt_tgff_1`: setup and hold on 0.02, 0.25, 0.5, 1 and 2 ns (5 x 5), the CLK->Q slews.
+- `zt_mbff4_1`: setup, hold and CLK->Q on 0.02, 0.05, 0.12, 0.25, 0.5, 0.75, 1, 1.5 and
+  2 ns (9 x 9; CLK->Q 9 x 5). On five slews, with `zt_tgff_1`'s grid, every centre of the
+  constraint grid was run (`--centres`, a scratch copy characterised so, 2026-12-21):
+  `zt_tgff_1` held at all 64 with the 16 CLK->Q readings (worst 8.1 ps typ, 8.9 ps slow,
+  within 5% there), while `zt_mbff4_1` missed 65 of 288 readings at typ and 63 at slow,
+  by up to 11 ps, and at slow three bits' D at the table's hold stored the wrong bit (D
+  rising, 0.135 ns D, 1.5 ns clock). Its constraints are tens of ps, so the rule's 2 ps
+  binds where `zt_tgff_1`'s 5% of hundreds of ps does not.
+
+The committed Liberty against the bench: `signoff sim signoff/zutile.toml between_NAME` for
+each of the seven benches, 2026-12-21, one worker a corner on cores 2 to 7 (the last column
+the largest distance of a reading from its simulation, whatever the rule allowed there):
+
+| bench | readings a corner | misses, typ / slow | wrong bits, typ / slow | largest distance, typ / slow |
+|---|---|---|---|---|
+| `between_inv_1` | 440 | 0 / 0 | | 14.98 / 20.08 ps |
+| `between_inv_4` | 440 | 0 / 0 | | 15.07 / 20.19 ps |
+| `between_buf_1` | 440 | 0 / 0 | | 1.61 / 6.21 ps |
+| `between_buf_2` | 440 | 0 / 0 | | 2.38 / 6.07 ps |
+| `between_clkbuf_4` | 440 | 0 / 0 | | 4.54 / 4.00 ps |
+| `between_tgff` | 36 (24 setup and hold, 12 CLK->Q) | 0 / 0 | 0 / 0 | 6.52 / 7.69 ps |
+| `between_mbff4` | 144 (96 setup and hold, 48 CLK->Q) | 8 / 4 | 0 / 0 | 3.03 / 4.55 ps |
+
+The largest distances of the combinational cells lie where the figure is hundreds of ps (2 ns
+ramps, heavy loads), inside its 5%. `zt_mbff4_1`'s misses are all on the safe side: setup
+with D falling at 0.085 ns D and 1.25 ns clock, every bit, both corners (typ: 33.58 ps in
+the table, 30.98 ps simulated, bit D0), and at typ hold with D rising at 0.375 ns D and
+1.75 ns clock (-44.97 against -47.87 ps): the table asks more setup or hold than the cell
+needs, by up to 1 ps more than the rule's 2 ps. They stay on `signoff/pending`.
+
+At the two index points of the list (1 ns D with 0.25 ns clock, and the reverse) the
+bench's own search repeats `make lib`'s figure: `zt_tgff_1`'s 16 setup and hold figures
+within 0.37 ps (typ, setup with D rising: 304.32 ps in the table, 304.69 ps by the bench,
+whose nominal comes from its own run), and the CLK->Q tables at 0.25 and 1 ns within
+0.17 ps; the bench's nominal differs from `make lib`'s only in when D last moved (about
+3.7 ns before CLK against half a period). Between index points `zt_tgff_1`'s CLK->Q tables
+read 1.6 to 4.3 ps under the bench's runs (at 1.25 ns: 561.23 against 565.46 ps at slow,
+336.77 against 340.24 ps at typ): the bilinear reading's own error, inside the rule.
+
+CENTRESRESULTS
+
 
 ## The fo4 bench (design review F5)
 
