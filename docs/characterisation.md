@@ -357,31 +357,23 @@ capacitances (D0 2.545 fF against 2.509 fF), three leakage states (the alternati
 
 ### zt_mbff4_1 run time (design review F8, T4)
 
-`zutile lib` on all seven cells of `make lib` in a copy of the project at commit 74ba3b8,
-after a comment line was added to `build/extracted/zt_mbff4_1.spice` so that only
-its stamp changed, under `taskset -c 2,3` (two workers; cores 0 and 1 were busy with another
-job), 2026-12-21: it kept the other six cells and redid `zt_mbff4_1` at both corners, 883
-ngspice runs (per corner 2 leakage runs and 30 sequence runs, 7 of them again with a
-doubled window, and 36 lockstep searches: 395 runs at typ_3p30V_25C, 417 at
-slow_3p00V_125C, against 576 for whole searches), in 858.6 s wall and 1642.5 s CPU: the
-leakage and sequence runs about 92 s, the searches about 767 s (1.9 s a run). The files
-it wrote equal the committed ones but for the stamp. **Over the 10-minute budget by 43%.**
+`zutile lib` on all the cells of `make lib` in a copy of the project at commit df0b48d,
+after a comment line was added to `build/extracted/zt_mbff4_1.spice` so that only its
+stamp changed, under `taskset -c 2,3` (two workers; cores 0 and 1 ran the 2-core `.ci/run`
+and cores 4 to 7 a between-points run meanwhile), 2026-12-21: it kept the other cells and
+redid `zt_mbff4_1` at both corners, 5141 ngspice runs (per corner 2 leakage runs, 54
+sequence runs and 324 lockstep searches: 2487 runs at typ_3p30V_25C, 2524 at
+slow_3p00V_125C), in 4601.1 s wall and 8961 s CPU (1.7 s a run). The files it wrote equal
+the committed ones but for the stamp. **Over the 10-minute budget 7.7 times.** On the 3 x 3
+constraint and 5 x 5 CLK->Q tables that preceded the 9 x 9 ones (*Between index points*)
+the same measurement took 858.6 s wall and 1642.5 s CPU (883 runs, commit 74ba3b8), 43%
+over the budget.
 
-Where the runs go (both corners, 812 search runs): the eight centres 128; the 32 points
-beside a centre 418, 7 to 19 each, as far as a 2 ns edge shifts the figure from the
-centre's; the 32 corners 266, 7 to 14 each. With every seed right, the floor is 8 x 16 +
-64 x 7 = 576 search runs, about 550 s, and with the sequence runs about 640 s: still over
-the budget. Other policies, counted over the same figures with monotonic verdicts
-(`search.lockstep` on each point's step at its answer): seed steps 3, 4, 5, 6 give 865,
-829, 812, 797 runs; seeding the points beside the hold centre from the setup chain of the
-same D edge, mirrored (hold(i, j) = hold(c, c) - (setup(i, j) - setup(c, c))), gives 739 at
-5 seed steps; the slow corner seeded from the typical corner's shape gives 801. None
-brings the searches under the budget; fewer or cheaper runs per point would (for example a
-coarser bracket for the points beside the centre), which changes the method, not the seeds.
-
-The whole `make lib` of this issue (every stamp changed with the characteriser's sources and
-`spec/char.toml`; all seven cells at both corners, same cores): 1956 runs, 2028.7 s wall,
-2898.0 s CPU.
+The searches are near their floor: with every seed inside its first 8 ps bracket they
+would take 4 x 16 + 320 x 7 = 2304 runs a corner, against 2487 and 2524. On a 9 x 9 grid
+the neighbours lie close, so a narrower first bracket (fewer seed steps) or a seed from
+two neighbours on a line would save runs a point; cheaper runs would save more. Either
+changes the method, not the tables, and neither is done here.
 
 ### zt_tgff_1
 
@@ -437,8 +429,8 @@ each corner:
   cell), each run as `make lib` runs a table point (`zutile.char.arcs`) at that slew and
   load.
 - Flip-flops: setup and hold, both D edges, every bit, at the points of
-  `spec/between.toml` (two slow-against-fast pairs, 1 ns D with a 0.25 ns clock and the
-  reverse, and four points midway between index points). At each: the table read
+  `spec/between.toml` (1 ns D with a 0.25 ns clock and the reverse, index points of both
+  cells, and five points midway between index points of both). At each: the table read
   bilinearly; one run with every bit's D at its table's offset, which must store the bit
   (`wrong` counts those that do not); and the least passing offset by `make lib`'s own
   bisection, grid and definition (10% push-out over a nominal simulated at that clock
@@ -488,15 +480,20 @@ the largest distance of a reading from its simulation, whatever the rule allowed
 | `between_buf_1` | 440 | 0 / 0 | | 1.61 / 6.21 ps |
 | `between_buf_2` | 440 | 0 / 0 | | 2.38 / 6.07 ps |
 | `between_clkbuf_4` | 440 | 0 / 0 | | 4.54 / 4.00 ps |
-| `between_tgff` | 36 (24 setup and hold, 12 CLK->Q) | 0 / 0 | 0 / 0 | 6.52 / 7.69 ps |
-| `between_mbff4` | 144 (96 setup and hold, 48 CLK->Q) | 8 / 4 | 0 / 0 | 3.03 / 4.55 ps |
+| `between_tgff` | 40 (28 setup and hold, 12 CLK->Q) | 0 / 0 | 0 / 0 | 6.52 / 7.69 ps |
+| `between_mbff4` | 160 (112 setup and hold, 48 CLK->Q) | 12 / 12 | 0 / 0 | 3.12 / 4.55 ps |
 
 The largest distances of the combinational cells lie where the figure is hundreds of ps (2 ns
-ramps, heavy loads), inside its 5%. `zt_mbff4_1`'s misses are all on the safe side: setup
-with D falling at 0.085 ns D and 1.25 ns clock, every bit, both corners (typ: 33.58 ps in
-the table, 30.98 ps simulated, bit D0), and at typ hold with D rising at 0.375 ns D and
-1.75 ns clock (-44.97 against -47.87 ps): the table asks more setup or hold than the cell
-needs, by up to 1 ps more than the rule's 2 ps. They stay on `signoff/pending`.
+ramps, heavy loads), inside its 5%. `zt_mbff4_1` misses at three points, every bit: setup
+with D falling at 0.085 ns D and 1.25 ns clock, both corners (typ: 33.58 ps in the table,
+30.98 ps simulated, bit D0), and at typ hold with D rising at 0.375 ns D and 1.75 ns clock
+(-44.97 against -47.87 ps), where the table asks more than the cell needs; and hold at
+0.085 ns D and 0.375 ns clock, D falling at typ and both edges at slow (slow, D rising:
+6.42 ps in the table, 10.09 ps simulated), where it asks less: D moved at the table's
+offset is stored, with Clk-Q past the 10% push-out. They stay on `signoff/pending`.
+The bench's runs, two corners side by side on 2 cores (the `.ci/run` of commit df0b48d,
+before its last point was added): 60 to 107 s a combinational cell, 205 s `zt_tgff_1`,
+419 s `zt_mbff4_1`.
 
 At the two index points of the list (1 ns D with 0.25 ns clock, and the reverse) the
 bench's own search repeats `make lib`'s figure: `zt_tgff_1`'s 16 setup and hold figures
@@ -507,7 +504,21 @@ whose nominal comes from its own run), and the CLK->Q tables at 0.25 and 1 ns wi
 read 1.6 to 4.3 ps under the bench's runs (at 1.25 ns: 561.23 against 565.46 ps at slow,
 336.77 against 340.24 ps at typ): the bilinear reading's own error, inside the rule.
 
-CENTRESRESULTS
+Every centre of `zt_mbff4_1`'s 9 x 9 constraint grid (`--centres` in a scratch copy of this
+tree with `minutes = 90` on the bench, 2026-12-21; 1088 readings a corner: 64 centres, 4
+kinds and edges, 4 bits, and 64 CLK->Q readings): 46 misses at typ_3p30V_25C and 60 at
+slow_3p00V_125C, by at most 3.95 and 4.55 ps, and no wrong bit. Of these, 16 at typ and 31
+at slow are on the optimistic side, all of them hold: the table allows D to move up to
+3.67 ps sooner than the cell stands (slow, D rising at 0.085 ns D and 0.375 ns clock:
+6.42 ps in the table, 10.09 ps simulated, bit D0), and D moved at the table's offset is
+stored with Clk-Q past the 10% push-out. The optimistic ones lie at a 0.375 ns clock with
+data ramps of 0.035 to 0.185 ns, at a 0.625 ns clock with 0.085 and 0.185 ns, and at a
+1.25 ns clock with 0.375 and 0.625 ns; every CLK->Q reading holds. The list of `spec/between.toml` holds
+one such point (0.085 ns D, 0.375 ns clock). The misses stay on `signoff/pending`. Closing
+them needs more slews where they lie (0.085 and 1.25 ns are in `[tables]`; 0.375 ns is
+not): eleven slews would make 121 points a table against 81, about 1.5 times
+`zt_mbff4_1`'s searches, which take most of `make lib`'s 26.2 minutes now (an estimate by
+count, not a run), against a budget of 30.
 
 
 ## The fo4 bench (design review F5)
