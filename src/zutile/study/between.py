@@ -65,9 +65,9 @@ def run(cell: str, centres: bool, env: dict[str, str]) -> tuple[list, bool]:
     head = f"* zutile between {cell} {cn.name}\n.include {header.resolve()}\n"
     order = arcs.ports(netlist, cell)
     workers = spicepool.jobs()
+    f = betweenlogic.Cell(spec, st, cn, head, netlist, lib, work, order)
     if spec.flop:
         flop.check_ports(netlist, spec, order)
-        f = betweenflop.Flop(spec, st, cn, head, netlist, lib, work, order)
         if centres:
             xs, ys, _ = libread.constraint(lib, cell, spec.flop.bits[0].data, "setup_rising",
                                            "rise")
@@ -75,7 +75,6 @@ def run(cell: str, centres: bool, env: dict[str, str]) -> tuple[list, bool]:
         else:
             points = tablepoint.load_points(POINTS, "flop")
         return betweenflop.check(f, points, workers), True
-    f = betweenlogic.Logic(spec, st, cn, head, netlist, lib, work, order)
     return betweenlogic.check(f, tablepoint.centres(*betweenlogic.grid(f)), workers), False
 
 

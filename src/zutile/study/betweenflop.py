@@ -22,8 +22,7 @@ from pathlib import Path
 from .. import libread
 from ..char import constraint, floprun, measure, ngspice, search
 from ..char.constraint import EDGES, KINDS, Case
-from ..char.corners import Corner
-from ..char.settings import CellSpec, Settings
+from ..char.settings import Settings
 from . import betweenlogic, tablepoint
 
 SEED_STEPS = 5  # a first bracket 8 ps wide around the table's value, as make lib seeds
@@ -52,20 +51,7 @@ class Reading:
         return self.at_table in ("stores", "late")
 
 
-@dataclass(frozen=True)
-class Flop:
-    """What the runs need: the cell, the corner, its header, netlist, Liberty and folder."""
-    spec: CellSpec
-    st: Settings
-    corner: Corner
-    head: str
-    netlist: Path
-    lib: Path
-    work: Path
-    order: list[str]
-
-
-def _case(f: Flop, kind: str, edge: str, n: int, d_ns: float, c_ns: float,
+def _case(f: betweenlogic.Cell, kind: str, edge: str, n: int, d_ns: float, c_ns: float,
           nominal: float, bit: int) -> Case:
     st = f.st
     span = st.slew_high - st.slew_low
@@ -87,14 +73,15 @@ def _read(folder: Path, group: list[Case], vdd: float, st: Settings) -> list[tup
     return out
 
 
-def _run(f: Flop, folder: Path, group: list[Case], offsets_ns: list[float], init: str):
+def _run(f: betweenlogic.Cell, folder: Path, group: list[Case], offsets_ns: list[float],
+         init: str):
     run = constraint.make_run_bits(folder, f.spec, f.st, f.corner, f.netlist, f.order, group,
                                    offsets_ns)
     ngspice.run_one(run, f.head, init)
     return _read(folder, group, f.corner.vdd, f.st)
 
 
-def nominals(f: Flop, c_ns: float, init: str) -> dict[bool, list[float]]:
+def nominals(f: betweenlogic.Cell, c_ns: float, init: str) -> dict[bool, list[float]]:
     """Clk-Q (ns) of each bit, Q rising (True) and falling, at clock slew c_ns: D moved at
     the bracket's far end, with data and clock ramps alike."""
     nb = len(f.spec.flop.bits)
@@ -112,7 +99,7 @@ def nominals(f: Flop, c_ns: float, init: str) -> dict[bool, list[float]]:
     return out
 
 
-def _table_clk_q(f: Flop, bit: int, stores: bool, c_ns: float) -> float:
+def _table_clk_q(f: betweenlogic.Cell, bit: int, stores: bool, c_ns: float) -> float:
     """The CLK->Q table's Clk-Q at clock slew c_ns and the constraint load (ns): where the
     nominal run's bracket is placed, not a figure judged."""
     ff = f.spec.flop
@@ -122,7 +109,7 @@ def _table_clk_q(f: Flop, bit: int, stores: bool, c_ns: float) -> float:
     return tablepoint.bilinear(t, c_ns, ff.constraint_load_pf * f.spec.drive)
 
 
-def check_point(f: Flop, kind: str, edge: str, n: int, d_ns: float, c_ns: float,
+def check_point(f: betweenlogic.Cell, kind: str, edge: str, n: int, d_ns: float, c_ns: float,
                 nominal: dict[bool, list[float]], init: str) -> list[Reading]:
     """Every bit's reading of one kind and edge at (d_ns, c_ns); n numbers its folders."""
     ff, st = f.spec.flop, f.st
@@ -160,7 +147,7 @@ def check_point(f: Flop, kind: str, edge: str, n: int, d_ns: float, c_ns: float,
             for b, t, fd, v in zip(ff.bits, table, found, verdicts)]
 
 
-def clk_q_readings(f: Flop, c_ns: float, nominal: dict[bool, list[float]]
+def clk_q_readings(f: betweenlogic.Cell, c_ns: float, nominal: dict[bool, list[float]]
                    ) -> list[betweenlogic.Reading]:
     """The CLK->Q tables (cell_rise, cell_fall) of each bit read at clock slew c_ns and the
     constraint load, against the nominal runs' Clk-Q there."""
@@ -174,7 +161,7 @@ def clk_q_readings(f: Flop, c_ns: float, nominal: dict[bool, list[float]]
     return out
 
 
-def check(f: Flop, points: list[tuple[float, float]], workers: int) -> list:
+def check(f: betweenlogic.Cell, points: list[tuple[float, float]], workers: int) -> list:
     """Every reading at every point: the nominal runs first (with the CLK->Q tables read at
     their clock slews), then one task per point, kind and edge, `workers` at once. Any
     failed run or search stops the check."""

@@ -37,7 +37,9 @@ class Reading:
 
 
 @dataclass(frozen=True)
-class Logic:
+class Cell:
+    """What a cell's runs need (a flip-flop's too, zutile.study.betweenflop): its settings,
+    the corner and its header, the netlist and its port order, the Liberty, the folder."""
     spec: CellSpec
     st: Settings
     corner: Corner
@@ -48,7 +50,7 @@ class Logic:
     order: list[str]
 
 
-def grid(f: Logic) -> tuple[list[float], list[float]]:
+def grid(f: Cell) -> tuple[list[float], list[float]]:
     """The index of the cell's first delay table as the Liberty carries it (slew ns, load
     pF with the drive)."""
     out = f.spec.outputs[0][0]
@@ -56,7 +58,7 @@ def grid(f: Logic) -> tuple[list[float], list[float]]:
     return xs, ys
 
 
-def check_point(f: Logic, pin: str, out: str, function: str, n: int, slew_ns: float,
+def check_point(f: Cell, pin: str, out: str, function: str, n: int, slew_ns: float,
                 load_pf: float, init: str) -> list[Reading]:
     """The four readings of one arc at (slew_ns, load_pf); n numbers its folder."""
     st = dataclasses.replace(f.st, slew_ns=(slew_ns,), load_pf=(load_pf / f.spec.drive,))
@@ -88,7 +90,7 @@ def check_point(f: Logic, pin: str, out: str, function: str, n: int, slew_ns: fl
     return readings
 
 
-def check(f: Logic, points: list[tuple[float, float]], workers: int) -> list[Reading]:
+def check(f: Cell, points: list[tuple[float, float]], workers: int) -> list[Reading]:
     """Every arc at every (slew ns, load pF) point, `workers` runs at once."""
     init = ngspice.spiceinit()
     jobs = [(pin, out, func, n, s, c) for out, func in f.spec.outputs
