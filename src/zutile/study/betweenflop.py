@@ -4,8 +4,8 @@ captures by the Liberty's own definition (*zt_hv characterisation*, Flip-flops).
 At each (data slew, clock slew) and for each kind (setup, hold) and edge of D: the table
 read bilinearly (zutile.study.tablepoint) for each bit; one run with every bit's D at its
 table's offset, where each bit must store; and the least passing offset by the
-characteriser's bisection (zutile.char.search, same bracket and grid), seeded at the
-table's value. A pass is what make lib counts as one: Q crosses 50% once, to the stored
+characteriser's bisection (zutile.char.search, same bracket, grid and seed steps),
+seeded at the table's value. A pass is what make lib counts as one: Q crosses 50% once, to the stored
 level, and its Clk-Q is at most (1 + pushout) times the nominal. The nominal is simulated
 at that clock slew and the constraint load: Clk-Q of a capture whose D moved at the far
 end of the bracket, some 3.7 ns before CLK; the CLK->Q tables read at that clock slew
@@ -24,9 +24,6 @@ from ..char import constraint, floprun, measure, ngspice, search
 from ..char.constraint import EDGES, KINDS, Case
 from ..char.settings import Settings
 from . import betweenlogic, tablepoint
-
-SEED_STEPS = 5  # a first bracket 8 ps wide around the table's value, as make lib seeds
-
 
 @dataclass(frozen=True)
 class Reading:
@@ -142,7 +139,7 @@ def check_point(f: betweenlogic.Cell, kind: str, edge: str, n: int, d_ns: float,
                      for (delay, why), g in zip(got, group))
 
     found = search.lockstep(passes_all, [tuple(1000 * e for e in g.ends_ns) for g in group],
-                            st.flop.bracket_ps, st.flop.max_steps, table, SEED_STEPS)
+                            st.flop.bracket_ps, st.flop.max_steps, table, st.flop.seed_steps)
     return [Reading(kind, edge, d_ns, c_ns, b.data, t, fd.offset, v, runs[0] + 1)
             for b, t, fd, v in zip(ff.bits, table, found, verdicts)]
 
