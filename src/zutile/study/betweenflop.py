@@ -133,10 +133,13 @@ def check_point(f: betweenlogic.Cell, kind: str, edge: str, n: int, d_ns: float,
     runs = [0]
 
     def passes_all(offsets_ps: tuple[float, ...]) -> tuple[bool, ...]:
+        # make lib's own verdict (zutile.char.constraint), so the two searches judge alike.
         runs[0] += 1
-        got = _run(f, f.work / f"{name}_search", group, [o / 1000 for o in offsets_ps], init)
-        return tuple(not why and delay <= (1 + st.flop.pushout_share) * g.nominal_ns
-                     for (delay, why), g in zip(got, group))
+        folder = f.work / f"{name}_search"
+        run = constraint.make_run_bits(folder, f.spec, st, f.corner, f.netlist, f.order, group,
+                                       [o / 1000 for o in offsets_ps])
+        ngspice.run_one(run, f.head, init)
+        return tuple(v.passed for v in constraint.verdicts(folder, group, f.corner.vdd, st))
 
     found = search.lockstep(passes_all, [tuple(1000 * e for e in g.ends_ns) for g in group],
                             st.flop.bracket_ps, st.flop.max_steps, table, st.flop.seed_steps)
