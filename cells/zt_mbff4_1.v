@@ -6,6 +6,8 @@
 // 0.02 pF on each Q, rounded to 1 ps, each bit from its own pins' tables: Clk-Q rise then
 // fall; setup and hold the larger of the D rise and D fall constraints (hold is negative,
 // so $setuphold carries both). tests/test_crosscheck.py holds them to those tables.
+// Those tables, so these values, hold only with all four bits moving together; with the
+// other bits held still a D rising at the hold given stores the wrong bit (signoff/pending, U8).
 `timescale 1ns/1ps
 `celldefine
 module zt_mbff4_1 (Q0, Q1, Q2, Q3, CLK, D0, D1, D2, D3);

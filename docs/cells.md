@@ -251,7 +251,10 @@ Qi = Di at CLK rising for four bits on one local clock pair (R3.3): `zt_tgff_1`'
 path four times (device and net names with the bit's number appended), I1 and I2 once.
 Double height, on SITE `zt_hv_site2`: 51 sites by two rows, 24.48 by 9.24 um, 226.2 um2
 (signoff's `lvs` figure `zt_mbff4_1.area_um2`), **56.55 um2 a bit** (24.48 x 9.24 / 4)
-against `zt_tgff_1`'s 82.05 um2, 31% less.
+against `zt_tgff_1`'s 82.05 um2, 31% less. Its setup and hold (Liberty, Verilog
+`$setuphold`, *The flip-flop bench*) hold only with all four bits moving together: with the
+other bits held still, the hold of D rising at the tables' value stores the wrong bit (open
+item U8 in `signoff/pending`).
 
 **Why two rows** (design review F6). In one row the four bits' 44 gate columns and the
 clock pair's three come to 47 x 0.83 = 39.0 um at the gate pitch alone, past the 79 sites

@@ -293,9 +293,13 @@ twice, and (when `make lib` reads the netlist) a pin that is not a port of the
   its own source. Setup and hold: one run holds each bit's D at its own offset from the one
   capturing CLK edge, each bit judged on its own Q against its own nominal, the four
   bisections advanced in lockstep (`search.lockstep`); a bit whose search has ended rides
-  along at its offset, unjudged. Leakage: two runs, the bits alike (all 0, all 1) and
-  alternating (bits 1 and 3 play the complement of D: 0101 and 1010), each in CLK low and
-  high with D equal and unequal to Q: 16 states, `when` naming CLK, every D and every Q.
+  along at its offset, unjudged. So the setup and hold tables (and the Verilog `$setuphold`
+  taken from them) hold only when the bits move together: with the other bits held still,
+  the hold of D rising is later than the tables, and a D change at the table's value stores
+  the wrong bit (open item U8 in `signoff/pending`). Leakage: two runs, the bits alike (all
+  0, all 1) and alternating (bits 1 and 3 play the complement of D: 0101 and 1010), each in
+  CLK low and high with D equal and unequal to Q: 16 states, `when` naming CLK, every D and
+  every Q.
 - Energy. Every bit moves alike in those runs, and the supply is the cell's. The split
   makes a power tool's sum for an edge (CLK's group that holds, plus the arc of each Q
   that moves) right however many bits move and whatever word is stored (Energy summed

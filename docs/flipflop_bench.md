@@ -246,6 +246,11 @@ slow setup of 560.28 ps (gap 0.6 ps) and every other figure the same.
 
 ## Figures
 
+Every `zt_mbff4_1` figure of this section is taken with all four bits moving together, each
+D at its own offset from the one capturing CLK edge (Several bits, above). With the other
+bits held still, a bit's hold is later than these figures, and the cell fails against them
+(open item U8 in `signoff/pending`).
+
 ### After step 5: SL from zt_buf_1's layout, both flip-flops resized
 
 Step 5 drew `zt_buf_1`, so SL comes from its extracted layout (4.600 fF typ, 4.400 fF slow,
@@ -265,7 +270,7 @@ are the runs before step 5.
 | hold by sweep | -106.44 ps | -152.94 ps | -18.60 ps, D3 | -44.11 ps, D0 |
 | hold gap (at most 2 ps) | 0.01 ps | 0.14 ps | 0.38 ps, D2 | 0.46 ps, D0 |
 | D = 1.05 Clk-Q + setup | 681.30 ps | 1095.41 ps | 752.19 ps, D0 | 1185.87 ps, D0 |
-| R = Clk-Q - hold | 444.40 ps | 675.00 ps | 597.95 ps, D2 | 936.00 ps, D0 |
+| R = Clk-Q - hold (`zt_mbff4_1`: all four bits moving together; with the other bits held still, hold is later and R less) | 444.40 ps | 675.00 ps | 597.95 ps, D2 | 936.00 ps, D0 |
 | Cclk | 5.580 fF | 5.387 fF | 5.975 fF | 5.789 fF |
 | Cd | 2.546 fF | 2.499 fF | 3.278 fF, D1 | 3.223 fF, D1 |
 | bench time (wall / CPU, 4 workers a corner) | 379.4 / 556.7 s, 475 runs | 358.6 / 533.4 s, 475 runs | 692.2 / 1283.0 s, 478 runs | 725.3 / 1363.9 s, 535 runs |

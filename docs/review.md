@@ -94,5 +94,5 @@ None of the parts these cases concern is built yet, but U8's flip-flop; each sta
 | U5 the macro's timing tables | the macro's Liberty from one OpenSTA run per CLK slew | open: step 8 |
 | U6 the macro's Verilog model checked | the `regbank` bench's expected Q from the committed model | open: step 8 |
 | U7 a late GCLK at WE's setup | the `icg` bench's 5% delay rule (issue 19) | open: step 5, `zt_icg_1` |
-| U8 `zt_mbff4_1`'s constraints a few ps optimistic | constraints and worst bit judged in every side state (issue 25) | open. Step 5 found the same coupling in the flip-flop bench: after the resize, the sweep put bit D0 20 ps before the other bits and missed `mbff4_hold_agree` at slow (3.95 ps); D0's hold moves about 0.25 ps for each ps the other bits' D edges move (*The flip-flop bench*, the bits' side states). The sweep's fine level is now one window for all bits, so both searches judge a bit alike (0.46 ps, `.ci/run` of 4c999db); the Liberty's constraints are unchanged |
+| U8 `zt_mbff4_1`'s constraints a few ps optimistic | constraints and worst bit judged in every side state (issue 25) | open. Step 5 found the same coupling in the flip-flop bench: after the resize, the sweep put bit D0 20 ps before the other bits and missed `mbff4_hold_agree` at slow (3.95 ps); D0's hold moves about 0.25 ps for each ps the other bits' D edges move (*The flip-flop bench*, the bits' side states). The sweep's fine level is now one window for all bits, so both searches judge a bit alike (0.46 ps, `.ci/run` of 4c999db); the Liberty's constraints are unchanged. They hold only with all four bits moving together; with the other bits held still, a D rising at the tables' hold stores the wrong bit (issue 33) |
 
