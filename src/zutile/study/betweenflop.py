@@ -70,12 +70,18 @@ def _read(folder: Path, group: list[Case], vdd: float, st: Settings) -> list[tup
     return out
 
 
-def _run(f: betweenlogic.Cell, folder: Path, group: list[Case], offsets_ns: list[float],
-         init: str):
+def _launch(f: betweenlogic.Cell, folder: Path, group: list[Case], offsets_ns: list[float],
+            init: str) -> Path:
+    """One capture run of every bit at its offset, in folder, by make lib's own deck."""
     run = constraint.make_run_bits(folder, f.spec, f.st, f.corner, f.netlist, f.order, group,
                                    offsets_ns)
     ngspice.run_one(run, f.head, init)
-    return _read(folder, group, f.corner.vdd, f.st)
+    return folder
+
+
+def _run(f: betweenlogic.Cell, folder: Path, group: list[Case], offsets_ns: list[float],
+         init: str):
+    return _read(_launch(f, folder, group, offsets_ns, init), group, f.corner.vdd, f.st)
 
 
 def nominals(f: betweenlogic.Cell, c_ns: float, init: str) -> dict[bool, list[float]]:
@@ -135,10 +141,8 @@ def check_point(f: betweenlogic.Cell, kind: str, edge: str, n: int, d_ns: float,
     def passes_all(offsets_ps: tuple[float, ...]) -> tuple[bool, ...]:
         # make lib's own verdict (zutile.char.constraint), so the two searches judge alike.
         runs[0] += 1
-        folder = f.work / f"{name}_search"
-        run = constraint.make_run_bits(folder, f.spec, st, f.corner, f.netlist, f.order, group,
-                                       [o / 1000 for o in offsets_ps])
-        ngspice.run_one(run, f.head, init)
+        folder = _launch(f, f.work / f"{name}_search", group, [o / 1000 for o in offsets_ps],
+                         init)
         return tuple(v.passed for v in constraint.verdicts(folder, group, f.corner.vdd, st))
 
     found = search.lockstep(passes_all, [tuple(1000 * e for e in g.ends_ns) for g in group],
