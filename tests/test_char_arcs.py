@@ -24,9 +24,9 @@ def st():
 # -- points and deck --
 def test_points_of_inv(st):
     pts = arcs.points(st.cells["zt_inv_1"], st)
-    assert len(pts) == 11 * 12
+    assert len(pts) == 16 * 12
     assert {(p.pin, p.out, p.sense, p.side) for p in pts} == {("A", "Y", "negative_unate", ())}
-    assert sorted((p.i_slew, p.i_load) for p in pts) == [(i, j) for i in range(11)
+    assert sorted((p.i_slew, p.i_load) for p in pts) == [(i, j) for i in range(16)
                                                         for j in range(12)]
     for p in pts:
         ramp = st.slew_ns[p.i_slew] / 0.6
@@ -35,8 +35,8 @@ def test_points_of_inv(st):
     # By hand: 0.25 ns gives a 0.41667 ns ramp and the 2 ns window; 2 ns a 3.3333 ns
     # ramp and a 10 ns window (three ramps).
     by = {(p.i_slew, p.i_load): p for p in pts}
-    assert (by[(4, 0)].ramp_ns, by[(4, 0)].window_ns) == pytest.approx((0.416667, 2.0), rel=1e-5)
-    assert (by[(10, 0)].ramp_ns, by[(10, 0)].window_ns) == pytest.approx((3.33333, 10.0), rel=1e-5)
+    assert (by[(5, 0)].ramp_ns, by[(5, 0)].window_ns) == pytest.approx((0.416667, 2.0), rel=1e-5)
+    assert (by[(15, 0)].ramp_ns, by[(15, 0)].window_ns) == pytest.approx((3.33333, 10.0), rel=1e-5)
 
 
 def test_points_physical_cell_none(st):

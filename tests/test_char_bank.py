@@ -47,8 +47,8 @@ def test_committed_bank_loads(spec):
     assert [(b.data, b.out, b.state, b.state_n) for b in ff.bits] == [
         (f"D{k}", f"Q{k}", f"IQ{k}", f"IQN{k}") for k in range(4)]
     assert spec.inputs == ("CLK", "D0", "D1", "D2", "D3")
-    # Nine slews on both tables (the constraint slews give each search its nominal).
-    assert len(ff.clk_q_slew_ns) == 9 and ff.constraint_slew_ns == ff.clk_q_slew_ns
+    # Sixteen slews on both tables (the constraint slews give each search its nominal).
+    assert len(ff.clk_q_slew_ns) == 16 and ff.constraint_slew_ns == ff.clk_q_slew_ns
     with pytest.raises(ValueError, match="4 bits has no one data pin"):
         ff.data
 
@@ -526,17 +526,17 @@ def test_bank_block_without_one_bits_result_fails(job):
 def test_summary_names_every_bit(job):
     fill_found(job)
     line = job.summary()
-    assert line.startswith("zt_mbff4_1 typ_3p30V_25C: characterised (54 sequence runs, "
-                           "324 searches of 4 bits each of 324 runs)")
-    # The middle of nine slews is index 4 (0.5 ns): 0.1 + 0.004 + 0.0004 + 3 x 0.00001 ns.
-    assert "Q3: Clk-Q" in line and "setup rise 104.43" in line and "at 0.5 ns both" in line
+    assert line.startswith("zt_mbff4_1 typ_3p30V_25C: characterised (96 sequence runs, "
+                           "1024 searches of 4 bits each of 1024 runs)")
+    # The middle of sixteen slews is index 8 (0.5 ns): 0.1 + 0.008 + 0.0008 + 3 x 0.00001 ns.
+    assert "Q3: Clk-Q" in line and "setup rise 108.83" in line and "at 0.5 ns both" in line
 
 
 # -- chains and seeds --
 @pytest.mark.parametrize("order", [(1, 2, 3, 4), (4, 3, 2, 1)])
 def test_chain_seeds_each_bit_from_its_own_results(job, monkeypatch, order):
-    # Results differ by bit (in both orders) and by point: the centre (4, 4) of the nine
-    # slews runs unseeded; a point on its row or column gets each bit's figure of its neighbour one
+    # Results differ by bit (in both orders) and by point: the centre (8, 8) of the
+    # sixteen slews runs unseeded; a point on its row or column gets each bit's figure of its neighbour one
     # step nearer; any other each bit's f(i, j') + f(i', j) - f(i', j'), i' and j' one step
     # nearer the centre.
     calls = []
@@ -560,7 +560,7 @@ def test_chain_seeds_each_bit_from_its_own_results(job, monkeypatch, order):
     monkeypatch.setattr(search, "lockstep", fake_lockstep)
     monkeypatch.setattr(flop.FlopJob, "_search", fake_search)
     chains = job.chains()
-    n, c = 9, 4
+    n, c = 16, 8
     assert [len(ch) for ch in chains] == [n * n] * 4
     assert [(ch[0][0].kind, ch[0][0].edge) for ch in chains] == [
         ("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
@@ -592,17 +592,18 @@ def test_chain_seeds_each_bit_from_its_own_results(job, monkeypatch, order):
         assert calls[1 + i00][0][0] == pytest.approx(-100.5)
 
 
-@pytest.mark.parametrize("move", [1.1, 13.0, -40.0])
+@pytest.mark.parametrize("move", [1.1, 13.0, -15.0])
 def test_chain_search_gives_the_unseeded_answer(st, spec, tmp_path, monkeypatch, move):
     # On made-up monotonic curves, one limit per bit (unequal), moved by `move` ps per
-    # slew index between points (plus a part no sum of the two shifts gives, 0.3 move at
-    # the corners): the chain's seeded searches end on the same offsets as the whole-
+    # slew index between points (plus a part no sum of the two shifts gives, 0.3 move per
+    # index on each axis): the chain's seeded searches end on the same offsets as the whole-
     # bracket searches; near seeds (1.1 ps per index, inside the 8 ps first bracket) take
-    # 2 ends and 5 halvings, far ones more.
+    # 2 ends and 5 halvings, far ones more. Every limit lies inside the bracket's ends
+    # (-600 to 3496 ps) on the sixteen slews: at -15 ps an index the least is -520 ps.
     j = flop.FlopJob(spec, CORNER, st, netlist(tmp_path, PORTS), tmp_path / "x.lef", tmp_path,
                      lambda: 1.0)
-    limit = lambda c: 80.0 + 7.0 * c.bit + move * (c.i_data - 4) - 1.1 * move * (c.i_clock - 4) \
-        + 0.3 * move * (c.i_data - 4) * (c.i_clock - 4) \
+    limit = lambda c: 80.0 + 7.0 * c.bit + move * (c.i_data - 8) - 1.1 * move * (c.i_clock - 8) \
+        + 0.3 * move * (c.i_data - 8) * (c.i_clock - 8) \
         + (50.0 if c.edge == "fall" else 0) + (-300 if c.kind == "hold" else 0)
     runs = {"n": 0}
 
@@ -618,18 +619,18 @@ def test_chain_search_gives_the_unseeded_answer(st, spec, tmp_path, monkeypatch,
             self.found[g] = flop.Constraint(f.offset / 1000, 0.5, f)
         return 0
 
-    nominal = {(i, s, b): 0.6 + 0.01 * b for i in range(9) for s in (True, False)
+    nominal = {(i, s, b): 0.6 + 0.01 * b for i in range(16) for s in (True, False)
                for b in range(4)}
     monkeypatch.setattr(flop.FlopJob, "cases", lambda self: constraint.cases(spec, st, nominal))
     monkeypatch.setattr(flop.FlopJob, "_search", fake_search)
     for ch in j.chains():
         j._chain(ch, "")
-    assert len(j.found) == 4 * 81 * 4
-    # 324 points: 4 centres of 16 runs, 320 others of 2 ends and 5 halvings when near.
+    assert len(j.found) == 4 * 256 * 4
+    # 1024 points: 4 centres of 16 runs, 1020 others of 2 ends and 5 halvings when near.
     if abs(move) < 2:
-        assert runs["n"] == 4 * 16 + 320 * 7
+        assert runs["n"] == 4 * 16 + 1020 * 7
     else:
-        assert runs["n"] > 4 * 16 + 320 * 7
+        assert runs["n"] > 4 * 16 + 1020 * 7
 
 
 # -- Liberty of the bank: OpenSTA and Yosys --
@@ -676,7 +677,8 @@ def test_libread_reads_each_pins_own_tables(job, tmp_path):
         assert rows[1][2] == pytest.approx((1000 * r + 80 + k) * 1e-3)
         for kind, sign in (("setup_rising", 1), ("hold_rising", -1)):
             xs, ys, rows = libread.constraint(path, "zt_mbff4_1", f"D{k}", kind, "fall")
-            assert xs == ys == [0.02, 0.05, 0.12, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0]
+            assert xs == ys == [0.02, 0.05, 0.085, 0.12, 0.185, 0.25, 0.3125, 0.375, 0.5,
+                                0.625, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0]
             assert rows[2][0] == pytest.approx(sign * 0.11 + 0.002 + 0.00001 * k)
             assert rows[0][3] == pytest.approx(sign * 0.11 + 0.0003 + 0.00001 * k)
 
@@ -690,7 +692,7 @@ def test_libread_missing_pin_or_group_or_garbled_value_fails(job, tmp_path):
         libread.constraint(path, "zt_mbff4_1", "Q1", "setup_rising", "rise")
     text = path.read_text()
     d2 = text.index("pin (D2)")
-    bad = text[:d2] + text[d2:].replace("0.5, 0.75, 1, 1.5, 2", "0.5, 0.75, 1, 1.5, 2x", 1)
+    bad = text[:d2] + text[d2:].replace("1.5, 1.75, 2", "1.5, 1.75, 2x", 1)
     path.write_text(bad)
     with pytest.raises(libread.LibertyReadError, match="D2 setup_rising rise_constraint"):
         libread.constraint(path, "zt_mbff4_1", "D2", "setup_rising", "rise")
@@ -705,4 +707,4 @@ def test_search_runs_count_the_longest_bit_of_each_point(job, lengths):
                               ("hold", "fall", 2, 2) and c.bit == 0 else 0)
         f = search.Found(0.0, 0.25, 5, tuple((float(k), True) for k in range(n)))
         job.found[c] = flop.Constraint(0.0, 0.5, f)
-    assert job.search_runs() == 323 * 9 + 10  # bit 0 ran 10 times at one point
+    assert job.search_runs() == 1023 * 9 + 10  # bit 0 ran 10 times at one point

@@ -124,8 +124,8 @@ def test_corner_temp_nan_refused(tmp_path):
 def test_committed_settings_load():
     st = settings.load(CHAR)
     assert (st.delay_share, st.slew_low, st.slew_high) == (0.5, 0.2, 0.8)
-    assert len(st.slew_ns) == 11 and len(st.load_pf) == 12 and st.pin_point == (4, 6)
-    assert (st.slew_ns[4], st.load_pf[6]) == (0.25, 0.01)
+    assert len(st.slew_ns) == 16 and len(st.load_pf) == 12 and st.pin_point == (5, 6)
+    assert (st.slew_ns[5], st.load_pf[6]) == (0.25, 0.01)
     assert st.cells["zt_inv_1"] == CellSpec("zt_inv_1", 1.0, (("Y", "!A"),))
     assert st.cells["zt_inv_1"].inputs == ("A",)
     assert st.cells["zt_tap_1"].physical == "tap"
@@ -185,14 +185,14 @@ def test_settings_tables_not_rising(tmp_path, key, values):
         settings.load(path)
 
 
-@pytest.mark.parametrize("point", [[11, 6], [4, 12], [-1, 6], [4, -1], [4], [4, 6, 1],
-                                   [4.0, 6], [True, 6]])
+@pytest.mark.parametrize("point", [[16, 6], [5, 12], [-1, 6], [5, -1], [5], [5, 6, 1],
+                                   [5.0, 6], [True, 6]])
 def test_settings_pin_point_outside(tmp_path, point):
     with pytest.raises(SettingsError, match="tables[.]pin_point"):
         settings.load(char_with(tmp_path, {"tables.pin_point": point}))
 
 
-@pytest.mark.parametrize("point", [[10, 11], [0, 0], [10, 0]])
+@pytest.mark.parametrize("point", [[15, 11], [0, 0], [15, 0]])
 def test_settings_pin_point_just_inside(tmp_path, point):
     assert settings.load(char_with(tmp_path, {"tables.pin_point": point})).pin_point == tuple(point)
 

@@ -106,7 +106,8 @@ def test_library_header_from_settings(st):
     assert "  slew_lower_threshold_pct_rise : 20;\n" in text
     assert "  slew_upper_threshold_pct_fall : 80;\n" in text
     assert "  input_threshold_pct_fall : 50;\n" in text
-    assert '    index_1 ("0.02, 0.05, 0.085, 0.12, 0.25, 0.5, 0.75, 1, 1.25, 1.5, 2");\n' in text
+    assert ('    index_1 ("0.02, 0.05, 0.085, 0.12, 0.185, 0.25, 0.3125, 0.375, 0.5, 0.625, '
+            '0.75, 1, 1.25, 1.5, 1.75, 2");\n') in text
     assert "  nom_voltage : 3.3;\n" in text and "  nom_temperature : 25;\n" in text
     assert liberty.split_blocks(text) == {}
 

@@ -51,7 +51,7 @@ gate through one PMOS: with `zt_inv_1`'s ratio in the input stage the fall is th
 and was 7.7% apart at the slow corner in the same comparison (302.6 against 328.0 ps).
 
 **Figures of the drawn cell.** From the committed Liberty (`make lib` on the extracted
-netlist, 2026-12-21, the 11 x 12 tables of *zt_hv characterisation*, "Between index
+netlist, 2026-12-22, the 16 x 12 tables of *zt_hv characterisation*, "Between index
 points"), read at the FO4 point by `python -m zutile.study.balance zt_clkbuf_4`
 (bilinear interpolation in `cell_rise` and `cell_fall`):
 
@@ -145,7 +145,7 @@ differs from all 168 kit cells; `abutment` rows_4.62um no violation on 253 side-
 junctions in 20 rows.
 
 **Figures at the FO4 point.** From the committed Liberty (`make lib` on the extracted
-netlists, 2026-12-21, the 11 x 12 tables of *zt_hv characterisation*, "Between index
+netlists, 2026-12-22, the 16 x 12 tables of *zt_hv characterisation*, "Between index
 points"), read by `python -m zutile.study.balance CELL` (input slew the FO4 slew, load four
 times the cell's own Cin(A), bilinear interpolation in `cell_rise` and `cell_fall`):
 

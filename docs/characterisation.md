@@ -60,13 +60,20 @@ a scratch copy of `spec/char.toml`, 2026-12-20, 8 cores: 77.5 s against 16.4 s.
 ### Run time
 
 `make lib` of the whole library at both corners (every stamp changed with
-`spec/char.toml`), 2026-12-21, 8 workers on 8 cores, the machine otherwise idle but for the
-unit tests during its first minutes: 8397 ngspice runs,
-1569.6 s wall (26.2 min of the 30-minute budget) and 11076 s CPU. The flip-flops' searches
-are most of it: 5011 runs for `zt_mbff4_1`'s 648 searches and 1745 for `zt_tgff_1`'s 200;
-the combinational cells' 11 x 12 tables take 1320 runs. The library before the tables of
-*Between index points* took 2309 runs, 432.2 s wall and 2878 s CPU (*make lib of step 5*):
-3.6 times the wall time and 3.8 times the CPU. `make lib` from an empty `lib/` for the
+`spec/char.toml`), 2026-12-22, 8 workers on 8 cores (AMD EPYC), the machine otherwise idle,
+in a scratch copy of this tree: 18989 ngspice runs, 1208.1 s wall (20.1 min of the
+30-minute budget) and 9095 s CPU. The flip-flops' searches are most of it: 14839 runs for
+`zt_mbff4_1`'s 2048 searches (16 x 16 tables, *Between index points*) and 1745 for
+`zt_tgff_1`'s 200; the combinational cells' 16 x 12 tables take 1920 runs. The same
+command on the same machine with the tables before (9 x 9 for `zt_mbff4_1`, 11 x 12
+combinational; a scratch copy of commit 7268502 from an empty `lib/`, 2026-12-22; its
+files byte-identical to that commit's): 8397 runs, 564.3 s wall and 4024 s CPU. So the
+tables that hold between their points make `make lib` 643.8 s (2.14 times) longer in wall
+time and 2.26 times the CPU. The 9 x 9 run of 2026-12-21 (the same 8397 runs, 1569.6 s wall
+and 11076 s CPU) was on a machine whose runs took 2.75 times the CPU of these; the library
+before any tables of *Between index points* took 2309 runs, 432.2 s wall and 2878 s CPU,
+2026-12-21 (*make lib of step 5*). `make lib` from an
+empty `lib/` for the
 first four cells at both corners (118 ngspice runs), 2026-12-20: 20 to 22 s wall and about
 80 s CPU on 8 cores; 45.3 s wall under `taskset -c 0,1`. Two runs from an empty `lib/` (once on 8 cores, once on 2) gave
 byte-identical files. With the stamps current it runs nothing (0.1 s). After a comment was
@@ -113,7 +120,7 @@ Definitions of *zutile — architecture*, section 9, and design review F3. A fli
 `[cell.NAME.ff]` in `spec/char.toml` names its clock and data pin and its own indices, taken
 from `[tables]`: CLK->Q by clock slew (0.02, 0.25, 0.5, 1 and 2 ns) and load (0.001 to
 0.16 pF; 5 x 5, middle 0.5 ns and 0.02 pF, about four standard loads), setup and hold by data
-slew and clock slew on the same slews (5 x 5; `zt_mbff4_1` takes nine slews for both
+slew and clock slew on the same slews (5 x 5; `zt_mbff4_1` takes sixteen slews for both
 tables, *Between index points* below). The clock slews are closer above 0.25 ns, where
 Clk-Q bends with the clock ramp: on the schematic, with 0.5 straight to 2 ns, signoff's
 between-points reading at 1.25 ns gave 254.7 ps from the table against 267.6 ps simulated
@@ -166,7 +173,7 @@ holds the method: the 10% push-out, the 0.25 ps bracket, the 14 halvings, the st
   `$_DFF_P_` to `zt_tgff_1` (`tests/test_char_libflop.py`).
 - Runs: the leakage and sequence runs join the combinational runs in the pool; then each
   chain of searches (the points of one kind and edge of D at one corner: 25 for
-  `zt_tgff_1`, 81 for `zt_mbff4_1`) is one task
+  `zt_tgff_1`, 256 for `zt_mbff4_1`) is one task
   of the pool, its runs one after another, the banks' chains first.
 
 ### Seeded searches (design review T4)
@@ -185,10 +192,10 @@ below it the seeded search ends on the same offset as the whole one
 search). The seeds come from the same `make lib` and the same netlist, so they add nothing
 to the stamp.
 
-In the committed Liberty's run (*Between index points*), `zt_tgff_1`'s 100 searches a
-corner took 867 runs at typ_3p30V_25C and 878 at slow_3p00V_125C, and `zt_mbff4_1`'s 324
-took 2487 and 2524: against 4 x 16 + 96 x 7 = 736 and 4 x 16 + 320 x 7 = 2304 if every seed
-lay inside its first bracket, and 1600 and 5184 for whole searches.
+In the committed Liberty's run (*Run time*), `zt_tgff_1`'s 100 searches a corner took 867
+runs at typ_3p30V_25C and 878 at slow_3p00V_125C, and `zt_mbff4_1`'s 1024 took 7391 and
+7448: against 4 x 16 + 96 x 7 = 736 and 4 x 16 + 1020 x 7 = 7204 if every seed lay inside
+its first bracket, and 1600 and 16384 for whole searches.
 
 At some points the verdict is not monotonic in the offset. `zt_tgff_1` at
 slow_3p00V_125C, setup with D falling, 2 ns data and clock slew: run one by one at 1079.82,
@@ -329,7 +336,7 @@ twice, and (when `make lib` reads the netlist) a pin that is not a port of the
   `tests/test_crosscheck.py` holds each bit to its own pins' tables.
 
 `make lib` on the extracted netlist (build/extracted/zt_mbff4_1.spice, 94 devices and 261
-capacitors, from the layout at commit da2c4da; the run of *Between index points*, 2026-12-21):
+capacitors, from the layout at commit da2c4da; the run of *Run time*, 2026-12-22):
 CLK->Q at 0.5 ns clock slew and 0.02 pF (the middle of its table), setup and hold at 0.25 ns
 data and clock slew (the point of the Verilog `specify` block), in ps; capacitance in fF.
 
@@ -337,10 +344,10 @@ data and clock slew (the point of the Verilog `specify` block), in ps; capacitan
 |---|---|---|
 | Clk-Q rise, fall, Q0 to Q3 | 580.82 to 580.98, 652.98 to 653.08 | 866.68 to 866.92, 981.30 to 981.45 |
 | Q transition rise, fall | 125.17 to 125.32, 95.39 to 95.49 | 197.76 to 197.95, 143.53 to 143.66 |
-| setup, D rise | 83.74, 85.07, 83.71, 83.59 | 136.81, 138.80, 136.53, 136.58 |
-| setup, D fall | 146.15, 144.82, 144.42, 144.32 | 230.75, 228.39, 228.04, 227.89 |
-| hold, D rise | -31.40, -33.07, -31.67, -31.57 | -53.25, -55.39, -53.29, -53.39 |
-| hold, D fall | -47.74, -46.82, -45.96, -45.84 | -79.31, -77.30, -76.52, -76.58 |
+| setup, D rise | 83.74, 85.07, 83.71, 83.59 | 136.56, 138.55, 136.53, 136.58 |
+| setup, D fall | 146.15, 144.82, 144.42, 144.32 | 230.50, 228.14, 227.79, 228.14 |
+| hold, D rise | -31.40, -33.32, -31.67, -31.57 | -53.25, -55.39, -53.29, -53.39 |
+| hold, D fall | -47.74, -46.82, -45.96, -45.84 | -79.31, -77.55, -76.52, -76.33 |
 | CLK capacitance | 5.976 | 5.779 |
 | D0, D1, D2, D3 capacitance | 2.546, 3.280, 2.863, 2.892 | 2.497, 3.230, 2.814, 2.842 |
 | leakage, 16 states (pW) | 7.98 to 12.24, mean 9.79 | 786 to 1329, mean 1037 |
@@ -437,12 +444,14 @@ cell, `between_*` in `signoff/zutile.toml`) checks it on the netlist signoff ext
 each corner:
 
 - Combinational cells: `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`
-  at the centre of every cell of the grid (110 centres of the 11 x 12 grid, 440 readings a
+  at the centre of every cell of the grid (165 centres of the 16 x 12 grid, 660 readings a
   cell), each run as `make lib` runs a table point (`zutile.char.arcs`) at that slew and
   load.
 - Flip-flops: setup and hold, both D edges, every bit, at the points of
   `spec/between.toml` (1 ns D with a 0.25 ns clock and the reverse, index points of both
-  cells, and five points midway between index points of both). At each: the table read
+  cells; five points between `zt_tgff_1`'s index points, where setup and hold bend most;
+  six midway between `zt_mbff4_1`'s index points, where the centres of its grid read
+  nearest the rule). At each: the table read
   bilinearly; one run with every bit's D at its table's offset, which must store the bit
   (`wrong` counts those that do not); and the least passing offset by `make lib`'s own
   bisection, grid and definition (10% push-out over a nominal simulated at that clock
@@ -460,9 +469,11 @@ each corner:
 
 The grids:
 
-- Combinational: slews 0.02, 0.05, 0.085, 0.12, 0.25, 0.5, 0.75, 1, 1.25, 1.5 and 2 ns;
-  loads 0.001, 0.002, 0.003, 0.004, 0.006, 0.008, 0.01, 0.015, 0.02, 0.04, 0.08 and
-  0.16 pF for a drive of 1. Chosen from a fine grid simulated once for each of the five
+- Combinational: slews 0.02, 0.05, 0.085, 0.12, 0.185, 0.25, 0.3125, 0.375, 0.5, 0.625,
+  0.75, 1, 1.25, 1.5, 1.75 and 2 ns; loads 0.001, 0.002, 0.003, 0.004, 0.006, 0.008, 0.01,
+  0.015, 0.02, 0.04, 0.08 and 0.16 pF for a drive of 1. The slews are `[tables]`', from
+  which each flip-flop takes its own; 0.185, 0.3125, 0.375, 0.625 and 1.75 ns are there for
+  `zt_mbff4_1` (below). The other eleven and the loads were chosen from a fine grid simulated once for each of the five
   combinational cells at both corners (17 slews and 16 loads, these points among them and
   most of the centres between them; 272 runs a cell and corner, by
   `zutile.study.betweenlogic` from a scratch script on the committed tables' netlists,
@@ -472,8 +483,27 @@ The grids:
   every one at an input slew of 0.375 ns or more and a load of 0.015 pF or less: 120 in
   the inverters' `cell_fall`, 5 in `zt_buf_1`'s `cell_rise`.
 - `zt_tgff_1`: setup and hold on 0.02, 0.25, 0.5, 1 and 2 ns (5 x 5), the CLK->Q slews.
-- `zt_mbff4_1`: setup, hold and CLK->Q on 0.02, 0.05, 0.12, 0.25, 0.5, 0.75, 1, 1.5 and
-  2 ns (9 x 9; CLK->Q 9 x 5). On five slews, with `zt_tgff_1`'s grid, every centre of the
+- `zt_mbff4_1`: setup, hold and CLK->Q on all sixteen slews (16 x 16; CLK->Q 16 x 5).
+  Every centre of its grid (`--centres` in a scratch copy of this tree, 2026-12-22, 4
+  workers a corner side by side on 8 cores; 3720 readings a corner: 225 centres, 4 kinds
+  and edges, 4 bits, and 120 CLK->Q readings) holds the rule at both corners, and every
+  run at a table's offset stored the bit; the nearest, at typ_3p30V_25C, is setup with D
+  falling at 0.1525 ns data and 0.875 ns clock (D3: 43.83 ps in the table, 41.78 ps
+  simulated, 98% of the 2.09 ps allowed), at slow_3p00V_125C the same at 0.28125 ns data
+  and 1.625 ns clock (D0: 64.80 against 62.37 ps, 78%). The largest distances: 2.05 ps at
+  typ, 2.43 ps at slow (within 5% there). Fewer slews miss. On nine (0.02, 0.05, 0.12,
+  0.25, 0.5, 0.75, 1, 1.5, 2 ns; the centres run of 2026-12-21) 46 of 1088 centre
+  readings missed at typ and 60 at slow, up to 4.55 ps off. With 0.085, 0.375, 0.625 and
+  1.25 ns added (`make lib` and `--centres` in a scratch copy, 2026-12-22) 4 of 2400
+  missed at typ, hold with D rising at 1.375 ns data and 0.185 ns clock, up to 2.82 ps: a
+  reading on the grid's data line 1.25 ns under that clock missed too, one on its clock
+  line 0.25 ns at that data slew held, so the clock axis bends between 0.12 and 0.25 ns.
+  At slow 9 missed, up to 2.95 ps: setup with D falling under a 1.75 ns clock at 0.035
+  and 0.185 ns data, and hold with D falling at 0.3125 ns data and 0.875 ns clock; readings
+  on the grid lines beside them held (0.02 and 0.12 ns data under 1.75 ns, 0.185 ns
+  under 1.5 ns, 0.25 ns under 0.875 ns, 0.3125 ns under 0.75 ns). So 0.185, 0.3125 and
+  1.75 ns joined.
+  On five slews, with `zt_tgff_1`'s grid, every centre of the
   constraint grid was run (`--centres`, a scratch copy characterised so, 2026-12-21):
   `zt_tgff_1` held at all 64 with the 16 CLK->Q readings (worst 8.1 ps typ, 8.9 ps slow,
   within 5% there), while `zt_mbff4_1` missed 65 of 288 readings at typ and 63 at slow,
@@ -481,56 +511,41 @@ The grids:
   rising, 0.135 ns D, 1.5 ns clock). Its constraints are tens of ps, so the rule's 2 ps
   binds where `zt_tgff_1`'s 5% of hundreds of ps does not.
 
-The committed Liberty against the bench: `signoff sim signoff/zutile.toml between_NAME` for
-each of the seven benches, 2026-12-21, one worker a corner on cores 2 to 7 (the last column
-the largest distance of a reading from its simulation, whatever the rule allowed there):
+The committed Liberty against the bench: `python -m zutile.study.between CELL` for each
+of the seven benches at both corners, in a scratch copy of this tree on the corner
+settings, header and extracted netlist that the `.ci/run` of commit 7268502 gave each
+bench, 2026-12-22, 4 workers a corner, the two corners side by side on 8 cores (the last
+column the largest distance of a reading from its simulation, whatever the rule allowed
+there):
 
 | bench | readings a corner | misses, typ / slow | wrong bits, typ / slow | largest distance, typ / slow |
 |---|---|---|---|---|
-| `between_inv_1` | 440 | 0 / 0 | | 14.98 / 20.08 ps |
-| `between_inv_4` | 440 | 0 / 0 | | 15.07 / 20.19 ps |
-| `between_buf_1` | 440 | 0 / 0 | | 1.61 / 6.21 ps |
-| `between_buf_2` | 440 | 0 / 0 | | 2.38 / 6.07 ps |
-| `between_clkbuf_4` | 440 | 0 / 0 | | 4.54 / 4.00 ps |
-| `between_tgff` | 40 (28 setup and hold, 12 CLK->Q) | 0 / 0 | 0 / 0 | 6.52 / 7.69 ps |
-| `between_mbff4` | 160 (112 setup and hold, 48 CLK->Q) | 12 / 12 | 0 / 0 | 3.12 / 4.55 ps |
+| `between_inv_1` | 660 | 0 / 0 | | 13.64 / 18.09 ps |
+| `between_inv_4` | 660 | 0 / 0 | | 13.72 / 18.22 ps |
+| `between_buf_1` | 660 | 0 / 0 | | 1.17 / 6.21 ps |
+| `between_buf_2` | 660 | 0 / 0 | | 1.82 / 6.07 ps |
+| `between_clkbuf_4` | 660 | 0 / 0 | | 4.54 / 3.09 ps |
+| `between_tgff` | 76 (52 setup and hold, 24 CLK->Q) | 0 / 0 | 0 / 0 | 7.04 / 8.25 ps |
+| `between_mbff4` | 304 (208 setup and hold, 96 CLK->Q) | 0 / 0 | 0 / 0 | 2.05 / 2.43 ps |
 
-The largest distances of the combinational cells lie where the figure is hundreds of ps (2 ns
-ramps, heavy loads), inside its 5%. `zt_mbff4_1` misses at three points, every bit: setup
-with D falling at 0.085 ns D and 1.25 ns clock, both corners (typ: 33.58 ps in the table,
-30.98 ps simulated, bit D0), and at typ hold with D rising at 0.375 ns D and 1.75 ns clock
-(-44.97 against -47.87 ps), where the table asks more than the cell needs; and hold at
-0.085 ns D and 0.375 ns clock, D falling at typ and both edges at slow (slow, D rising:
-6.42 ps in the table, 10.09 ps simulated), where it asks less: D moved at the table's
-offset is stored, with Clk-Q past the 10% push-out. They stay on `signoff/pending`.
-The bench's runs, two corners side by side on 2 cores (the `.ci/run` of commit df0b48d,
-before its last point was added): 60 to 107 s a combinational cell, 205 s `zt_tgff_1`,
-419 s `zt_mbff4_1`.
+The largest distances of the combinational cells lie where the figure is hundreds of ps (a
+1.875 ns ramp into a heavy load: `zt_inv_1`'s `cell_fall` at slow, 1078.95 ps in the table,
+1097.05 ps simulated), inside its 5%. `zt_mbff4_1`'s largest are those of the centres run
+above, whose two nearest points the list holds. The bench's CPU time a corner in these
+runs: 32 to 60 s a combinational cell, 144 to 154 s `zt_tgff_1`, 337 to 343 s
+`zt_mbff4_1`.
 
-At the two index points of the list (1 ns D with 0.25 ns clock, and the reverse) the
+At the two index points of both flip-flops (1 ns D with 0.25 ns clock, and the reverse) the
 bench's own search repeats `make lib`'s figure: `zt_tgff_1`'s 16 setup and hold figures
 within 0.37 ps (typ, setup with D rising: 304.32 ps in the table, 304.69 ps by the bench,
 whose nominal comes from its own run), and the CLK->Q tables at 0.25 and 1 ns within
 0.17 ps; the bench's nominal differs from `make lib`'s only in when D last moved (about
-3.7 ns before CLK against half a period). Between index points `zt_tgff_1`'s CLK->Q tables
-read 1.6 to 4.3 ps under the bench's runs (at 1.25 ns: 561.23 against 565.46 ps at slow,
-336.77 against 340.24 ps at typ): the bilinear reading's own error, inside the rule.
-
-Every centre of `zt_mbff4_1`'s 9 x 9 constraint grid (`--centres` in a scratch copy of this
-tree with `minutes = 90` on the bench, 2026-12-21; 1088 readings a corner: 64 centres, 4
-kinds and edges, 4 bits, and 64 CLK->Q readings): 46 misses at typ_3p30V_25C and 60 at
-slow_3p00V_125C, by at most 3.95 and 4.55 ps, and no wrong bit. Of these, 16 at typ and 31
-at slow are on the optimistic side, all of them hold: the table allows D to move up to
-3.67 ps sooner than the cell stands (slow, D rising at 0.085 ns D and 0.375 ns clock:
-6.42 ps in the table, 10.09 ps simulated, bit D0), and D moved at the table's offset is
-stored with Clk-Q past the 10% push-out. The optimistic ones lie at a 0.375 ns clock with
-data ramps of 0.035 to 0.185 ns, at a 0.625 ns clock with 0.085 and 0.185 ns, and at a
-1.25 ns clock with 0.375 and 0.625 ns; every CLK->Q reading holds. The list of `spec/between.toml` holds
-one such point (0.085 ns D, 0.375 ns clock). The misses stay on `signoff/pending`. Closing
-them needs more slews where they lie (0.085 and 1.25 ns are in `[tables]`; 0.375 ns is
-not): eleven slews would make 121 points a table against 81, about 1.5 times
-`zt_mbff4_1`'s searches, which take most of `make lib`'s 26.2 minutes now (an estimate by
-count, not a run), against a budget of 30.
+3.7 ns before CLK against half a period). At the six points of the list that are index
+points of `zt_mbff4_1`, its 96 setup and hold figures a corner lie within 0.65 ps (typ)
+and 1.06 ps (slow) of the bench's, and its CLK->Q tables within 0.39 ps. Between index
+points `zt_tgff_1`'s CLK->Q tables read 1.3 to 5.3 ps under the bench's runs (at 1.375 ns:
+624.03 against 629.34 ps for Q falling at slow): the bilinear reading's own error, inside
+the rule; `zt_mbff4_1`'s, on sixteen slews, read from 1.21 ps under to 0.04 ps over.
 
 
 ## Energy summed over bits
