@@ -72,10 +72,11 @@ tables that hold between their points make `make lib` 643.8 s (2.14 times) longe
 time and 2.26 times the CPU. The 9 x 9 run of 2026-12-21 (the same 8397 runs, 1569.6 s wall
 and 11076 s CPU) was on a machine whose runs took 2.75 times the CPU of these; the library
 before any tables of *Between index points* took 2309 runs, 432.2 s wall and 2878 s CPU,
-2026-12-21 (*make lib of step 5*). `make lib` from an
-empty `lib/` for the
-first four cells at both corners (118 ngspice runs), 2026-12-20: 20 to 22 s wall and about
-80 s CPU on 8 cores; 45.3 s wall under `taskset -c 0,1`. Two runs from an empty `lib/` (once on 8 cores, once on 2) gave
+2026-12-21 (*make lib of step 5*).
+
+`make lib` from an empty `lib/` for the first four cells at both corners (118 ngspice
+runs), 2026-12-20: 20 to 22 s wall and about 80 s CPU on 8 cores; 45.3 s wall under
+`taskset -c 0,1`. Two runs from an empty `lib/` (once on 8 cores, once on 2) gave
 byte-identical files. With the stamps current it runs nothing (0.1 s). After a comment was
 added to `build/extracted/zt_inv_1.spice`, `zutile lib` characterised `zt_inv_1` at both
 corners and kept the tap and the fillers.
@@ -374,6 +375,14 @@ in the group where no bit differs; Q0 printed as its arc alone, 250.2 fJ, beside
 663 fJ of the edges that move Q0 alone (the arc plus two idle rises of CLK's group,
 216.2 fJ each at 20 ps, is 682.6 fJ).
 
+On the sixteen-slew tables (the signoff run inside `.ci/run` of commit c2970c4 under
+`taskset -c 2,3`, 2026-12-22) `arcs` fails one `zt_mbff4_1` item, the hold of D0 rising at
+typ_3p30V_25C: signoff drew the grid point CLK 1 ns, D0 0.75 ns, where the table gives
+-41.13 ps (the same figure as on the nine slews), and from the state CLK = 0, D0 = 0,
+D1 = 1, D2 = D3 = 0, Q0 = 1, the other bits held still, the cell still fails at -26.58 ps.
+That is open item U8 (the bits move together in the searches) at a point signoff had not
+drawn before; it stands on `signoff/pending`. The other 49 items of each corner pass.
+
 ### zt_mbff4_1 run time (design review F8, T4)
 
 `zutile lib` on all the cells of `make lib` in a copy of the project at commit df0b48d,
@@ -471,10 +480,10 @@ The grids:
 
 - Combinational: slews 0.02, 0.05, 0.085, 0.12, 0.185, 0.25, 0.3125, 0.375, 0.5, 0.625,
   0.75, 1, 1.25, 1.5, 1.75 and 2 ns; loads 0.001, 0.002, 0.003, 0.004, 0.006, 0.008, 0.01,
-  0.015, 0.02, 0.04, 0.08 and 0.16 pF for a drive of 1. The slews are `[tables]`', from
-  which each flip-flop takes its own; 0.185, 0.3125, 0.375, 0.625 and 1.75 ns are there for
-  `zt_mbff4_1` (below). The other eleven and the loads were chosen from a fine grid simulated once for each of the five
-  combinational cells at both corners (17 slews and 16 loads, these points among them and
+  0.015, 0.02, 0.04, 0.08 and 0.16 pF for a drive of 1. These are the `[tables]` slews,
+  from which each flip-flop takes its own; 0.185, 0.3125, 0.375, 0.625 and 1.75 ns are
+  there for `zt_mbff4_1` (below). The other eleven and the loads were chosen from a fine
+  grid simulated once for each of the five combinational cells at both corners (17 slews and 16 loads, these points among them and
   most of the centres between them; 272 runs a cell and corner, by
   `zutile.study.betweenlogic` from a scratch script on the committed tables' netlists,
   2026-12-21): read from this grid's points, every fine point off them lay within 67% of
