@@ -595,11 +595,14 @@ def test_chain_seeds_each_bit_from_its_own_results(job, monkeypatch, order):
 @pytest.mark.parametrize("move", [1.1, 13.0, -15.0])
 def test_chain_search_gives_the_unseeded_answer(st, spec, tmp_path, monkeypatch, move):
     # On made-up monotonic curves, one limit per bit (unequal), moved by `move` ps per
-    # slew index between points (plus a part no sum of the two shifts gives, 0.3 move per
-    # index on each axis): the chain's seeded searches end on the same offsets as the whole-
-    # bracket searches; near seeds (1.1 ps per index, inside the 8 ps first bracket) take
-    # 2 ends and 5 halvings, far ones more. Every limit lies inside the bracket's ends
-    # (-600 to 3496 ps) on the sixteen slews: at -15 ps an index the least is -520 ps.
+    # slew index between points (plus a part no sum of the two shifts gives, 0.3 move times
+    # the product of both steps from the centre): the chain's seeded searches end on the
+    # same offsets as the whole-bracket searches; near seeds (1.1 ps per index, inside the
+    # 8 ps first bracket) take 2 ends and 5 halvings, far ones more. Every limit lies inside
+    # its bracket on the sixteen slews (setup's fails at -600 ps, hold's passes at 600 ps,
+    # nominals of 600 ps and up): at -15 ps an index setup's least is -220 ps and hold's
+    # greatest 338.5 ps (at -40 ps an index, which nine slews allowed, setup's least is
+    # -720 ps).
     j = flop.FlopJob(spec, CORNER, st, netlist(tmp_path, PORTS), tmp_path / "x.lef", tmp_path,
                      lambda: 1.0)
     limit = lambda c: 80.0 + 7.0 * c.bit + move * (c.i_data - 8) - 1.1 * move * (c.i_clock - 8) \

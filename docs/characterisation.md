@@ -385,20 +385,20 @@ drawn before; it stands on `signoff/pending`. The other 49 items of each corner 
 
 ### zt_mbff4_1 run time (design review F8, T4)
 
-`zutile lib` on all the cells of `make lib` in a copy of the project at commit df0b48d,
-after a comment line was added to `build/extracted/zt_mbff4_1.spice` so that only its
-stamp changed, under `taskset -c 2,3` (two workers; cores 0 and 1 ran the 2-core `.ci/run`
-and cores 4 to 7 a between-points run meanwhile), 2026-12-21: it kept the other cells and
-redid `zt_mbff4_1` at both corners, 5141 ngspice runs (per corner 2 leakage runs, 54
-sequence runs and 324 lockstep searches: 2487 runs at typ_3p30V_25C, 2524 at
-slow_3p00V_125C), in 4601.1 s wall and 8961 s CPU (1.7 s a run). The files it wrote equal
-the committed ones but for the stamp. **Over the 10-minute budget 7.7 times.** On the 3 x 3
-constraint and 5 x 5 CLK->Q tables that preceded the 9 x 9 ones (*Between index points*)
-the same measurement took 858.6 s wall and 1642.5 s CPU (883 runs, commit 74ba3b8), 43%
-over the budget.
+`zutile lib` on all the cells of `make lib` in a scratch copy of this tree, after a comment
+line was added to `build/extracted/zt_mbff4_1.spice` so that only its stamp changed, under
+`taskset -c 0,1` (two workers; cores 2 and 3 ran the 2-core `.ci/run` meanwhile),
+2026-12-22: it kept the other cells and redid `zt_mbff4_1` at both corners, 15070 ngspice
+runs (per corner 1024 lockstep searches: 7391 runs at typ_3p30V_25C, 7448 at
+slow_3p00V_125C; the leakage and 96 sequence runs), in 4717.9 s wall and 9221 s CPU (0.61 s
+a run). The files it wrote equal the committed ones but for the stamp. **Over the 10-minute
+budget 7.9 times.** On the machine before, whose runs took 2.75 times the CPU (*Run time*),
+the same measurement took 4601.1 s wall and 8961 s CPU for the 9 x 9 tables (5141 runs,
+commit df0b48d, 2026-12-21) and 858.6 s wall and 1642.5 s CPU for the 3 x 3 constraint and
+5 x 5 CLK->Q tables before them (883 runs, commit 74ba3b8), 43% over the budget.
 
 The searches are near their floor: with every seed inside its first 8 ps bracket they
-would take 4 x 16 + 320 x 7 = 2304 runs a corner, against 2487 and 2524. On a 9 x 9 grid
+would take 4 x 16 + 1020 x 7 = 7204 runs a corner, against 7391 and 7448. On a 16 x 16 grid
 the neighbours lie close, so a narrower first bracket (fewer seed steps) or a seed from
 two neighbours on a line would save runs a point; cheaper runs would save more. Either
 changes the method, not the tables, and neither is done here.
