@@ -483,11 +483,11 @@ The grids:
   0.015, 0.02, 0.04, 0.08 and 0.16 pF for a drive of 1. These are the `[tables]` slews,
   from which each flip-flop takes its own; 0.185, 0.3125, 0.375, 0.625 and 1.75 ns are
   there for `zt_mbff4_1` (below). The other eleven and the loads were chosen from a fine
-  grid simulated once for each of the five combinational cells at both corners (17 slews and 16 loads, these points among them and
-  most of the centres between them; 272 runs a cell and corner, by
-  `zutile.study.betweenlogic` from a scratch script on the committed tables' netlists,
-  2026-12-21): read from this grid's points, every fine point off them lay within 67% of
-  the rule's allowance. Read from a 7 x 7 grid (0.02, 0.05, 0.12, 0.25, 0.5, 1, 2 ns;
+  grid simulated once for each of the five combinational cells at both corners (17 slews
+  and 16 loads, those points among them and most of the centres between them; 272 runs a
+  cell and corner, by `zutile.study.betweenlogic` from a scratch script on the committed
+  tables' netlists, 2026-12-21): read from those eleven slews and the loads, every fine
+  point off them lay within 67% of the rule's allowance. Read from a 7 x 7 grid (0.02, 0.05, 0.12, 0.25, 0.5, 1, 2 ns;
   0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16 pF), 125 fine readings lay past the rule,
   every one at an input slew of 0.375 ns or more and a load of 0.015 pF or less: 120 in
   the inverters' `cell_fall`, 5 in `zt_buf_1`'s `cell_rise`.
