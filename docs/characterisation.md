@@ -380,8 +380,8 @@ On the sixteen-slew tables (the signoff run inside `.ci/run` of commit c2970c4 u
 typ_3p30V_25C: signoff drew the grid point CLK 1 ns, D0 0.75 ns, where the table gives
 -41.13 ps (the same figure as on the nine slews), and from the state CLK = 0, D0 = 0,
 D1 = 1, D2 = D3 = 0, Q0 = 1, the other bits held still, the cell still fails at -26.58 ps.
-That is open item U8 (the bits move together in the searches) at a point signoff had not
-drawn before; it stands on `signoff/pending`. The other 49 items of each corner pass.
+That is open item U8 (above, Runs) at a point signoff had not drawn before; it stands on
+`signoff/pending`. The other 49 items at typ and all 50 at slow pass.
 
 ### zt_mbff4_1 run time (design review F8, T4)
 
