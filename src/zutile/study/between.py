@@ -6,16 +6,19 @@ points").
 A flip-flop: setup and hold at the (data slew, clock slew) points of spec/between.toml, or
 with --centres at the centre of every cell of its constraint tables' grid
 (zutile.study.betweenflop), and its CLK->Q tables at those clock slews and the constraint
-load. A combinational cell: delay and transition at the centre of
-every cell of its tables' grid (zutile.study.betweenlogic). Each reading is printed as a
-line, then the figures as `name = number`: cases, misses (readings past 5% or 2 ps of the
-simulation), worst_err_ps (the largest distance from the simulation) and, for a flip-flop,
-wrong (runs at a table's offset that did not store the bit). A run that fails, a search
-that cannot bracket, or a missing input ends the command with exit 1 and no figures.
+load; its runs stepped as [flop] of that file says (zutile.study.capturestep), finer than
+make lib's, so that a bias of make lib's steps shows as a miss. A combinational cell:
+delay and transition at the centre of every cell of its tables' grid
+(zutile.study.betweenlogic). Each reading is printed as a line, then the figures as
+`name = number`: cases, misses (readings past 5% or 2 ps of the simulation), worst_err_ps
+(the largest distance from the simulation) and, for a flip-flop, wrong (runs at a table's
+offset that did not store the bit). A run that fails, a search that cannot bracket, or a
+missing input ends the command with exit 1 and no figures.
 """
 
 from __future__ import annotations
 
+import dataclasses
 import os
 import resource
 import sys
@@ -25,7 +28,7 @@ from pathlib import Path
 from .. import libread
 from ..char import arcs, flop, measure, ngspice, search, settings
 from ..char.corners import Corner
-from . import betweenflop, betweenlogic, spicepool, tablepoint
+from . import betweenflop, betweenlogic, capturestep, spicepool, tablepoint
 
 POINTS = Path("spec/between.toml")
 CHAR = Path("spec/char.toml")
@@ -75,6 +78,8 @@ def run(cell: str, centres: bool, env: dict[str, str]) -> tuple[list, bool]:
     f = betweenlogic.Cell(spec, st, cn, head, netlist, lib, work, order)
     if spec.flop:
         flop.check_ports(netlist, spec, order)
+        steps = capturestep.load(POINTS)
+        f = dataclasses.replace(f, st=capturestep.apply(st, steps), capture=steps)
         if centres:
             xs, ys, _ = libread.constraint(lib, cell, spec.flop.bits[0].data, "setup_rising",
                                            "rise")
@@ -119,7 +124,7 @@ def main(argv: list[str]) -> int:
         result = figures(readings, is_flop)
     except (BenchError, settings.SettingsError, libread.LibertyReadError,
             tablepoint.PointError, flop.FlopError, measure.MeasureError,
-            search.SearchError, ngspice.SimError, OSError) as exc:
+            search.SearchError, ngspice.SimError, capturestep.StepsError, OSError) as exc:
         print(f"{cell}: {exc}", file=sys.stderr)
         return 1
     report(cell, [describe(r) for r in readings], result, t0)

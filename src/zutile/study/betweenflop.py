@@ -15,6 +15,7 @@ tables were made (architecture section 9).
 
 from __future__ import annotations
 
+import dataclasses
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,7 +24,7 @@ from .. import libread
 from ..char import constraint, floprun, measure, ngspice, search
 from ..char.constraint import EDGES, KINDS, Case
 from ..char.settings import Settings
-from . import betweenlogic, tablepoint
+from . import betweenlogic, capturestep, tablepoint
 
 @dataclass(frozen=True)
 class Reading:
@@ -72,9 +73,13 @@ def _read(folder: Path, group: list[Case], vdd: float, st: Settings) -> list[tup
 
 def _launch(f: betweenlogic.Cell, folder: Path, group: list[Case], offsets_ns: list[float],
             init: str) -> Path:
-    """One capture run of every bit at its offset, in folder, by make lib's own deck."""
+    """One capture run of every bit at its offset, in folder: make lib's own deck, stepped
+    as the bench's steps say (f.capture; none: as make lib steps it)."""
     run = constraint.make_run_bits(folder, f.spec, f.st, f.corner, f.netlist, f.order, group,
                                    offsets_ns)
+    if f.capture:
+        run = dataclasses.replace(run, body=capturestep.add_window(
+            run.body, group, offsets_ns, f.capture, f.st.flop.pushout_share))
     ngspice.run_one(run, f.head, init)
     return folder
 

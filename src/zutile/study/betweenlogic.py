@@ -18,7 +18,7 @@ from .. import libread
 from ..char import arcs, logic, measure, ngspice
 from ..char.corners import Corner
 from ..char.settings import CellSpec, Settings
-from . import tablepoint
+from . import capturestep, tablepoint
 
 
 @dataclass(frozen=True)
@@ -48,6 +48,7 @@ class Cell:
     lib: Path
     work: Path
     order: list[str]
+    capture: capturestep.Steps | None = None  # a flip-flop's capture runs: the bench's steps
 
 
 def grid(f: Cell) -> tuple[list[float], list[float]]:

@@ -209,11 +209,12 @@ chain of the committed file on 1067.35 ps. Both are offsets that were run and pa
 
 ### Flip-flop time step
 
-Flip-flop runs leave the step to ngspice's truncation-error control, tightened (`reltol`
-1e-4, `trtol` 1), under a largest step of 10% of the run's longest ramp, between 50 and
-500 ps: most of a run is quiet, where a step cap tied to the fastest edge costs 5 to 30
-times as much (a probe at 0.25 ns and 0.02 pF, typ_3p30V_25C, on an earlier revision of the
-schematic: 0.8 s against 26 s for a fixed 1 ps step, Clk-Q within 0.06 ps and 0.12 ps of it).
+`make lib`'s flip-flop runs leave the step to ngspice's truncation-error control,
+tightened (`reltol` 1e-4, `trtol` 1), under a largest step of 10% of the run's longest
+ramp, between 50 and 500 ps: most of a run is quiet, where a step cap tied to the fastest
+edge costs 5 to 30 times as much (a probe at 0.25 ns and 0.02 pF, typ_3p30V_25C, on an
+earlier revision of the schematic: 0.8 s against 26 s for a fixed 1 ps step, Clk-Q within
+0.06 ps and 0.12 ps of it).
 
 Against a finer run (`reltol` 1e-5, step 1% of the ramp between 5 and 50 ps), every table of
 `zt_tgff_1` at typ_3p30V_25C on its schematic differed by at most: Clk-Q 0.53 ps (0.16%);
@@ -223,6 +224,54 @@ a 0.5 fJ figure); capacitance
 0.23%; leakage unchanged (its own run). Run: `zutile lib zt_tgff_1` in a scratch project
 holding a copy of `cells/zt_tgff_1.spice` as its extracted netlist, typ_3p30V_25C only,
 4 workers, 2026-12-20: 106.5 s wall and 384 s CPU against 316.6 s and 1156 s.
+
+That comparison did not reach a slow clock edge meeting D at the slow corner, where these
+steps are too coarse (issue 40). Against converged runs: `zt_mbff4_1`'s extracted netlist
+at slow_3p00V_125C, hold, at six points (D falling at 0.625, 0.5625 and 0.6875 ns data
+under a 1.125 ns clock, 0.28125 ns under 0.875 ns and 0.25 ns under 1 ns; D rising at
+1.875 ns under 1.875 ns), each bit's least passing offset searched as the between-points
+bench searches it (its own nominal, the table's value as the seed, `make lib`'s grid and
+definition), under each setting below: 24 offsets a setting, against runs at a fixed 1 ps
+step with `reltol` 1e-5 (a negative distance is a least passing offset below the
+converged one: a table made so would be optimistic):
+
+| setting | largest distance | mean distance | CPU of the six points |
+|---|---|---|---|
+| `reltol` 1e-4, no window (`make lib`) | 3.44 ps | -2.63 ps | 105 s |
+| `reltol` 1e-5, no window | 0.46 ps | -0.22 ps | 136 s |
+| `reltol` 1e-5, 20 ps in the capture's window (the between-points bench) | 0.29 ps | -0.07 ps | 225 s |
+| `reltol` 1e-5, 10 ps in the window | 0.28 ps | -0.03 ps | 346 s |
+| `reltol` 1e-5, 5 ps in the window | 0.23 ps | -0.01 ps | 450 s |
+| `reltol` 1e-4, a fixed 5 ps step | 0.22 ps | -0.01 ps | 945 s |
+| `reltol` 1e-5, a fixed 1 ps step | 0 | 0 | 4385 s |
+
+`make lib`'s steps put every offset 2.0 to 3.4 ps too low. With a window the distances are
+about the search's 0.25 ps bracket: the two fixed steps, both converged, differ by up to
+0.22 ps, and the verdict is not monotonic at that scale (*Seeded searches*); `reltol` 1e-5
+alone leaves a mean bias of -0.22 ps. Run: a scratch probe, 2026-12-22, the searches that
+`benches/probes/flop_steps.py` makes (seed steps 5), on the deck of commit f6563bb with the
+window added by a patch (its corners exactly 5, 10 or 20 ps apart from the window's
+start), eight searches side by side on 8 cores, so the CPU times are a rough guide. One
+run of each setting at one offset (D0, D falling at 0.625 ns under a 1.125 ns clock, 54 ps
+before CLK's 50%), Clk-Q: 1066.82 ps at the fixed 1 ps step, 1066.81 ps at the fixed 5 ps
+step, 1061.52 ps by `make lib`'s steps, 1066.17 ps with `reltol` 1e-5 alone; with a window
+then ending 0.5 ns after the later ramp, 1066.76 ps at 5 ps and 1066.69 ps at 10 ps.
+
+The window (`zutile.study.capturestep`) runs from the start of the first of the capturing
+CLK edge and the D edges at their offsets to the last of their ends and of Q's 50% at the
+push-out limit (1.1 x the largest nominal), plus 0.5 ns. ngspice has one largest step for a
+whole run but ends a step at each corner of a PWL source, so the deck holds a source at
+0 V on a node of its own whose corners lie at most the window's step apart across it; the
+rest of a run keeps the step rule. The steps there come out shorter than the gap: one
+capture of `zt_mbff4_1` at slow_3p00V_125C (hold, 0.5 ns data and clock slew, a deck
+that `make lib` wrote in a scratch copy set to `reltol` 1e-5 and a 20 ps window) took 915
+time points with 95 corners 19.9 ps apart across its 1.87 ns window against 577 without
+them, about 3.6 points a gap, and 368 at `reltol` 1e-4 (the lines ngspice's `wrdata`
+wrote, 2026-12-22). The between-points bench steps its own runs so (`[flop]` of
+`spec/between.toml`: `reltol` 1e-5, 20 ps in the window), finer than `make lib`, so
+that a bias of `make lib`'s steps shows as a miss. `make lib`'s runs keep the steps above,
+and the tables made on them miss (*Between index points*): an open item in
+`signoff/pending`.
 
 ### Flip-flop run time (design review F8)
 
@@ -403,6 +452,16 @@ the neighbours lie close, so a narrower first bracket (fewer seed steps) or a se
 two neighbours on a line would save runs a point; cheaper runs would save more. Either
 changes the method, not the tables, and neither is done here.
 
+Converged steps cost more (*Flip-flop time step*). `make lib` in a scratch copy of this
+tree with `[flop]` set to `reltol` 1e-5 and a 20 ps step in each capture's window (the
+window then in `zutile.char.constraint`), 8 workers, on an 8-core Intel Xeon at 2.0 GHz
+(not the machine of the figures above), 2026-12-22: the runs before the seeded points
+(the other cells', the sequence runs, the eight whole searches at the tables' centres)
+took 8.7 min, then the seeded points went at 12.9 a minute (312 of 2048 in 24.1 min, 8.0
+runs a point), and the run was stopped: about 170 min for `zt_mbff4_1` at both corners on
+8 cores. One capture at 0.5 ns slews on that
+machine, ten runs sharing its cores: 3.35 s against 1.62 s on `make lib`'s steps.
+
 ### zt_tgff_1
 
 The committed Liberty, from `make lib` on the extracted netlist (the run of *Between index
@@ -460,14 +519,17 @@ each corner:
   `spec/between.toml` (1 ns D with a 0.25 ns clock and the reverse, index points of both
   cells; five points between `zt_tgff_1`'s index points, where setup and hold bend most;
   six midway between `zt_mbff4_1`'s index points, where the centres of its grid read
-  nearest the rule). At each: the table read
+  nearest the rule; five where runs at a converged step found `zt_mbff4_1`'s hold tables
+  optimistic under slow clock ramps, issue 40). At each: the table read
   bilinearly; one run with every bit's D at its table's offset, which must store the bit
   (`wrong` counts those that do not); and the least passing offset by `make lib`'s own
   bisection, grid and definition (10% push-out over a nominal simulated at that clock
-  slew and 0.02 pF), seeded at the table's value, which the reading must meet within the
-  rule (`misses`). The bits of `zt_mbff4_1` move together, one offset each, as its tables
-  were made. The nominals also hold the CLK->Q tables (`cell_rise`, `cell_fall`) to the
-  rule at those clock slews and 0.02 pF. With `--centres` the bench takes every centre of
+  slew and 0.02 pF), seeded at the table's value with a 2 ps first bracket, which the
+  reading must meet within the rule (`misses`). The bench steps its runs finer than
+  `make lib` (`reltol` 1e-5 and at most 20 ps in each capture's window: *Flip-flop time
+  step*), so a bias of `make lib`'s steps shows as a miss. The bits of `zt_mbff4_1` move
+  together, one offset each, as its tables were made. The nominals also hold the CLK->Q
+  tables (`cell_rise`, `cell_fall`) to the rule at those clock slews and 0.02 pF. With `--centres` the bench takes every centre of
   the constraint grid instead (a run by hand, not in CI).
 - Rows: `*_between_misses` and `*_between_wrong` at most 0 (binding, in the project's own
   `signoff/zutile.toml`), `*_between_worst` the largest distance (stretch).
@@ -493,10 +555,14 @@ The grids:
   the inverters' `cell_fall`, 5 in `zt_buf_1`'s `cell_rise`.
 - `zt_tgff_1`: setup and hold on 0.02, 0.25, 0.5, 1 and 2 ns (5 x 5), the CLK->Q slews.
 - `zt_mbff4_1`: setup, hold and CLK->Q on all sixteen slews (16 x 16; CLK->Q 16 x 5).
-  Every centre of its grid (`--centres` in a scratch copy of this tree, 2026-12-22, 4
+  Its tables do not hold on a converged step: at the list's points the bench on its own
+  steps finds 19 misses at slow_3p00V_125C and 4 at typ_3p30V_25C (below). Every centre of
+  its grid held the rule at both corners while the bench stepped its runs as `make lib`
+  does, sharing its bias (`--centres` in a scratch copy of this tree, 2026-12-22, 4
   workers a corner side by side on 8 cores; 3720 readings a corner: 225 centres, 4 kinds
-  and edges, 4 bits, and 120 CLK->Q readings) holds the rule at both corners, and every
-  run at a table's offset stored the bit; the nearest, at typ_3p30V_25C, is setup with D
+  and edges, 4 bits, and 120 CLK->Q readings), and every run at a table's offset stored
+  the bit; the centres have not been run on the bench's own steps. On those shared steps
+  the nearest, at typ_3p30V_25C, is setup with D
   falling at 0.1525 ns data and 0.875 ns clock (D3: 43.83 ps in the table, 41.78 ps
   simulated, 98% of the 2.09 ps allowed), at slow_3p00V_125C the same at 0.28125 ns data
   and 1.625 ns clock (D0: 64.80 against 62.37 ps, 78%). The largest distances: 2.05 ps at
@@ -536,6 +602,29 @@ there):
 | `between_clkbuf_4` | 660 | 0 / 0 | | 4.54 / 3.09 ps |
 | `between_tgff` | 76 (52 setup and hold, 24 CLK->Q) | 0 / 0 | 0 / 0 | 7.04 / 8.25 ps |
 | `between_mbff4` | 304 (208 setup and hold, 96 CLK->Q) | 0 / 0 | 0 / 0 | 2.05 / 2.43 ps |
+
+On the bench's own steps (*Flip-flop time step*), the same committed `zt_mbff4_1` tables
+at the eighteen points of `spec/between.toml` (`python -m zutile.study.between
+zt_mbff4_1` in a scratch copy of this tree on the headers and extracted netlist of the
+`.ci/run` of commit f6563bb, 4 workers a corner, the two corners side by side on 8 cores,
+2026-12-22; 392 readings a corner, 288 setup and hold and 104 CLK->Q): at
+slow_3p00V_125C 19 misses, every one a hold reading under a clock slew of 0.875 to
+1.875 ns, the table 2.0 to 3.6 ps under the simulation (optimistic): every bit with D
+falling at 0.625, 0.5625 and 0.6875 ns data under a 1.125 ns clock and at 0.28125 ns under
+0.875 ns (D0 at 0.625 ns: -55.68 ps in the table against -52.11 ps simulated); D0 and D1
+with D falling at 0.25 ns under 1 ns, an index point (D0 37.19 against 39.20 ps); D0 with
+D rising at 1.875 ns under 1.875 ns (-55.74 against -53.04 ps). At
+typ_3p30V_25C 4 misses, each bit's hold with D rising at 1.625 ns data under a 0.1025 ns
+clock, the table 2.3 to 2.5 ps over the simulation (D2 -13.76 against -16.28 ps): safe,
+but past the rule. No CLK->Q reading missed, and every run at a table's offset stored the
+bit. The largest distances: 4.06 ps at slow (hold with D falling at 1.875 ns under
+1.875 ns, -293.29 against -289.23 ps, within 5% there), 2.52 ps at typ. CPU 2056 s at slow
+and 2010 s at typ. `zt_tgff_1`'s committed tables on the same steps and points, the same
+runs: no miss and no wrong bit at either corner, 98 readings a corner, the largest
+distances 6.15 ps at typ and 6.50 ps at slow (within 5% there); CPU 912 s and 899 s.
+Stepping as `make lib` does, the bench had found no miss at its
+thirteen points then (the table above), sharing the bias; at 0.625 ns data under 1.125 ns
+the probe's search on those steps gave -55.02 ps for D0 (*Flip-flop time step*).
 
 The largest distances of the combinational cells lie where the figure is hundreds of ps (a
 1.875 ns ramp into a heavy load: `zt_inv_1`'s `cell_fall` at slow, 1078.95 ps in the table,
