@@ -68,7 +68,7 @@ in a scratch copy of this tree: 18989 ngspice runs, 1208.1 s wall (20.1 min of t
 command on the same machine with the tables before (9 x 9 for `zt_mbff4_1`, 11 x 12
 combinational; a scratch copy of commit 7268502 from an empty `lib/`, 2026-12-22; its
 files byte-identical to that commit's): 8397 runs, 564.3 s wall and 4024 s CPU. So the
-tables that hold between their points make `make lib` 643.8 s (2.14 times) longer in wall
+sixteen-slew tables make `make lib` 643.8 s (2.14 times) longer in wall
 time and 2.26 times the CPU. The 9 x 9 run of 2026-12-21 (the same 8397 runs, 1569.6 s wall
 and 11076 s CPU) was on a machine whose runs took 2.75 times the CPU of these; the library
 before any tables of *Between index points* took 2309 runs, 432.2 s wall and 2878 s CPU,
@@ -561,7 +561,14 @@ The grids:
   does, sharing its bias (`--centres` in a scratch copy of this tree, 2026-12-22, 4
   workers a corner side by side on 8 cores; 3720 readings a corner: 225 centres, 4 kinds
   and edges, 4 bits, and 120 CLK->Q readings), and every run at a table's offset stored
-  the bit; the centres have not been run on the bench's own steps. On those shared steps
+  the bit. On the bench's own steps every centre was run too (a scratch script calling
+  `zutile.study.betweenflop.check` one clock-slew centre at a time on the committed
+  Liberty, 8 workers, 2026-12-22; 3720 readings a corner): at slow_3p00V_125C 71 of the
+  3600 setup and hold readings miss, every one a hold optimistic under a clock slew of
+  0.5625 to 1.875 ns; at typ_3p30V_25C 56 miss, 36 a hold with D rising asking more than
+  needed under a clock of 0.1025 ns or less, 20 a hold with D rising optimistic under
+  0.5625 to 1.125 ns. No run at a table's offset stored the wrong bit; no CLK->Q reading
+  missed. On those shared steps
   the nearest, at typ_3p30V_25C, is setup with D
   falling at 0.1525 ns data and 0.875 ns clock (D3: 43.83 ps in the table, 41.78 ps
   simulated, 98% of the 2.09 ps allowed), at slow_3p00V_125C the same at 0.28125 ns data

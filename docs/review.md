@@ -16,7 +16,7 @@ passed in the run named; everything else is still open and has a row in `signoff
 | F7 | GTGFF stores !D at the first edge after power-up | signoff `logic` (all states); the stale-state bench | step 6 |
 | F8 | `make lib` over budget | `make lib` wall and CPU time printed; one flip-flop at both corners within 10 min on 2 cores | shown: `zutile lib` prints runs, workers, wall and CPU time; after a change to `zt_tgff_1`'s netlist it redid that cell alone at both corners in 410.1 s wall and 810.8 s CPU under `taskset -c 0,1`, 2026-12-20, commit e35fe0d (*zt_hv characterisation*, Flip-flop run time); with the seeded searches (T4) the same change redid it in 266.3 s wall and 510.6 s CPU (838 runs, 2026-12-21, commit 74ba3b8, `taskset -c 2,3`). `zt_mbff4_1` alone: 858.6 s wall, 1642.5 s CPU, 883 runs: **over the budget by 43%**, a pending row (T4 below); on the 9 x 9 tables (issue 31) 4601.1 s wall, 8961 s CPU, 5141 runs, **7.7 times the budget**, and the whole library 1569.6 s wall on 8 cores (26.2 of its 30 min); on the 16 x 16 tables that readings between index points need, on a machine whose runs take 0.36 times the CPU, 4717.9 s wall, 9221 s CPU, 15070 runs (`taskset -c 0,1`, 2026-12-22), **7.9 times the budget**, and the whole library 1208.1 s wall on 8 cores (20.1 of its 30 min; 564.3 s there on the 9 x 9 tables); the macro's budget comes in step 7 |
 | F9 | the study benches took 15 to 30 min of CI | bench wall and CPU time printed in CI | shown for `zt_tgff_1`: the `tgff` bench prints its wall and CPU time (two-level sweep, a pool of half the cores per corner; 143 s wall and 514 s CPU at typ on 8 cores, *The flip-flop bench*); the `mbff4` bench (the same command, `python -m zutile.study.flop zt_mbff4_1`, its worst bit) prints its own: 1277.5 s wall and 1269.6 s CPU at typ, 1168.1 and 1160.8 s at slow, one worker a corner under `taskset -c 0,1` (478 runs a corner, 2026-12-21); the gtgff bench comes in step 6 |
-| F10 | 40 min on 8 cores does not keep a 2-core CI inside 120 | the timed 2-core run (`taskset -c 0,1`) in the issues that add a flip-flop or the macro; `.ci/run` prints each stage's wall and CPU time from step 1 | shown with `zt_tgff_1`: `.ci/run` on a clean clone with an empty HOME at commit b18b162, 2026-12-20, exit 0 and SIGNOFF OPEN: 174 s on 8 cores, 546 s under `taskset -c 0,1` (its signoff stage 490 s); the macro's measurement comes with it in step 7 (F11); with the first OpenROAD block and its two planted faults: `.ci/run` on a clean clone with an empty HOME at commit 97492ef, 2026-12-20, exit 0 and SIGNOFF OPEN: 320 s on 8 cores, 619 s under `taskset -c 0,1` (its signoff stage 517 s, `make block-flow` 48 s); with the nine faults of the characteriser's repair added to signoff's faults check: commit 0d5f3da, 2026-12-21, 419 s on 8 cores; commit 7a86171, 903 s under `taskset -c 0,1` (its signoff stage 755 s, the faults check 146 s of it), each exit 0 and SIGNOFF OPEN; with `zt_mbff4_1` (issue 17, its bench and signoff's checks of it): 810 s on 8 cores at commit 94b14e7 (signoff stage 662 s) and 2221 s under `taskset -c 0,1` at commit f2159b9 (signoff stage 2060 s: arcs 1894 s, spec 1620 s, logic 715 s, side by side), both exit 0 and SIGNOFF OPEN, 2026-12-21: inside 30 and 100 min; with the five cells of step 5, antenna areas, both flip-flops resized and the mbff4 sweep's one fine window (issue 18): `.ci/run` on a clean clone with an empty HOME at commit 4c999db took 1180 s on 8 cores (signoff stage 973 s: spec 733 s, arcs 752 s, logic 756 s side by side) and at commit e0ab6a6 (a test refactor and docs since) 2446 s (40.8 min) under `taskset -c 0,1` (signoff stage 2249 s: arcs 2026 s, logic 1719 s, spec 1404 s), both exit 0 and SIGNOFF OPEN, 2026-12-21, the same figures in `spec/values.csv`: inside 30 and 100 min; with the between-points benches and the denser tables (issue 31): commit df0b48d took 3652 s (60.9 min) under `taskset -c 0,1` (signoff stage 3448 s: arcs 3271 s, spec 3125 s, logic 1027 s side by side; the between-points benches 60 to 419 s each), and commit 65bd602 1255 s on 8 cores (signoff stage 1073 s), each exit 0 and SIGNOFF OPEN, 2026-12-21: inside 30 and 100 min; with the sixteen-slew tables and thirteen points in `spec/between.toml` (issue 31), on a machine whose ngspice runs take 0.36 times the CPU of the one before (*zt_hv characterisation*, Run time): commit 47c3301 took 1569 s (26.2 min) under `taskset -c 2,3` (signoff stage 1493 s: arcs 1443 s, spec 1384 s, logic 1145 s side by side; the between-points benches 27 to 312 s each), exit 0 and SIGNOFF OPEN, 2026-12-22 |
+| F10 | 40 min on 8 cores does not keep a 2-core CI inside 120 | the timed 2-core run (`taskset -c 0,1`) in the issues that add a flip-flop or the macro; `.ci/run` prints each stage's wall and CPU time from step 1 | shown with `zt_tgff_1`: `.ci/run` on a clean clone with an empty HOME at commit b18b162, 2026-12-20, exit 0 and SIGNOFF OPEN: 174 s on 8 cores, 546 s under `taskset -c 0,1` (its signoff stage 490 s); the macro's measurement comes with it in step 7 (F11); with the first OpenROAD block and its two planted faults: `.ci/run` on a clean clone with an empty HOME at commit 97492ef, 2026-12-20, exit 0 and SIGNOFF OPEN: 320 s on 8 cores, 619 s under `taskset -c 0,1` (its signoff stage 517 s, `make block-flow` 48 s); with the nine faults of the characteriser's repair added to signoff's faults check: commit 0d5f3da, 2026-12-21, 419 s on 8 cores; commit 7a86171, 903 s under `taskset -c 0,1` (its signoff stage 755 s, the faults check 146 s of it), each exit 0 and SIGNOFF OPEN; with `zt_mbff4_1` (issue 17, its bench and signoff's checks of it): 810 s on 8 cores at commit 94b14e7 (signoff stage 662 s) and 2221 s under `taskset -c 0,1` at commit f2159b9 (signoff stage 2060 s: arcs 1894 s, spec 1620 s, logic 715 s, side by side), both exit 0 and SIGNOFF OPEN, 2026-12-21: inside 30 and 100 min; with the five cells of step 5, antenna areas, both flip-flops resized and the mbff4 sweep's one fine window (issue 18): `.ci/run` on a clean clone with an empty HOME at commit 4c999db took 1180 s on 8 cores (signoff stage 973 s: spec 733 s, arcs 752 s, logic 756 s side by side) and at commit e0ab6a6 (a test refactor and docs since) 2446 s (40.8 min) under `taskset -c 0,1` (signoff stage 2249 s: arcs 2026 s, logic 1719 s, spec 1404 s), both exit 0 and SIGNOFF OPEN, 2026-12-21, the same figures in `spec/values.csv`: inside 30 and 100 min; with the between-points benches and the denser tables (issue 31): commit df0b48d took 3652 s (60.9 min) under `taskset -c 0,1` (signoff stage 3448 s: arcs 3271 s, spec 3125 s, logic 1027 s side by side; the between-points benches 60 to 419 s each), and commit 65bd602 1255 s on 8 cores (signoff stage 1073 s), each exit 0 and SIGNOFF OPEN, 2026-12-21: inside 30 and 100 min; with the sixteen-slew tables and thirteen points in `spec/between.toml` (issue 31), on a machine whose ngspice runs take 0.36 times the CPU of the one before (*zt_hv characterisation*, Run time): commit 47c3301 took 1569 s (26.2 min) under `taskset -c 2,3` (signoff stage 1493 s: arcs 1443 s, spec 1384 s, logic 1145 s side by side; the between-points benches 27 to 312 s each), exit 0 and SIGNOFF OPEN, 2026-12-22; with the flip-flop between-points benches on their own finer steps and eighteen points (issue 40), on an 8-core Intel Xeon at 2.0 GHz: commit b183cb0 took 1731 s (28.9 min) on 8 cores (signoff stage 1576 s: spec 1408 s, arcs 1108 s, logic 804 s side by side; `between_mbff4` 697 and 986 s, `between_tgff` 639 and 660 s a corner), exit 0 and SIGNOFF OPEN, 2026-12-22; not timed under 2 cores since (`signoff/pending`) |
 | F11 | the macro's logic and arcs checks are the heaviest part of CI | signoff run time with the macro, on 8 and 2 cores | step 7 |
 | F12 | a three-hour issue could not fit a session after a layout change | incremental `make lib` (netlist hash); `make lib` after a one-cell change redoes only that cell | shown: each Liberty cell carries a stamp (netlist, LEF, corner, settings, characteriser source, and the kit's model files and ngspice's version: T3 below); `tests/test_libgen.py` changes one cell's netlist and finds only that cell redone, a second run byte-identical, and a LEF change found stale; a run of 2026-12-20 after a change to `zt_inv_1`'s netlist redid `zt_inv_1` alone; `make lib-check` in `make` fails on a stale committed cell; after a change to `zt_tgff_1`'s netlist, `zutile lib` on all six cells kept five and redid the flip-flop alone (2026-12-20, commit e35fe0d); after a change to `zt_mbff4_1`'s, `zutile lib` on all seven cells kept six and redid it alone (2026-12-21, commit 74ba3b8); step 5 (the combinational cells): SL from `zt_buf_1`'s layout moved every width of both flip-flops' Clk-Q paths, so `cells/zt_tgff_1.spice` and `cells/zt_mbff4_1.spice` follow `make sizing` and both cells were drawn, checked and characterised again in the same issue: `make lib` of every cell at both corners, 2309 runs, 432.2 s wall on 8 cores, 2026-12-21, work tree of commit f7d564b (every stamp had changed with the characteriser's sources, the settings and the LEFs' antenna areas) |
 | F13 | R3.5 and R3.6 pulled against each other | `sl` row and `sl_ff` in each flip-flop bench, from `zt_buf_1`'s schematic until it is drawn | shown: `zt_buf_1` drawn after the first block routed (step 5); `signoff sim signoff/zutile.toml sl` on its extracted layout, 2026-12-21, commit 08bde4a's build, prints `sl_from_layout = 1` and SL 4.59998 fF at typ, 4.39991 fF at slow, against the schematic's 5.39274 and 5.14021 fF (14.7% less: the schematic's `pre_layout=1` model parameter lengthens each gate's overlap and adds a fringe capacitance; *zt_tgff_1 sizing*). `make sizing` with it moved every width of both flip-flops' Clk-Q paths on the grid, so both schematics follow and both cells were characterised again (F12); the `sl` row now comes from the signoff run itself and the 'tool:' row `plan:figure:sl` is gone. `tests/test_study_sl.py` holds the charge over swing to a hand calculation |
@@ -60,7 +60,9 @@ test's name printed), the same command passing on a clean copy; the faults check
 signoff cannot judge, `tie_at_edge`, stays on its 'tool:' row. The same, inside `.ci/run` on a
 clean clone with an empty HOME, 2026-12-21: commit 0d5f3da on 8 cores (faults check 116 s)
 and commit 7a86171 under `taskset -c 0,1` (146 s), 11 of 12 faults caught in each,
-`tie_at_edge` open on its row.
+`tie_at_edge` open on its row. With `capture_window_short` (issue 40), inside `.ci/run` on a
+clean clone with an empty HOME at commit b183cb0, 8 cores, 2026-12-22: 12 of 13 caught,
+`tie_at_edge` open on its row (faults check 166 s).
 
 The tap's supply straps (the note after the second review's table in the design review):
 `zt_tap_1`'s straps from its ties to the rails, and the source straps of `zt_inv_1`,
