@@ -31,7 +31,7 @@ module zt_mbff4_1 (Q0, Q1, Q2, Q3, CLK, D0, D1, D2, D3);
     (posedge CLK => (Q3 +: D3)) = (0.538, 0.613);
     $setuphold(posedge CLK, D0, 0.146, -0.031);
     $setuphold(posedge CLK, D1, 0.145, -0.033);
-    $setuphold(posedge CLK, D2, 0.144, -0.032);
+    $setuphold(posedge CLK, D2, 0.144, -0.031);
     $setuphold(posedge CLK, D3, 0.144, -0.032);
   endspecify
 endmodule

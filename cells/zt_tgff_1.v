@@ -15,7 +15,7 @@ module zt_tgff_1 (Q, CLK, D);
   buf (Q, IQ);
   specify
     (posedge CLK => (Q +: D)) = (0.322, 0.357);
-    $setuphold(posedge CLK, D, 0.347, -0.147);
+    $setuphold(posedge CLK, D, 0.348, -0.146);
   endspecify
 endmodule
 `endcelldefine

@@ -86,7 +86,8 @@ def test_setup_deck_offset(st, tmp_path, offset):
     assert d[0][1] == 0 and d[-1][1] == 3.3   # D starts at the level not stored
     assert t_clk - crossing_of(d, 1.65) == pytest.approx(offset)
     assert "cload q 0 0.02p" in text and "xdut clk d q vdd vss zt_tgff_1" in text
-    assert ".options reltol=0.0001 trtol=1" in text
+    # A capture takes [flop] capture_reltol, not the CLK->Q runs' reltol (1e-4).
+    assert ".options reltol=1e-05 trtol=1" in text
 
 
 def test_hold_deck_offset(st, tmp_path):
@@ -100,6 +101,19 @@ def test_hold_deck_offset(st, tmp_path):
     assert c.clock50_ns - fall == pytest.approx(c.lead_ns)
     assert rise - c.clock50_ns == pytest.approx(-0.1)
     assert rise - 0.2 > fall + 0.2  # the two edges never meet, even at the failing end
+
+
+@pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("hold", "fall")])
+def test_captures_take_capture_reltol(st, tmp_path, kind, edge):
+    # Setup and hold captures are stepped at [flop] capture_reltol (1e-5), which decides the
+    # push-out test under slow clock ramps by ps; the largest step stays the rule's. The
+    # values differ, so a capture made at reltol (1e-4) is told apart.
+    assert st.flop.capture_reltol < st.flop.reltol
+    text = constraint.deck(st.cells["zt_tgff_1"], st, CORNER, tmp_path / "n.spice",
+                           ["CLK", "D", "Q", "VDD", "VSS"], case(kind, edge), 0.1)
+    assert re.findall(r"^\.options .*$", text, re.M) == [
+        f".options reltol={st.flop.capture_reltol:g} trtol={st.flop.trtol:g}"]
+    assert float(re.search(r"^tran (\S+)p ", text, re.M)[1]) == st.flop.step_ps(0.4)
 
 
 @pytest.mark.parametrize("offset, ok", [(3.796, True), (3.797, False), (-0.3, True),

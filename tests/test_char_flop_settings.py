@@ -36,6 +36,7 @@ def test_flop_key_missing(tmp_path, key):
 
 @pytest.mark.parametrize("key, value", [("flop.pushout_pct", "10"), ("flop.max_steps", 14.0),
                                         ("flop.max_steps", True), ("flop.reltol", True),
+                                        ("flop.capture_reltol", "1e-5"),
                                         ("flop.step_share", [0.1])])
 def test_flop_key_wrong_type(tmp_path, key, value):
     with pytest.raises(SettingsError, match=f"key {key.replace('.', '[.]')}: .* wrong type"):
@@ -50,6 +51,8 @@ def test_flop_key_wrong_type(tmp_path, key, value):
     ("flop.max_steps", 0, False), ("flop.max_steps", 1, True), ("flop.max_steps", 30, True),
     ("flop.max_steps", 31, False),
     ("flop.reltol", 0, False), ("flop.reltol", 0.01, True), ("flop.reltol", 0.0101, False),
+    ("flop.capture_reltol", 0, False), ("flop.capture_reltol", 1e-4, True),
+    ("flop.capture_reltol", 1.01e-4, False),   # looser than reltol (1e-4)
     ("flop.trtol", 0.99, False), ("flop.trtol", 1, True), ("flop.trtol", 7, True),
     ("flop.trtol", 7.01, False),
     ("flop.step_share", 0, False), ("flop.step_share", 1, True),

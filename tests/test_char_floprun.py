@@ -150,6 +150,8 @@ def test_points_and_deck(st, tmp_path):
     # Largest step: 10% of the 3.33 ns ramp, inside 50 to 500 ps.
     assert f"tran 333.3p {p.stop_ns:.6g}n 0 333.3p" in text
     assert "wrdata out.dat v(clk) v(d) v(q) i(vvdd) i(vclk) i(vd)" in text
+    # CLK->Q, transition and power runs keep [flop] reltol; only captures take capture_reltol.
+    assert ".options reltol=0.0001 trtol=1" in text and st.flop.capture_reltol < st.flop.reltol
 
 
 # -- leakage --

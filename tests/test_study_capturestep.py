@@ -42,6 +42,7 @@ def test_committed_steps_are_finer_than_make_libs(st):
     assert s.reltol <= st.flop.reltol and s.trtol <= st.flop.trtol
     got = capturestep.apply(st, s)
     assert (got.flop.reltol, got.flop.seed_steps) == (s.reltol, s.seed_steps)
+    assert got.flop.capture_reltol == s.reltol <= st.flop.capture_reltol
     # The search's grid and its verdict stay make lib's.
     keep = ("pushout_share", "bracket_ps", "max_steps")
     assert [getattr(got.flop, k) for k in keep] == [getattr(st.flop, k) for k in keep]

@@ -21,9 +21,11 @@ from zutile.study import betweenflop, betweenlogic, capturestep  # noqa: E402
 
 # Each setting: ngspice's tolerance, the largest step outside any window (share of the
 # longest ramp between two bounds, in ps) and the step in the capture's window (None: no
-# window). "make_lib" is spec/char.toml's [flop]; "ref1" a fixed 1 ps step.
+# window). "reltol4" is spec/char.toml's [flop] step rule at reltol, the CLK->Q runs'
+# tolerance; "reltol5" the same at capture_reltol, make lib's captures; "ref1" a fixed 1 ps
+# step.
 SETTINGS = {
-    "make_lib": (1e-4, (0.1, 50, 500), None),
+    "reltol4": (1e-4, (0.1, 50, 500), None),
     "reltol5": (1e-5, (0.1, 50, 500), None),
     "w20": (1e-5, (0.1, 50, 500), 20),
     "w10": (1e-5, (0.1, 50, 500), 10),
@@ -38,7 +40,8 @@ def main(argv: list[str]) -> None:
     st = settings.load(ROOT / "spec/char.toml")
     reltol, (share, lo, hi), window = SETTINGS[setting]
     st = dataclasses.replace(st, flop=dataclasses.replace(
-        st.flop, reltol=reltol, step_share=share, step_min_ps=lo, step_max_ps=hi))
+        st.flop, reltol=reltol, capture_reltol=reltol, step_share=share, step_min_ps=lo,
+        step_max_ps=hi))
     steps = None if window is None else dataclasses.replace(
         capturestep.load(ROOT / "spec/between.toml"), reltol=reltol, capture_step_ps=window)
     corner = next(k for k in corners.load(ROOT / "signoff/zutile.limits.toml")

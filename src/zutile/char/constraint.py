@@ -148,7 +148,7 @@ def deck_bits(spec: CellSpec, st: Settings, corner: Corner, netlist: Path, order
     lines = [f".include {netlist.resolve()}", floprun.xdut(spec, order),
              "vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vclk clk 0 {text(clk)}", *sources,
              *floprun.loads(spec, ff.constraint_load_pf * spec.drive)]
-    lines += floprun.options(st)
+    lines += floprun.options(st, capture=True)
     step = st.flop.step_ps(max(rc, rd))
     stop = max(c.stop_ns(o) for o in offsets_ns)
     lines += [".control", f"tran {step:.4g}p {stop:.6g}n 0 {step:.4g}p",

@@ -127,10 +127,13 @@ def deck(spec: CellSpec, st: Settings, corner: Corner, netlist: Path, order: lis
     return "\n".join(lines)
 
 
-def options(st: Settings) -> list[str]:
+def options(st: Settings, capture: bool = False) -> list[str]:
     """Flip-flop runs leave the step to ngspice's truncation-error control, made tighter:
-    most of a run is quiet, so a fixed small step would cost 5 to 30 times as much."""
-    return [f".options reltol={st.flop.reltol:g} trtol={st.flop.trtol:g}"]
+    most of a run is quiet, so a fixed small step would cost 5 to 30 times as much. A setup
+    or hold capture (capture=True) takes capture_reltol: there a D edge late in a slow clock
+    ramp decides the push-out test by a few ps."""
+    reltol = st.flop.capture_reltol if capture else st.flop.reltol
+    return [f".options reltol={reltol:g} trtol={st.flop.trtol:g}"]
 
 
 def make_run(folder: Path, spec: CellSpec, st: Settings, corner: Corner, netlist: Path,

@@ -62,6 +62,7 @@ class FlopMethod:
     max_steps: int         # ... which it must reach in at most this many steps
     reltol: float          # ngspice's truncation-error control for flip-flop runs
     trtol: float
+    capture_reltol: float  # the same for setup and hold captures: reltol or tighter
     step_share: float      # largest step: this share of the run's longest ramp, ...
     step_min_ps: float     # ... between these bounds
     step_max_ps: float
@@ -363,6 +364,9 @@ def _method(data: dict) -> FlopMethod:
         raise SettingsError("key flop.reltol: must lie in (0, 0.01]")
     if not 1 <= trtol <= 7:
         raise SettingsError("key flop.trtol: must lie in [1, 7]")
+    capture = _get(data, "flop.capture_reltol", num)
+    if not 0 < capture <= reltol:
+        raise SettingsError("key flop.capture_reltol: must lie in (0, flop.reltol]")
     share = _get(data, "flop.step_share", num)
     smin, smax = _get(data, "flop.step_min_ps", num), _get(data, "flop.step_max_ps", num)
     if not 0 < share <= 1:
@@ -373,4 +377,4 @@ def _method(data: dict) -> FlopMethod:
     if not 0 <= seed_steps <= 30:  # from max_steps on, a seeded search is the whole one
         raise SettingsError("key flop.seed_steps: must be 0 to 30")
     return FlopMethod(pushout / 100, float(bracket), steps, float(reltol), float(trtol),
-                      float(share), float(smin), float(smax), seed_steps)
+                      float(capture), float(share), float(smin), float(smax), seed_steps)

@@ -79,7 +79,8 @@ def apply(st: Settings, s: Steps) -> Settings:
     """The settings with the flip-flop runs' tolerances, step rule and seed steps the
     bench's; the search's grid and verdict stay make lib's."""
     return dataclasses.replace(st, flop=dataclasses.replace(
-        st.flop, reltol=s.reltol, trtol=s.trtol, step_share=s.step_share,
+        st.flop, reltol=s.reltol, capture_reltol=s.reltol, trtol=s.trtol,
+        step_share=s.step_share,
         step_min_ps=s.step_min_ps, step_max_ps=s.step_max_ps, seed_steps=s.seed_steps))
 
 
