@@ -59,20 +59,25 @@ a scratch copy of `spec/char.toml`, 2026-12-20, 8 cores: 77.5 s against 16.4 s.
 
 ### Run time
 
-`make lib` of the whole library at both corners (every stamp changed with
-`spec/char.toml`), 2026-12-22, 8 workers on 8 cores (AMD EPYC), the machine otherwise idle,
-in a scratch copy of this tree: 18989 ngspice runs, 1208.1 s wall (20.1 min of the
-30-minute budget) and 9095 s CPU. The flip-flops' searches are most of it: 14839 runs for
-`zt_mbff4_1`'s 2048 searches (16 x 16 tables, *Between index points*) and 1745 for
-`zt_tgff_1`'s 200; the combinational cells' 16 x 12 tables take 1920 runs. The same
-command on the same machine with the tables before (9 x 9 for `zt_mbff4_1`, 11 x 12
-combinational; a scratch copy of commit 7268502 from an empty `lib/`, 2026-12-22; its
-files byte-identical to that commit's): 8397 runs, 564.3 s wall and 4024 s CPU. So the
-sixteen-slew tables make `make lib` 643.8 s (2.14 times) longer in wall
-time and 2.26 times the CPU. The 9 x 9 run of 2026-12-21 (the same 8397 runs, 1569.6 s wall
-and 11076 s CPU) was on a machine whose runs took 2.75 times the CPU of these; the library
-before any tables of *Between index points* took 2309 runs, 432.2 s wall and 2878 s CPU,
-2026-12-21 (*make lib of step 5*).
+`make lib` of the whole library at both corners (every stamp changed with the
+characteriser's sources and `spec/char.toml`), 2026-12-26, 8 workers on an 8-core Intel
+Xeon at 2.0 GHz, the machine otherwise idle but for two unit-test runs of about 80 s, in a
+scratch copy of this tree: 18992 ngspice
+runs, 5731.9 s wall (95.5 min, 3.2 times the 30-minute budget) and 42621 s CPU. The
+flip-flops' searches are most of it: 14839 runs for `zt_mbff4_1`'s 2048 searches (16 x 16
+tables, *Between index points*) and 1748 for `zt_tgff_1`'s 200; the combinational cells'
+16 x 12 tables take 1920 runs. The last minutes run few chains side by side: the searches
+of a table run one point after another from its centre (*Seeded searches*). The run before
+it, with the captures at `reltol` 1e-4 (*Flip-flop time step*), on an 8-core AMD EPYC,
+2026-12-22: 18989 runs, 1208.1 s wall and 9095 s CPU; the two machines' runs were not
+timed against each other, so the share of the tolerance in the 4.7 times the CPU is not
+measured here (the probe of *Flip-flop time step*, on this Intel machine: 1.3 times at
+six slow points). On the AMD machine the tables before (9 x 9 for `zt_mbff4_1`, 11 x 12
+combinational; a scratch copy of commit 7268502 from an empty `lib/`, 2026-12-22) took
+8397 runs, 564.3 s wall and 4024 s CPU (so the sixteen-slew tables took 2.14 times the
+wall time there); the library before any tables of *Between index
+points* took 2309 runs, 432.2 s wall and 2878 s CPU on an older machine, 2026-12-21 (*make
+lib of step 5*).
 
 `make lib` from an empty `lib/` for the first four cells at both corners (118 ngspice
 runs), 2026-12-20: 20 to 22 s wall and about 80 s CPU on 8 cores; 45.3 s wall under
@@ -193,31 +198,35 @@ below it the seeded search ends on the same offset as the whole one
 search). The seeds come from the same `make lib` and the same netlist, so they add nothing
 to the stamp.
 
-In the committed Liberty's run (*Run time*), `zt_tgff_1`'s 100 searches a corner took 867
-runs at typ_3p30V_25C and 878 at slow_3p00V_125C, and `zt_mbff4_1`'s 1024 took 7391 and
-7448: against 4 x 16 + 96 x 7 = 736 and 4 x 16 + 1020 x 7 = 7204 if every seed lay inside
+In the committed Liberty's run (*Run time*), `zt_tgff_1`'s 100 searches a corner took 869
+runs at typ_3p30V_25C and 879 at slow_3p00V_125C, and `zt_mbff4_1`'s 1024 took 7390 and
+7449: against 4 x 16 + 96 x 7 = 736 and 4 x 16 + 1020 x 7 = 7204 if every seed lay inside
 its first bracket, and 1600 and 16384 for whole searches.
 
 At some points the verdict is not monotonic in the offset. `zt_tgff_1` at
-slow_3p00V_125C, setup with D falling, 2 ns data and clock slew: run one by one at 1079.82,
+slow_3p00V_125C, setup with D falling, 2 ns data and clock slew, at `reltol` 1e-4 (the
+captures' tolerance before `capture_reltol`): run one by one at 1079.82,
 1080.07, 1080.32, 1080.57, 1080.82, 1081.07 and 1081.32 ps, Clk-Q was 699.17, 698.65,
 698.12, 697.63, 698.90, 698.49 and 698.06 ps against a limit of 1.1 x 635.18 = 698.69 ps:
 the run at 1080.82 ps fails between passing ones (its Clk-Q lies about 1.8 ps above the
 line through its neighbours, where Clk-Q falls by 2 ps per ps of offset). There a search's
 answer depends on the offsets it meets: the whole search ends on 1081.07 ps, the seeded
-chain of the committed file on 1067.35 ps. Both are offsets that were run and passed.
+chain of the file then on 1067.35 ps. Both are offsets that were run and passed. The
+committed file, at `reltol` 1e-5, gives 1066.35 ps there.
 
 ### Flip-flop time step
 
 `make lib`'s flip-flop runs leave the step to ngspice's truncation-error control,
-tightened (`reltol` 1e-4, `trtol` 1), under a largest step of 10% of the run's longest
-ramp, between 50 and 500 ps: most of a run is quiet, where a step cap tied to the fastest
-edge costs 5 to 30 times as much (a probe at 0.25 ns and 0.02 pF, typ_3p30V_25C, on an
-earlier revision of the schematic: 0.8 s against 26 s for a fixed 1 ps step, Clk-Q within
-0.06 ps and 0.12 ps of it).
+tightened (`trtol` 1), under a largest step of 10% of the run's longest ramp, between 50
+and 500 ps: most of a run is quiet, where a step cap tied to the fastest edge costs 5 to
+30 times as much (a probe at 0.25 ns and 0.02 pF, typ_3p30V_25C, on an earlier revision of
+the schematic: 0.8 s against 26 s for a fixed 1 ps step, Clk-Q within 0.06 ps and 0.12 ps
+of it). The CLK->Q, transition and power runs take `reltol` 1e-4; the setup and hold
+captures take `capture_reltol` 1e-5 (`[flop]` of `spec/char.toml`), which the comparison
+with converged runs below chose.
 
-Against a finer run (`reltol` 1e-5, step 1% of the ramp between 5 and 50 ps), every table of
-`zt_tgff_1` at typ_3p30V_25C on its schematic differed by at most: Clk-Q 0.53 ps (0.16%);
+With `reltol` 1e-4 in every run, against a finer run (`reltol` 1e-5, step 1% of the ramp
+between 5 and 50 ps), every table of `zt_tgff_1` at typ_3p30V_25C on its schematic differed by at most: Clk-Q 0.53 ps (0.16%);
 transition 3.2 ps (0.7%, at 460 ps; 0.48 ps at 21 ps); setup and hold 0.90 ps (0.41%);
 energy 3.3 fJ (0.92%), but D's edges with CLK high, small figures, by up to 1.9 fJ (11% of
 a 0.5 fJ figure); capacitance
@@ -225,9 +234,9 @@ a 0.5 fJ figure); capacitance
 holding a copy of `cells/zt_tgff_1.spice` as its extracted netlist, typ_3p30V_25C only,
 4 workers, 2026-12-20: 106.5 s wall and 384 s CPU against 316.6 s and 1156 s.
 
-That comparison did not reach a slow clock edge meeting D at the slow corner, where these
-steps are too coarse (issue 40). Against converged runs: `zt_mbff4_1`'s extracted netlist
-at slow_3p00V_125C, hold, at six points (D falling at 0.625, 0.5625 and 0.6875 ns data
+That comparison did not reach a slow clock edge meeting D at the slow corner, where
+`reltol` 1e-4 is too coarse for a capture. Against converged runs: `zt_mbff4_1`'s
+extracted netlist at slow_3p00V_125C, hold, at six points (D falling at 0.625, 0.5625 and 0.6875 ns data
 under a 1.125 ns clock, 0.28125 ns under 0.875 ns and 0.25 ns under 1 ns; D rising at
 1.875 ns under 1.875 ns), each bit's least passing offset searched as the between-points
 bench searches it (its own nominal, the table's value as the seed, `make lib`'s grid and
@@ -237,24 +246,28 @@ converged one: a table made so would be optimistic):
 
 | setting | largest distance | mean distance | CPU of the six points |
 |---|---|---|---|
-| `reltol` 1e-4, no window (`make lib`) | 3.44 ps | -2.63 ps | 105 s |
-| `reltol` 1e-5, no window | 0.46 ps | -0.22 ps | 136 s |
+| `reltol` 1e-4, no window (`make lib`'s CLK->Q runs) | 3.44 ps | -2.63 ps | 105 s |
+| `reltol` 1e-5, no window (`make lib`'s captures) | 0.46 ps | -0.22 ps | 136 s |
 | `reltol` 1e-5, 20 ps in the capture's window (the between-points bench) | 0.29 ps | -0.07 ps | 225 s |
 | `reltol` 1e-5, 10 ps in the window | 0.28 ps | -0.03 ps | 346 s |
 | `reltol` 1e-5, 5 ps in the window | 0.23 ps | -0.01 ps | 450 s |
 | `reltol` 1e-4, a fixed 5 ps step | 0.22 ps | -0.01 ps | 945 s |
 | `reltol` 1e-5, a fixed 1 ps step | 0 | 0 | 4385 s |
 
-`make lib`'s steps put every offset 2.0 to 3.4 ps too low. With a window the distances are
+`reltol` 1e-4 puts every offset 2.0 to 3.4 ps too low. With a window the distances are
 about the search's 0.25 ps bracket: the two fixed steps, both converged, differ by up to
 0.22 ps, and the verdict is not monotonic at that scale (*Seeded searches*); `reltol` 1e-5
-alone leaves a mean bias of -0.22 ps. Run: a scratch probe, 2026-12-22, the searches that
+alone leaves a mean bias of -0.22 ps and at most 0.46 ps, under a quarter of the rule's
+2 ps, at 1.3 times the CPU of `reltol` 1e-4, where the 20 ps window costs 2.1 times (one
+capture: 368 time points at `reltol` 1e-4, 577 at 1e-5, 915 with the window; below). So
+`make lib`'s captures take `reltol` 1e-5 without a window, and the between-points bench
+keeps the window, finer than `make lib`. Run: a scratch probe, 2026-12-22, the searches that
 `benches/probes/flop_steps.py` makes (seed steps 5), on the deck of commit f6563bb with the
 window added by a patch (its corners exactly 5, 10 or 20 ps apart from the window's
 start), eight searches side by side on 8 cores, so the CPU times are a rough guide. One
 run of each setting at one offset (D0, D falling at 0.625 ns under a 1.125 ns clock, 54 ps
 before CLK's 50%), Clk-Q: 1066.82 ps at the fixed 1 ps step, 1066.81 ps at the fixed 5 ps
-step, 1061.52 ps by `make lib`'s steps, 1066.17 ps with `reltol` 1e-5 alone; with a window
+step, 1061.52 ps at `reltol` 1e-4, 1066.17 ps with `reltol` 1e-5 alone; with a window
 then ending 0.5 ns after the later ramp, 1066.76 ps at 5 ps and 1066.69 ps at 10 ps.
 
 The window (`zutile.study.capturestep`) runs from the start of the first of the capturing
@@ -269,9 +282,9 @@ time points with 95 corners 19.9 ps apart across its 1.87 ns window against 577 
 them, about 3.6 points a gap, and 368 at `reltol` 1e-4 (the lines ngspice's `wrdata`
 wrote, 2026-12-22). The between-points bench steps its own runs so (`[flop]` of
 `spec/between.toml`: `reltol` 1e-5, 20 ps in the window), finer than `make lib`, so
-that a bias of `make lib`'s steps shows as a miss. `make lib`'s runs keep the steps above,
-and the tables made on them miss (*Between index points*): an open item in
-`signoff/pending`.
+that a bias of `make lib`'s steps shows as a miss. On the tables made with `make lib`'s
+captures at `reltol` 1e-5 it finds none at its points, nor at the centres of either grid
+that were run (*Between index points*).
 
 ### Flip-flop run time (design review F8)
 
@@ -386,7 +399,7 @@ twice, and (when `make lib` reads the netlist) a pin that is not a port of the
   `tests/test_crosscheck.py` holds each bit to its own pins' tables.
 
 `make lib` on the extracted netlist (build/extracted/zt_mbff4_1.spice, 94 devices and 261
-capacitors, from the layout at commit da2c4da; the run of *Run time*, 2026-12-22):
+capacitors, from the layout at commit da2c4da; the run of *Run time*, 2026-12-26):
 CLK->Q at 0.5 ns clock slew and 0.02 pF (the middle of its table), setup and hold at 0.25 ns
 data and clock slew (the point of the Verilog `specify` block), in ps; capacitance in fF.
 
@@ -394,10 +407,10 @@ data and clock slew (the point of the Verilog `specify` block), in ps; capacitan
 |---|---|---|
 | Clk-Q rise, fall, Q0 to Q3 | 580.82 to 580.98, 652.98 to 653.08 | 866.68 to 866.92, 981.30 to 981.45 |
 | Q transition rise, fall | 125.17 to 125.32, 95.39 to 95.49 | 197.76 to 197.95, 143.53 to 143.66 |
-| setup, D rise | 83.74, 85.07, 83.71, 83.59 | 136.56, 138.55, 136.53, 136.58 |
-| setup, D fall | 146.15, 144.82, 144.42, 144.32 | 230.50, 228.14, 227.79, 228.14 |
-| hold, D rise | -31.40, -33.32, -31.67, -31.57 | -53.25, -55.39, -53.29, -53.39 |
-| hold, D fall | -47.74, -46.82, -45.96, -45.84 | -79.31, -77.55, -76.52, -76.33 |
+| setup, D rise | 82.99, 84.32, 82.96, 82.84 | 135.81, 137.80, 135.78, 135.58 |
+| setup, D fall | 145.65, 144.57, 143.92, 143.82 | 230.50, 228.14, 227.79, 227.64 |
+| hold, D rise | -31.40, -33.07, -31.42, -31.57 | -52.50, -54.64, -52.54, -52.64 |
+| hold, D fall | -47.24, -46.32, -45.21, -45.34 | -78.56, -76.80, -75.77, -75.83 |
 | CLK capacitance | 5.976 | 5.779 |
 | D0, D1, D2, D3 capacitance | 2.546, 3.280, 2.863, 2.892 | 2.497, 3.230, 2.814, 2.842 |
 | leakage, 16 states (pW) | 7.98 to 12.24, mean 9.79 | 786 to 1329, mean 1037 |
@@ -424,12 +437,12 @@ in the group where no bit differs; Q0 printed as its arc alone, 250.2 fJ, beside
 663 fJ of the edges that move Q0 alone (the arc plus two idle rises of CLK's group,
 216.2 fJ each at 20 ps, is 682.6 fJ).
 
-On the sixteen-slew tables (the signoff run inside `.ci/run` of commit c2970c4 under
-`taskset -c 2,3`, 2026-12-22) `arcs` fails one `zt_mbff4_1` item, the hold of D0 rising at
-typ_3p30V_25C: signoff drew the grid point CLK 1 ns, D0 0.75 ns, where the table gives
--41.13 ps (the same figure as on the nine slews), and from the state CLK = 0, D0 = 0,
-D1 = 1, D2 = D3 = 0, Q0 = 1, the other bits held still, the cell still fails at -26.58 ps.
-That is open item U8 (above, Runs) at a point signoff had not drawn before; it stands on
+On the sixteen-slew tables with the captures at `reltol` 1e-5 (the signoff run inside
+`.ci/run` of commit a55315b, 2026-12-26) `arcs` fails one `zt_mbff4_1` item, the hold of D0
+rising at typ_3p30V_25C: signoff drew the grid point CLK 1 ns, D0 0.75 ns, where the table
+gives -40.38 ps (-41.13 ps at `reltol` 1e-4), and from the state CLK = 0, D0 = 0, D1 = 1,
+D2 = D3 = 0, Q0 = 1, the other bits held still, the cell still fails at -25.83 ps (-26.58
+ps then): the same 14.55 ps short. That is open item U8 (above, Runs); it stands on
 `signoff/pending`. The other 49 items at typ and all 50 at slow pass.
 
 ### zt_mbff4_1 run time (design review F8, T4)
@@ -447,15 +460,19 @@ commit df0b48d, 2026-12-21) and 858.6 s wall and 1642.5 s CPU for the 3 x 3 cons
 5 x 5 CLK->Q tables before them (883 runs, commit 74ba3b8), 43% over the budget.
 
 The searches are near their floor: with every seed inside its first 8 ps bracket they
-would take 4 x 16 + 1020 x 7 = 7204 runs a corner, against 7391 and 7448. On a 16 x 16 grid
+would take 4 x 16 + 1020 x 7 = 7204 runs a corner, against 7391 and 7448 (7390 and 7449
+with the captures at `reltol` 1e-5, *Run time*). On a 16 x 16 grid
 the neighbours lie close, so a narrower first bracket (fewer seed steps) or a seed from
 two neighbours on a line would save runs a point; cheaper runs would save more. Either
 changes the method, not the tables, and neither is done here.
 
-Converged steps cost more (*Flip-flop time step*). `make lib` in a scratch copy of this
-tree with `[flop]` set to `reltol` 1e-5 and a 20 ps step in each capture's window (the
-window then in `zutile.char.constraint`), 8 workers, on an 8-core Intel Xeon at 2.0 GHz
-(not the machine of the figures above), 2026-12-22: the runs before the seeded points
+Finer captures cost more (*Flip-flop time step*). With the committed `capture_reltol`
+1e-5, the whole library's `make lib` on an 8-core Intel Xeon at 2.0 GHz (not the machine of
+the figures above) took 5731.9 s wall, 14839 of its 18992 runs `zt_mbff4_1`'s searches
+(*Run time*, 2026-12-26); its share of the wall time was not measured alone. The 20 ps
+window in each capture as well was tried: `make lib` in a scratch copy of this tree with
+the window then in `zutile.char.constraint`, 8 workers, on the same Intel machine,
+2026-12-22: the runs before the seeded points
 (the other cells', the sequence runs, the eight whole searches at the tables' centres)
 took 8.7 min, then the seeded points went at 12.9 a minute (312 of 2048 in 24.1 min, 8.0
 runs a point), and the run was stopped: about 170 min for `zt_mbff4_1` at both corners on
@@ -464,16 +481,16 @@ machine, ten runs sharing its cores: 3.35 s against 1.62 s on `make lib`'s steps
 
 ### zt_tgff_1
 
-The committed Liberty, from `make lib` on the extracted netlist (the run of *Between index
-points*, 2026-12-21): CLK->Q at 0.5 ns clock slew and 0.02 pF, setup and hold at 0.25 ns data
+The committed Liberty, from `make lib` on the extracted netlist (the run of *Run time*,
+2026-12-26): CLK->Q at 0.5 ns clock slew and 0.02 pF, setup and hold at 0.25 ns data
 and clock slew, in ps; pin capacitance in fF.
 
 | figure | typ_3p30V_25C | slow_3p00V_125C |
 |---|---|---|
 | Clk-Q rise, fall (`cell_rise`, `cell_fall`) | 338.80, 374.83 | 520.02, 576.11 |
 | Q transition rise, fall (20-80%) | 77.42, 56.44 | 122.65, 85.17 |
-| setup, D rise and fall (`setup_rising`) | 230.57, 347.33 | 316.35, 529.33 |
-| hold, D rise and fall (`hold_rising`) | -146.58, -197.07 | -192.33, -287.60 |
+| setup, D rise and fall (`setup_rising`) | 230.32, 347.58 | 316.10, 529.08 |
+| hold, D rise and fall (`hold_rising`) | -145.83, -196.07 | -192.08, -287.35 |
 | CLK, D capacitance | 5.580, 2.549 | 5.388, 2.498 |
 
 These setup and hold figures take a 10% push-out (architecture section 9); the `tgff`
@@ -519,14 +536,15 @@ each corner:
   `spec/between.toml` (1 ns D with a 0.25 ns clock and the reverse, index points of both
   cells; five points between `zt_tgff_1`'s index points, where setup and hold bend most;
   six midway between `zt_mbff4_1`'s index points, where the centres of its grid read
-  nearest the rule; five where runs at a converged step found `zt_mbff4_1`'s hold tables
-  optimistic under slow clock ramps, issue 40). At each: the table read
+  nearest the rule; five where, with the captures at `reltol` 1e-4, runs at a converged step found
+  `zt_mbff4_1`'s hold tables optimistic under slow clock ramps, issue 40). At each: the table read
   bilinearly; one run with every bit's D at its table's offset, which must store the bit
   (`wrong` counts those that do not); and the least passing offset by `make lib`'s own
   bisection, grid and definition (10% push-out over a nominal simulated at that clock
   slew and 0.02 pF), seeded at the table's value with a 2 ps first bracket, which the
   reading must meet within the rule (`misses`). The bench steps its runs finer than
-  `make lib` (`reltol` 1e-5 and at most 20 ps in each capture's window: *Flip-flop time
+  `make lib` (`reltol` 1e-5 in every run and at most 20 ps in each capture's window, where
+  `make lib`'s captures take `reltol` 1e-5 under the step rule alone: *Flip-flop time
   step*), so a bias of `make lib`'s steps shows as a miss. The bits of `zt_mbff4_1` move
   together, one offset each, as its tables were made. The nominals also hold the CLK->Q
   tables (`cell_rise`, `cell_fall`) to the rule at those clock slews and 0.02 pF. With `--centres` the bench takes every centre of
@@ -554,26 +572,30 @@ The grids:
   every one at an input slew of 0.375 ns or more and a load of 0.015 pF or less: 120 in
   the inverters' `cell_fall`, 5 in `zt_buf_1`'s `cell_rise`.
 - `zt_tgff_1`: setup and hold on 0.02, 0.25, 0.5, 1 and 2 ns (5 x 5), the CLK->Q slews.
+  On the bench's own steps every centre of its grid holds the rule at both corners: 64
+  setup and hold readings and 8 CLK->Q readings a corner, no miss, and every run at a
+  table's offset stored the bit. The nearest to the rule: at typ_3p30V_25C setup with D
+  rising at 0.135 ns data and clock (217.17 ps in the table, 209.27 ps simulated, 76% of
+  the 10.46 ps allowed), at slow_3p00V_125C hold with D rising at the same point (-175.36
+  against -169.48 ps, 69%). Run: a scratch script calling
+  `zutile.study.betweenflop.check` one clock-slew centre at a time, slowest first, on the
+  committed Liberty and the extracted netlist (`make extract`), with the kit's model
+  sections for the corner from `zutile.char.ngspice.header`, 2026-12-26, 2 workers a
+  corner beside the other runs of that day on 8 cores of the Intel machine.
 - `zt_mbff4_1`: setup, hold and CLK->Q on all sixteen slews (16 x 16; CLK->Q 16 x 5).
-  Its tables do not hold on a converged step: at the list's points the bench on its own
-  steps finds 19 misses at slow_3p00V_125C and 4 at typ_3p30V_25C (below). Every centre of
-  its grid held the rule at both corners while the bench stepped its runs as `make lib`
-  does, sharing its bias (`--centres` in a scratch copy of this tree, 2026-12-22, 4
-  workers a corner side by side on 8 cores; 3720 readings a corner: 225 centres, 4 kinds
-  and edges, 4 bits, and 120 CLK->Q readings), and every run at a table's offset stored
-  the bit. On the bench's own steps every centre was run too (a scratch script calling
-  `zutile.study.betweenflop.check` one clock-slew centre at a time on the committed
-  Liberty, 8 workers, 2026-12-22; 3720 readings a corner): at slow_3p00V_125C 71 of the
-  3600 setup and hold readings miss, every one a hold optimistic under a clock slew of
-  0.5625 to 1.875 ns; at typ_3p30V_25C 56 miss, 36 a hold with D rising asking more than
-  needed under a clock of 0.1025 ns or less, 20 a hold with D rising optimistic under
-  0.5625 to 1.125 ns. No run at a table's offset stored the wrong bit; no CLK->Q reading
-  missed. On those shared steps
-  the nearest, at typ_3p30V_25C, is setup with D
-  falling at 0.1525 ns data and 0.875 ns clock (D3: 43.83 ps in the table, 41.78 ps
-  simulated, 98% of the 2.09 ps allowed), at slow_3p00V_125C the same at 0.28125 ns data
-  and 1.625 ns clock (D0: 64.80 against 62.37 ps, 78%). The largest distances: 2.05 ps at
-  typ, 2.43 ps at slow (within 5% there). Fewer slews miss. On nine (0.02, 0.05, 0.12,
+  On the bench's own steps every centre of its grid holds the rule at both corners: 225
+  centres, 3600 setup and hold readings (4 kinds and edges, 4 bits) and 120 CLK->Q
+  readings a corner, no miss, and every run at a table's offset stored the bit. The
+  nearest to the rule: at slow_3p00V_125C hold with D falling at 0.4375 ns data and
+  0.875 ns clock (D3: -26.29 ps in the table, -24.97 ps simulated, 66% of the 2 ps
+  allowed), at typ_3p30V_25C the same point (D1: -31.69 against -30.51 ps, 59%). The
+  largest distances: 1.93 ps at slow (setup with D rising at 0.875 ns data and 0.035 ns
+  clock, within 5% there), 1.36 ps at typ. Run: the scratch script of `zt_tgff_1`'s
+  centres (above), 2026-12-26, 4 workers a corner, the fastest clocks taken by a second
+  copy of the script with 3 workers from the other end, sharing the 8 cores with the other
+  runs of that day; 21652 runs at typ and 21684 at slow.
+  Fewer slews missed, on `make lib`'s steps before `capture_reltol` (the bench then
+  stepping its runs alike). On nine (0.02, 0.05, 0.12,
   0.25, 0.5, 0.75, 1, 1.5, 2 ns; the centres run of 2026-12-21) 46 of 1088 centre
   readings missed at typ and 60 at slow, up to 4.55 ps off. With 0.085, 0.375, 0.625 and
   1.25 ns added (`make lib` and `--centres` in a scratch copy, 2026-12-22) 4 of 2400
@@ -594,11 +616,13 @@ The grids:
   binds where `zt_tgff_1`'s 5% of hundreds of ps does not.
 
 The committed Liberty against the bench: `python -m zutile.study.between CELL` for each
-of the seven benches at both corners, in a scratch copy of this tree on the corner
-settings, header and extracted netlist that the `.ci/run` of commit 7268502 gave each
-bench, 2026-12-22, 4 workers a corner, the two corners side by side on 8 cores (the last
-column the largest distance of a reading from its simulation, whatever the rule allowed
-there):
+of the seven benches at both corners (the last column the largest distance of a reading
+from its simulation, whatever the rule allowed there). The combinational cells: in a
+scratch copy of this tree on the corner settings, header and extracted netlist that the
+`.ci/run` of commit 7268502 gave each bench, 2026-12-22, 4 workers a corner, the two
+corners side by side on 8 cores (their tables have not changed since; the signoff run in
+the `.ci/run` of commit a55315b printed the same largest distances). The flip-flops: the
+runs of 2026-12-26 below.
 
 | bench | readings a corner | misses, typ / slow | wrong bits, typ / slow | largest distance, typ / slow |
 |---|---|---|---|---|
@@ -607,31 +631,27 @@ there):
 | `between_buf_1` | 660 | 0 / 0 | | 1.17 / 6.21 ps |
 | `between_buf_2` | 660 | 0 / 0 | | 1.82 / 6.07 ps |
 | `between_clkbuf_4` | 660 | 0 / 0 | | 4.54 / 3.09 ps |
-| `between_tgff` | 76 (52 setup and hold, 24 CLK->Q) | 0 / 0 | 0 / 0 | 7.04 / 8.25 ps |
-| `between_mbff4` | 304 (208 setup and hold, 96 CLK->Q) | 0 / 0 | 0 / 0 | 2.05 / 2.43 ps |
+| `between_tgff` | 98 (72 setup and hold, 26 CLK->Q) | 0 / 0 | 0 / 0 | 5.33 / 6.35 ps |
+| `between_mbff4` | 392 (288 setup and hold, 104 CLK->Q) | 0 / 0 | 0 / 0 | 0.89 / 1.33 ps |
 
-On the bench's own steps (*Flip-flop time step*), the same committed `zt_mbff4_1` tables
-at the eighteen points of `spec/between.toml` (`python -m zutile.study.between
-zt_mbff4_1` in a scratch copy of this tree on the headers and extracted netlist of the
-`.ci/run` of commit f6563bb, 4 workers a corner, the two corners side by side on 8 cores,
-2026-12-22; 392 readings a corner, 288 setup and hold and 104 CLK->Q): at
-slow_3p00V_125C 19 misses, every one a hold reading under a clock slew of 0.875 to
-1.875 ns, the table 2.0 to 3.6 ps under the simulation (optimistic): every bit with D
-falling at 0.625, 0.5625 and 0.6875 ns data under a 1.125 ns clock and at 0.28125 ns under
-0.875 ns (D0 at 0.625 ns: -55.68 ps in the table against -52.11 ps simulated); D0 and D1
-with D falling at 0.25 ns under 1 ns, an index point (D0 37.19 against 39.20 ps); D0 with
-D rising at 1.875 ns under 1.875 ns (-55.74 against -53.04 ps). At
-typ_3p30V_25C 4 misses, each bit's hold with D rising at 1.625 ns data under a 0.1025 ns
-clock, the table 2.3 to 2.5 ps over the simulation (D2 -13.76 against -16.28 ps): safe,
-but past the rule. No CLK->Q reading missed, and every run at a table's offset stored the
-bit. The largest distances: 4.06 ps at slow (hold with D falling at 1.875 ns under
-1.875 ns, -293.29 against -289.23 ps, within 5% there), 2.52 ps at typ. CPU 2056 s at slow
-and 2010 s at typ. `zt_tgff_1`'s committed tables on the same steps and points, the same
-runs: no miss and no wrong bit at either corner, 98 readings a corner, the largest
-distances 6.15 ps at typ and 6.50 ps at slow (within 5% there); CPU 912 s and 899 s.
-Stepping as `make lib` does, the bench had found no miss at its
-thirteen points then (the table above), sharing the bias; at 0.625 ns data under 1.125 ns
-the probe's search on those steps gave -55.02 ps for D0 (*Flip-flop time step*).
+On the bench's own steps (*Flip-flop time step*), the committed tables of both flip-flops
+at the eighteen points of `spec/between.toml` (`python -m zutile.study.between CELL` by
+hand in a clone of commit a55315b, on the headers and extracted netlist that its `.ci/run`
+gave each bench, 2 workers a bench, the four benches side by side with the centres runs
+on 8 cores of the Intel machine, 2026-12-26): `zt_mbff4_1`, 392 readings a corner (288
+setup and hold, 104 CLK->Q), no miss and no wrong bit at either corner; the largest
+distances 1.33 ps at slow_3p00V_125C (hold with D falling at 1.875 ns data and clock,
+D3: -290.22 ps in the table against -289.23 ps simulated) and 0.89 ps at typ_3p30V_25C.
+At the points of issue 40's table, slow_3p00V_125C, D0: hold with D falling at 0.625,
+0.5625 and 0.6875 ns data under a 1.125 ns clock -53.18, -36.55 and -69.62 ps in the
+table against -52.11, -35.61 and -68.61 ps simulated, at 0.28125 ns under 0.875 ns
+16.11 against 17.05 ps, at 0.25 ns under 1 ns (an index point) 39.19 against 39.20 ps;
+hold with D rising at 1.875 ns under 1.875 ns -53.05 against -53.04 ps. At typ_3p30V_25C
+the hold with D rising at 1.625 ns data under a 0.1025 ns clock reads 0.27 to 0.40 ps
+over the simulation (D2: -15.95 against -16.28 ps). `zt_tgff_1`, 98 readings a corner,
+no miss and no wrong bit; the largest distances 5.33 ps at typ and 6.35 ps at slow
+(within 5% there). CPU 2104 s and 2094 s for `zt_mbff4_1`, 947 s and 960 s for
+`zt_tgff_1` (typ, slow).
 
 The largest distances of the combinational cells lie where the figure is hundreds of ps (a
 1.875 ns ramp into a heavy load: `zt_inv_1`'s `cell_fall` at slow, 1078.95 ps in the table,
@@ -641,16 +661,17 @@ runs: 32 to 60 s a combinational cell, 144 to 154 s `zt_tgff_1`, 337 to 343 s
 `zt_mbff4_1`.
 
 At the two index points of both flip-flops (1 ns D with 0.25 ns clock, and the reverse) the
-bench's own search repeats `make lib`'s figure: `zt_tgff_1`'s 16 setup and hold figures
-within 0.37 ps (typ, setup with D rising: 304.32 ps in the table, 304.69 ps by the bench,
-whose nominal comes from its own run), and the CLK->Q tables at 0.25 and 1 ns within
-0.17 ps; the bench's nominal differs from `make lib`'s only in when D last moved (about
-3.7 ns before CLK against half a period). At the six points of the list that are index
-points of `zt_mbff4_1`, its 96 setup and hold figures a corner lie within 0.65 ps (typ)
-and 1.06 ps (slow) of the bench's, and its CLK->Q tables within 0.39 ps. Between index
-points `zt_tgff_1`'s CLK->Q tables read 1.3 to 5.3 ps under the bench's runs (at 1.375 ns:
-624.03 against 629.34 ps for Q falling at slow): the bilinear reading's own error, inside
-the rule; `zt_mbff4_1`'s, on sixteen slews, read from 1.21 ps under to 0.04 ps over.
+bench's own search repeats `make lib`'s figure (the runs above): `zt_tgff_1`'s 16 setup
+and hold figures within 0.89 ps (slow, hold with D falling at 0.25 ns data and 1 ns clock:
+-246.37 ps in the table, -247.26 ps by the bench, whose nominal comes from its own run),
+and the CLK->Q tables at 0.25 and 1 ns within 0.40 ps; the bench's nominal differs from
+`make lib`'s only in when D last moved (about 3.7 ns before CLK against half a period)
+and in its steps. At the six points of the list that are index points of `zt_mbff4_1`,
+its 96 setup and hold figures a corner lie within 0.47 ps (typ) and 0.59 ps (slow) of the
+bench's, and its CLK->Q tables within 0.58 ps. Between index points `zt_tgff_1`'s CLK->Q
+tables read 1.4 to 5.7 ps under the bench's runs (at 1.375 ns: 563.91 against 569.57 ps
+for Q rising at slow): the bilinear reading's own error, inside the rule; `zt_mbff4_1`'s,
+on sixteen slews, read from 0.76 ps under to 0.70 ps over.
 
 
 ## Energy summed over bits

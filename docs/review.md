@@ -50,7 +50,7 @@ fail there while it passes without it).
 | a gate length 5e-9 um under Gat.a3 accepted (the rule's comparison loosened) | `tests/test_template.py::test_gate_length_5e9_under_the_rule_refused`, on a 5e-9 um grid so that only the rule can refuse it, for Gat.a3 and Gat.a4 | `template_l_min_tolerance` |
 | a Liberty cell block cut to its header and brace refused for the wrong reason | `tests/test_char_liberty.py::test_split_block_cut_to_its_brace`, first and last block | `liberty_cut_block` |
 | setup, hold and inverter delay tables read up to 43 ps off between index points; D at a table's setup or hold could store the wrong bit | the `between_*` benches' binding rows, every signoff run (*zt_hv characterisation*, Between index points) | none |
-| `zt_mbff4_1`'s hold tables 2 to 4 ps optimistic under slow clock ramps at slow_3p00V_125C, unseen because the bench shared `make lib`'s coarse steps | `between_mbff4` on its own finer steps (*zt_hv characterisation*, Flip-flop time step); `tests/test_study_capturestep.py` | `capture_window_short` |
+| `zt_mbff4_1`'s hold tables 2 to 4 ps optimistic at slow_3p00V_125C under slow clocks: captures stepped at `reltol` 1e-4 | `between_mbff4` on finer steps (*zt_hv characterisation*, Flip-flop time step); `tests/test_study_capturestep.py`; `tests/test_char_constraint.py::test_captures_take_capture_reltol` | `capture_window_short`, `capture_reltol_dropped` |
 | `zt_mbff4_1`'s energy summed over bits: a whole-word write read twice ngspice, a clock over a mixed word nothing | the `bankpower_mbff4` bench's binding rows, every signoff run (*zt_hv characterisation*, Energy summed over bits) | none |
 
 Shown: `signoff run signoff/zutile.toml --only faults` at commit feb8fab, 2026-12-21, in the
