@@ -62,7 +62,9 @@ clean clone with an empty HOME, 2026-12-21: commit 0d5f3da on 8 cores (faults ch
 and commit 7a86171 under `taskset -c 0,1` (146 s), 11 of 12 faults caught in each,
 `tie_at_edge` open on its row. With `capture_window_short` (issue 40), inside `.ci/run` on a
 clean clone with an empty HOME at commit b183cb0, 8 cores, 2026-12-22: 12 of 13 caught,
-`tie_at_edge` open on its row (faults check 166 s).
+`tie_at_edge` open on its row (faults check 166 s). With `capture_reltol_dropped` (issue
+44), inside `.ci/run` on a clean clone with an empty HOME at commit aeec04a, 8 cores,
+2026-12-26: 13 of 14 caught, `tie_at_edge` open on its row (faults check 229 s).
 
 The tap's supply straps (the note after the second review's table in the design review):
 `zt_tap_1`'s straps from its ties to the rails, and the source straps of `zt_inv_1`,
