@@ -283,8 +283,8 @@ them, about 3.6 points a gap, and 368 at `reltol` 1e-4 (the lines ngspice's `wrd
 wrote, 2026-12-22). The between-points bench steps its own runs so (`[flop]` of
 `spec/between.toml`: `reltol` 1e-5, 20 ps in the window), finer than `make lib`, so
 that a bias of `make lib`'s steps shows as a miss. On the tables made with `make lib`'s
-captures at `reltol` 1e-5 it finds none at its points, nor at the centres of either grid
-that were run (*Between index points*).
+captures at `reltol` 1e-5 it finds none at its points, nor at any centre of either grid
+(*Between index points*).
 
 ### Flip-flop run time (design review F8)
 
@@ -438,7 +438,7 @@ in the group where no bit differs; Q0 printed as its arc alone, 250.2 fJ, beside
 216.2 fJ each at 20 ps, is 682.6 fJ).
 
 On the sixteen-slew tables with the captures at `reltol` 1e-5 (the signoff run inside
-`.ci/run` of commit a55315b, 2026-12-26) `arcs` fails one `zt_mbff4_1` item, the hold of D0
+`.ci/run` of commit aeec04a, 2026-12-26) `arcs` fails one `zt_mbff4_1` item, the hold of D0
 rising at typ_3p30V_25C: signoff drew the grid point CLK 1 ns, D0 0.75 ns, where the table
 gives -40.38 ps (-41.13 ps at `reltol` 1e-4), and from the state CLK = 0, D0 = 0, D1 = 1,
 D2 = D3 = 0, Q0 = 1, the other bits held still, the cell still fails at -25.83 ps (-26.58
@@ -621,7 +621,7 @@ from its simulation, whatever the rule allowed there). The combinational cells: 
 scratch copy of this tree on the corner settings, header and extracted netlist that the
 `.ci/run` of commit 7268502 gave each bench, 2026-12-22, 4 workers a corner, the two
 corners side by side on 8 cores (their tables have not changed since; the signoff run in
-the `.ci/run` of commit a55315b printed the same largest distances). The flip-flops: the
+the `.ci/run` of commit aeec04a printed the same largest distances). The flip-flops: the
 runs of 2026-12-26 below.
 
 | bench | readings a corner | misses, typ / slow | wrong bits, typ / slow | largest distance, typ / slow |
@@ -640,8 +640,10 @@ hand in a clone of commit a55315b, on the headers and extracted netlist that its
 gave each bench, 2 workers a bench, the four benches side by side with the centres runs
 on 8 cores of the Intel machine, 2026-12-26): `zt_mbff4_1`, 392 readings a corner (288
 setup and hold, 104 CLK->Q), no miss and no wrong bit at either corner; the largest
-distances 1.33 ps at slow_3p00V_125C (hold with D falling at 1.875 ns data and clock,
-D3: -290.22 ps in the table against -289.23 ps simulated) and 0.89 ps at typ_3p30V_25C.
+distances 1.33 ps at slow_3p00V_125C (setup with D rising at 1.625 ns data and 0.1025 ns
+clock, D1: 271.59 ps in the table against 272.92 ps simulated) and 0.90 ps at
+typ_3p30V_25C (setup with D falling at 0.28125 ns data and 0.875 ns clock, D1: 87.39
+against 86.49 ps).
 At the points of issue 40's table, slow_3p00V_125C, D0: hold with D falling at 0.625,
 0.5625 and 0.6875 ns data under a 1.125 ns clock -53.18, -36.55 and -69.62 ps in the
 table against -52.11, -35.61 and -68.61 ps simulated, at 0.28125 ns under 0.875 ns
